@@ -1,0 +1,49 @@
+ota offset in unity feedback with cmfb, bias and clock generator
+
+.include ../circuit/ota.spice
+.include ../circuit/cmfb.spice
+.include ../circuit/bias.spice
+.include ../circuit/clkgen.spice
+.options num_threads=1 method=gear reltol=1e-4
+
+vsupply vdd 0 {vdd}
+vref vcm_source 0 {vcm}
+rref vcm_source vcm 100
+xdecouple vcm 0 cap_cmim w=60u l=60u
+
+* bench clock, 2 ns edges through 100 ohm
+vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
+rclk clk_source clk 100
+vrst rst_n 0 {vdd}
+xclock clk rst_n p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd 0 clkgen
+
+xbias vbn vbp vbcn vbcp vbcm vdd 0 bias
+
+* outputs tied back to the opposite inputs
+xdut outn outp outp outn cmc vbn vbp vbcn vbcp vdd 0 ota
+xcmfb outp outn cmc vcm vbcm p1 p1b p2 p2b vdd 0 cmfb
+
+* output loads
+xloadp outp 0 cap_cmim w=25u l=25u
+xloadn outn 0 cap_cmim w=25u l=25u
+
+.control
+save v(outp) v(outn) v(vcm)
+tran 2n 24u
+let vod = v(outp) - v(outn)
+let vocm = (v(outp) + v(outn))/2 - v(vcm)
+linearize vod vocm
+
+* last 4 us of the uniform 2 ns grid
+let offset = mean(vod[10000,12000])
+let cmerror = mean(vocm[10000,12000])
+let cmspread = maximum(vocm[10000,12000]) - minimum(vocm[10000,12000])
+
+* no figure unless the common-mode loop has settled near vcm
+if (abs(cmerror) < 0.05) & (cmspread < 0.02)
+  let offset_mv = offset*1000
+  echo "offset_mv = $&offset_mv"
+end
+.endc
+
+.end

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""Ring-down figures of the whole filter from the samples that benches/ringdown.sp writes."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+CLOCK_HZ = 1.0e6
+SAMPLE_BEFORE_FALL = 30e-9
+RECORD_CYCLES = 100
+SETTLED_BIAS_V = 2e-3
+SETTLED_CM_V = 5e-3
+
+
+class FitError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise FitError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not header or header[0] != "time":
+        raise FitError(f"{path}: first column is not time")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise FitError(f"{path}: unreadable number ({error})")
+    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 10:
+        raise FitError(f"{path}: {len(rows)} rows do not match the header {header}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise FitError(f"{path}: time does not increase or a value is not finite")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def falling_edges(time, clock, threshold):
+    above = clock > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (clock[index] - threshold) / (clock[index] - clock[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def arx_fit(output, drive):
+    """Least squares of y(n) = -a1 y(n-1) - a2 y(n-2) + b1 u(n-1) + b2 u(n-2)."""
+    output = np.asarray(output, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    if len(output) != len(drive) or len(output) < 8:
+        raise FitError("too few samples for a second-order fit")
+    regressors = np.column_stack([-output[1:-1], -output[:-2], drive[1:-1], drive[:-2]])
+    coefficients, _, rank, _ = np.linalg.lstsq(regressors, output[2:], rcond=None)
+    if rank < 4:
+        raise FitError("the record does not excite all four coefficients")
+    return coefficients
+
+
+def figures(coefficients, clock_hz=CLOCK_HZ):
+    a1, a2, b1, b2 = coefficients
+    poles = np.roots([1.0, a1, a2])
+    if abs(poles[0].imag) < 1e-12 or np.max(np.abs(poles)) >= 1.0:
+        raise FitError(f"no complex pole pair inside the unit circle: {poles}")
+    if b1 == 0:
+        raise FitError("numerator has no first-order term")
+    radius = abs(poles[0])
+    angle = abs(np.angle(poles[0]))
+    period = 1.0 / clock_hz
+    sigma = -math.log(radius) / period
+    omega_d = angle / period
+    omega_0 = math.hypot(sigma, omega_d)
+    omega = np.linspace(1e-4, math.pi, 200001)
+    z_inv = np.exp(-1j * omega)
+    response = (b1 * z_inv + b2 * z_inv**2) / (1.0 + a1 * z_inv + a2 * z_inv**2)
+    return {
+        "f0_khz": omega_0 / (2 * math.pi) / 1e3,
+        "q": omega_0 / (2 * sigma),
+        "peak_gain_db": 20 * math.log10(np.max(np.abs(response))),
+        "zero": -b2 / b1,
+    }
+
+
+def sample_record(wave, vdd):
+    """Bandpass and input once per clock, in the last 100 ns of phase 1 (clk high)."""
+    edges = falling_edges(wave["time"], wave["v(clk)"], vdd / 2)
+    if len(edges) < RECORD_CYCLES + 5:
+        raise FitError(f"only {len(edges)} clock edges in the record")
+    instants = edges - SAMPLE_BEFORE_FALL
+    output = np.interp(instants, wave["time"], wave["v(bp_p)"] - wave["v(bp_n)"])
+    drive = np.interp(instants, wave["time"], wave["v(in_p)"] - wave["v(in_n)"])
+    return instants, output, drive
+
+
+def settled_at_release(wave, vdd, release):
+    """Bias and both output common modes hold their final values when the integrators start."""
+    time = wave["time"]
+    checks = {"v(xdut.vbn)": SETTLED_BIAS_V, "v(xdut.vbp)": SETTLED_BIAS_V}
+    for name, limit in checks.items():
+        drift = abs(np.interp(release, time, wave[name]) - wave[name][-1])
+        if drift > limit:
+            raise FitError(f"{name} moves {drift * 1e3:.2f} mV after the release")
+    for stage in ("bp", "lp"):
+        common = (wave[f"v({stage}_p)"] + wave[f"v({stage}_n)"]) / 2
+        drift = abs(np.interp(release, time, common) - common[-1])
+        if drift > SETTLED_CM_V:
+            raise FitError(f"{stage} common mode moves {drift * 1e3:.2f} mV after the release")
+
+
+def ringdown(wave, vdd):
+    time = wave["time"]
+    rst = wave["v(xdut.rst)"]
+    released = np.nonzero(rst > vdd / 2)[0]
+    if len(released) == 0 or released[-1] + 1 >= len(time):
+        raise FitError("the integrators are never released")
+    release = time[released[-1] + 1]
+    instants, output, drive = sample_record(wave, vdd)
+    pulse = np.nonzero(np.abs(drive) > 0.5 * np.max(np.abs(drive)))[0]
+    if len(pulse) == 0 or instants[pulse[0]] <= release:
+        raise FitError("no input pulse after the release")
+    start = pulse[0] - 1
+    stop = start + RECORD_CYCLES + 2
+    if stop > len(output):
+        raise FitError("the record ends before 100 us of ring-down")
+    settled_at_release(wave, vdd, release)
+    result = figures(arx_fit(output[start:stop], drive[start:stop]))
+    window = (time >= instants[start]) & (time <= instants[stop - 1])
+    current = np.trapezoid(wave["i(vdd)"][window], time[window]) / np.ptp(time[window])
+    result["power_uw"] = abs(current) * vdd * 1e6
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        wave = read_wrdata(os.path.join(folder, "ringdown.dat"))
+        missing = {"time", "v(clk)", "v(in_p)", "v(in_n)", "v(bp_p)", "v(bp_n)", "v(lp_p)",
+                   "v(lp_n)", "v(xdut.rst)", "v(xdut.vbn)", "v(xdut.vbp)", "i(vdd)"} - set(wave)
+        if missing:
+            raise FitError(f"waveform file lacks {sorted(missing)}")
+        result = ringdown(wave, vdd)
+    except (FitError, KeyError, ValueError) as error:
+        print(f"ringdown: {error}", file=sys.stderr)
+        return 1
+    for name in ("f0_khz", "q", "peak_gain_db", "zero", "power_uw"):
+        print(f"{name} = {result[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

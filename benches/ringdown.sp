@@ -1,0 +1,40 @@
+ringdown of the whole filter from a 0 v supply
+.include $ROOT/circuit/bisphase_bandpass.spice
+
+.param trelease=10.27u tpulse=48u pulse=0.6 tstop=151u
+
+* supply, reference and clock
+vdd vdd_src 0 pwl(0 0 2u {vdd})
+rsupply vdd_src vdd 0.5
+vcm vcm_src 0 pwl(0 0 2u {vcm})
+rvcm vcm_src vcm 100
+vclk clk_src 0 pulse(0 {vdd} 3u 1n 1n 499n 1u)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {vdd})
+rrst rst_src rst_n 1k
+
+* input pulse, stepped on a rising clk edge for one cycle
+vinp inp_src 0 pwl(0 0 2u {vcm} {tpulse} {vcm} {tpulse+5n} {vcm+pulse/2} {tpulse+1u} {vcm+pulse/2} {tpulse+1u+5n} {vcm})
+vinn inn_src 0 pwl(0 0 2u {vcm} {tpulse} {vcm} {tpulse+5n} {vcm-pulse/2} {tpulse+1u} {vcm-pulse/2} {tpulse+1u+5n} {vcm})
+rinp inp_src in_p 1k
+rinn inn_src in_n 1k
+
+xdut vdd 0 clk rst_n vcm in_p in_n bp_p bp_n lp_p lp_n bisphase_bandpass
+
+* next stage
+cbp_p bp_p 0 1p
+cbp_n bp_n 0 1p
+clp_p lp_p 0 1p
+clp_n lp_n 0 1p
+
+.options num_threads=1 method=gear reltol=1e-4
+.csparam tstop={tstop}
+.control
+save v(clk) v(in_p) v(in_n) v(bp_p) v(bp_n) v(lp_p) v(lp_n) v(xdut.rst) v(xdut.vbn) v(xdut.vbp) i(vdd)
+tran 5n $&tstop uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata ringdown.dat v(clk) v(in_p) v(in_n) v(bp_p) v(bp_n) v(lp_p) v(lp_n) v(xdut.rst) v(xdut.vbn) v(xdut.vbp) i(vdd)
+.endc
+.end

@@ -1,0 +1,73 @@
+reference start-up from 0 V with both otas as load
+
+.include ../circuit/ota.spice
+.include ../circuit/bias.spice
+.options num_threads=1 method=gear reltol=1e-4
+
+* three copies: supply stepped with a kick into the running state, 10 us ramp, 1 ms ramp
+vstep vdd_k 0 {vdd}
+vramp10 vdd_a 0 pwl(0 0 10u {vdd})
+vramp1m vdd_b 0 pwl(0 0 1m {vdd})
+vmeter meter 0 {vcm}
+
+* the kick pulls vbp and vbcp down for 1 us, so the running state needs no start-up branch
+ikickp vbp_k 0 pwl(0 0 1u 0 1.01u 20u 2u 20u 2.01u 0)
+ikickc vbcp_k 0 pwl(0 0 1u 0 1.01u 20u 2u 20u 2.01u 0)
+
+.subckt loaded_reference vdd vss meter vbp vbcp
+xbias vbn vbp vbcn vbcp vbcm vdd vss bias
+* cmc held on vbcm, a heavier load than the sense capacitors give it
+xota_a outan outap outap outan vbcm vbn vbp vbcn vbcp vdd vss ota
+xota_b outbn outbp outbp outbn vbcm vbn vbp vbcn vbcp vdd vss ota
+xloadap outap vss cap_cmim w=25u l=25u
+xloadan outan vss cap_cmim w=25u l=25u
+xloadbp outbp vss cap_cmim w=25u l=25u
+xloadbn outbn vss cap_cmim w=25u l=25u
+* copy of the core current
+xcopy meter vbn vss vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+.ends loaded_reference
+
+xkicked vdd_k 0 meter_k vbp_k vbcp_k loaded_reference
+xramp_a vdd_a 0 meter_a vbp_a vbcp_a loaded_reference
+xramp_b vdd_b 0 meter_b vbp_b vbcp_b loaded_reference
+vik meter meter_k 0
+via meter meter_a 0
+vib meter meter_b 0
+
+.control
+save i(vik) i(via) i(vib)
+tran 20n 940u 0 100n uic
+let iref_k = i(vik)
+let iref_a = i(via)
+let iref_b = i(vib)
+
+* uniform 20 ns grid, so index k is time k*20 ns
+linearize iref_k iref_a iref_b
+let t = time
+
+* running state from the kicked copy, 39 to 40 us
+let running = mean(iref_k[1950,2000])
+
+* 10 us ramp: 90 % at 9 us, final value at 49 us
+let final_a = mean(iref_a[2440,2450])
+let away_a = abs(iref_a[450,2450] - final_a) gt 0.02*final_a
+let settle_a = vecmax(away_a*t[450,2450]) - 9u
+
+* 1 ms ramp: 90 % at 900 us, final value at 940 us
+let final_b = mean(iref_b[46990,47000])
+let away_b = abs(iref_b[45000,47000] - final_b) gt 0.02*final_b
+let settle_b = vecmax(away_b*t[45000,47000]) - 900u
+
+let worst = max(settle_a, settle_b)
+let worst = max(worst, 0)*1e6
+let error_a = abs(final_a/running - 1)
+let error_b = abs(final_b/running - 1)
+echo "running $&running, ramp 10 us: final $&final_a settles $&settle_a, ramp 1 ms: final $&final_b settles $&settle_b"
+
+* no figure unless both ramps end within 5 % of the running state
+if (running > 1u) & (error_a < 0.05) & (error_b < 0.05)
+  echo "settle_us = $&worst"
+end
+.endc
+
+.end

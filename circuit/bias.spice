@@ -1,0 +1,46 @@
+* self-biased cascode beta multiplier
+
+.subckt bias vbn vbp vbcn vbcp vbcm vdd vss
+
+* core, 10 uA a branch, each device a replica of its ota counterpart
+xm3 top1 vbp vdd vdd sg13_lv_pmos w=48u l=2u ng=2 as=16.3p ad=9.12p ps=97.36u pd=48.76u
+xm3c vbn vbcp top1 vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xm1 vbn vbn vss vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+
+xm4 top2 vbp vdd vdd sg13_lv_pmos w=48u l=2u ng=2 as=16.3p ad=9.12p ps=97.36u pd=48.76u
+xm4c vbp vbcp top2 vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xm2c vbp vbcn deg vss sg13_lv_nmos w=30u l=3u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xm2a deg vbn src vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+xm2b deg vbn src vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+xm2d deg vbn src vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+xm2e deg vbn src vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+xr src vss vss rppd w=1u l=25u b=0
+
+* cascode gate references, 5 uA each
+xpbn top3 vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xpbnc vbcn vbcp top3 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdbcn vbcn vbcn vss vss sg13_lv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+xdbcp vbcp vbcp vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xnbp vbcp vbn vss vss sg13_lv_nmos w=15u l=6u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+
+* cmc reference, 10 uA into a replica of the cmc-gated sink
+xpcm top4 vbp vdd vdd sg13_lv_pmos w=48u l=2u ng=2 as=16.3p ad=9.12p ps=97.36u pd=48.76u
+xpcmc vbcm vbcp top4 vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xdcm vbcm vbcm vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* start-up
+* the weak pull-up keeps the injectors on until the core mirror sinks more than it sources
+xsup sense vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsdn sense vbn vss vss sg13_lv_nmos w=7.5u l=6u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+xsip vbp sense vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsic vbcp sense vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads
+xcwn vbn vss cparasitic c=40f
+xcwp vbp vss cparasitic c=40f
+xcwcn vbcn vss cparasitic c=40f
+xcwcp vbcp vss cparasitic c=40f
+xcwcm vbcm vss cparasitic c=40f
+
+.ends bias

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by reviewers who had only the specification and the plan, and a second set of cases was later raised against the plan by reading alone. Each fault below has a failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status in the current build. "Pending" means that the covering part is not built yet and stands in the pending list of signoff.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - high
+     - A configuration of kind models runs no DRC, LVS or extraction, so a drawn array would go unchecked and a via fault in it would have nothing to fail.
+     - The drawn sc_array gets an analog configuration of its own (DRC, LVS, extraction, one row on the array), and the models configuration takes the array through its layout key.
+     - drc, lvs and pex of the sc_array configuration, and the via fault
+     - pending: the array is not drawn yet
+   * - R2
+     - high
+     - One unit of C_A opened on one half moves f0, Q and gain only inside their rows, and a schematic fault never reaches the extracted benches.
+     - That fault is dropped. The circuit faults are a start-up branch that can never conduct (row startup) and an OTA sink cascode gated by vbn instead of vbcn (row q, and the gain the model reads).
+     - the two circuit faults, and a model run with the OTA fault applied
+     - STARTUP_FAULT_STATUS
+   * - R3
+     - medium
+     - With rst_n wired straight to the clock generator, the integrators started on a raw edge before the reference and the CMFB loops had settled.
+     - bpf_ctrl synchronises the release and holds the integrators for 32 cycles. It is mapped to kit standard cells and simulated at transistor level in every whole-filter testbench.
+     - ringdown testbench, with rst_n released in mid phase and a check that vbn, vbp and both output common modes hold their final values (within 2 mV and 5 mV) when rst falls; the fit prints nothing otherwise
+     - built
+   * - R4
+     - high
+     - Headroom and settling were budgeted at the easy corner. At ss, 85 C, 1.08 V the first output stack left 0.56 V against a 0.70 V peak, and slow-corner settling left out slewing.
+     - Output stack sized for 0.10 V saturation at typical and at most 0.165 V at 85 C, cascode branches at half the tail, settling budgeted per phase at one slow corner.
+     - OTA DC transfer at ss, 85 C, 1.08 V and ff, 85 C, 1.08 V (make ota-dc-crossings, result in the notes), and the ringdown rows at every corner
+     - R4_STATUS
+   * - R5
+     - medium
+     - A reference that never starts leaks picoamps and drifts slowly, so a settle time taken against its own final value passes.
+     - settle_us is printed only when the reference current after 40 us lies within 5 % of the running operating point of the same corner, for a 10 us and a 1 ms supply ramp.
+     - startup row at every corner, and the dead start-up fault
+     - R5_STATUS
+   * - R6
+     - medium
+     - At the fast corner kT/C alone gives 160 uV and an OTA noise factor near 3 adds half again, about 240 uV against 200 uV.
+     - Noise is estimated at every corner with the OTA noise taken from .noise, and the measured noise factor decides the unit (16 or 20 um) before the array is drawn.
+     - noise bench at every corner (stretch row)
+     - R6_STATUS
+   * - R7
+     - medium
+     - CI was counted as six ring-downs although benches share no results, which put it near 130 CPU-minutes.
+     - Start-up and its fault run on the bias block, the model's transistor record is 40 us, the layout fault is caught by LVS, and the slow-corner ring-down is timed.
+     - run times in the results table of the README
+     - R7_STATUS
+   * - R8
+     - low
+     - The Q loss from finite OTA gain was taken twice too large, so the 70 dB gain target was 10 dB too high.
+     - Q is 7.82 at 70 dB and 7.68 at 60 dB. The OTA must give at least 60 dB at every corner over the swing.
+     - ota_loop prints dc_gain_db, and the q row
+     - R8_STATUS
+   * - R9
+     - low
+     - "Valid in phase 1" misled a next stage, because the emptied sampling capacitors pull the outputs down early in phase 1.
+     - Outputs are specified valid in the last 100 ns of phase 1.
+     - ringdown samples 30 ns before the falling clk edge
+     - built
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - medium
+     - No clk level was assigned to phase 1. A source that steps its excitation on rising clk edges would, if phase 1 were clk low, still be moving when the input is sampled a few ns after that edge, and every row would still pass because the ring-down placed its own pulse.
+     - Phase 1 is clk high. The input is sampled when p1e falls, a few ns after the falling clk edge, and the pin table gives the setup and hold times around that edge and the output window before it. The ring-down steps its input pulse on a rising clk edge, as ordinary logic would.
+     - ringdown (input stepped at a rising clk edge) and the clkgen testbench (sample_delay_ns at every corner)
+     - fixed

@@ -1,0 +1,31 @@
+.PHONY: ota-dc-crossings
+
+PDK_ROOT ?= /opt/pdk
+OTA_DC_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+OTA_DC_DIR := build/ota_dc_crossings
+
+# crossings outside the signoff corners: name, process, passives, temperature, supply
+OTA_DC_CROSSINGS := ss_85c_1v08:ss:bcs:85:1.08 ff_85c_1v08:ff:bcs:85:1.08
+
+ota-dc-crossings: benches/ota_dc.sp circuit/ota.spice circuit/cmfb.spice circuit/bias.spice
+	@mkdir -p $(OTA_DC_DIR)
+	@rm -f $(OTA_DC_DIR)/summary.txt
+	@for crossing in $(OTA_DC_CROSSINGS); do \
+	  set -- $$(echo $$crossing | tr : " "); \
+	  dir=$(OTA_DC_DIR)/$$1; mkdir -p $$dir; \
+	  { head -n 1 benches/ota_dc.sp; \
+	    echo ".lib $(OTA_DC_MODELS)/cornerMOSlv.lib mos_$$2"; \
+	    echo ".lib $(OTA_DC_MODELS)/cornerRES.lib res_$$3"; \
+	    echo ".lib $(OTA_DC_MODELS)/cornerCAP.lib cap_$$3"; \
+	    echo ".option seed=1 num_threads=1"; \
+	    echo ".temp $$4"; \
+	    echo ".param vdd=$$5"; \
+	    echo ".param vcm=0.6"; \
+	    for cell in ota cmfb bias; do echo ".include $(CURDIR)/circuit/$$cell.spice"; done; \
+	    tail -n +2 benches/ota_dc.sp | grep -v "^\.include \.\./circuit/"; \
+	  } > $$dir/run.sp; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
+	  (cd $$dir && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1) || exit 1; \
+	  grep -E "^[a-z_]+ = [-+0-9.eE]+$$" $$dir/run.log | sed "s/^/$$1 /" >> $(OTA_DC_DIR)/summary.txt; \
+	done
+	@cat $(OTA_DC_DIR)/summary.txt

@@ -1,0 +1,181 @@
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "benches", "ringdown.py")
+spec = importlib.util.spec_from_file_location("ringdown", SCRIPT)
+ringdown = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(ringdown)
+
+A_IN, A1, A2, A3 = 2 / 29, 24 / 29, 8 / 18, 8 / 18
+
+
+def biquad(count, drive, a_in=A_IN, a1=A1, a2=A2, a3=A3):
+    v_a = np.zeros(count)
+    v_b = np.zeros(count)
+    for n in range(1, count):
+        v_a[n] = v_a[n - 1] + a_in * drive[n - 1] - a1 * v_b[n - 1]
+        v_b[n] = v_b[n - 1] + a2 * v_a[n - 1] - a3 * v_b[n - 1]
+    return v_a
+
+
+def expected(a_in=A_IN, a1=A1, a2=A2, a3=A3):
+    poles = np.roots([1, -(2 - a3), 1 - a3 + a1 * a2])
+    sigma = -math.log(abs(poles[0])) * 1e6
+    omega_d = abs(np.angle(poles[0])) * 1e6
+    omega_0 = math.hypot(sigma, omega_d)
+    return omega_0 / 2 / math.pi / 1e3, omega_0 / 2 / sigma
+
+
+def test_known_biquad_recovered():
+    drive = np.zeros(110)
+    drive[3] = 0.6
+    output = biquad(110, drive)
+    result = ringdown.figures(ringdown.arx_fit(output, drive))
+    f0_khz, q = expected()
+    assert result["f0_khz"] == pytest.approx(f0_khz, rel=1e-6)
+    assert result["f0_khz"] == pytest.approx(100.10, abs=0.01)
+    assert result["q"] == pytest.approx(q, rel=1e-6)
+    assert result["q"] == pytest.approx(7.89, abs=0.01)
+    assert result["zero"] == pytest.approx(1 - A3, abs=1e-9)
+    assert result["peak_gain_db"] == pytest.approx(-0.17, abs=0.02)
+
+
+def test_natural_mapping_of_the_design_point():
+    radius, angle = 0.96149, 0.62709
+    a1, a2 = -2 * radius * math.cos(angle), radius**2
+    result = ringdown.figures([a1, a2, 0.1, -0.05])
+    assert result["f0_khz"] == pytest.approx(100.0, abs=0.01)
+    assert result["q"] == pytest.approx(8.0, abs=0.01)
+
+
+def test_other_point_and_sign():
+    drive = np.zeros(110)
+    drive[1] = -0.3
+    output = biquad(110, drive, a_in=0.2, a1=0.5, a2=0.3, a3=0.3)
+    result = ringdown.figures(ringdown.arx_fit(output, drive))
+    f0_khz, q = expected(0.2, 0.5, 0.3, 0.3)
+    assert result["f0_khz"] == pytest.approx(f0_khz, rel=1e-6)
+    assert result["q"] == pytest.approx(q, rel=1e-6)
+    assert result["zero"] == pytest.approx(0.7, abs=1e-9)
+
+
+def test_gain_scales_with_input_capacitor():
+    drive = np.zeros(110)
+    drive[2] = 0.5
+    single = ringdown.figures(ringdown.arx_fit(biquad(110, drive), drive))
+    double = ringdown.figures(ringdown.arx_fit(biquad(110, drive, a_in=2 * A_IN), drive))
+    assert double["peak_gain_db"] - single["peak_gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+
+
+def test_real_poles_give_no_figure():
+    drive = np.zeros(60)
+    drive[2] = 1.0
+    output = np.zeros(60)
+    for n in range(2, 60):
+        output[n] = 1.2 * output[n - 1] - 0.35 * output[n - 2] + 0.1 * drive[n - 1]
+    with pytest.raises(ringdown.FitError):
+        ringdown.figures(ringdown.arx_fit(output, drive))
+
+
+def test_growing_ring_gives_no_figure():
+    with pytest.raises(ringdown.FitError):
+        ringdown.figures([-2 * 1.01 * math.cos(0.6), 1.01**2, 0.1, 0.0])
+
+
+def test_silent_record_gives_no_figure():
+    with pytest.raises(ringdown.FitError):
+        ringdown.arx_fit(np.zeros(50), np.zeros(50))
+
+
+def write_wave(path, vdd=1.2, release_us=20.5, pulse_us=30.0, sign=1.0, bias_drift=0.0):
+    step = 10e-9
+    time = np.arange(0, 140e-6, step)
+    clock = np.where((time % 1e-6) < 0.5e-6, vdd, 0.0)
+    drive = np.where((time >= pulse_us * 1e-6) & (time < (pulse_us + 1) * 1e-6), 0.6, 0.0)
+    cycle = np.floor(time / 1e-6).astype(int)
+    inputs = np.zeros(cycle.max() + 2)
+    inputs[int(pulse_us)] = 0.6
+    samples = biquad(len(inputs), inputs)
+    output = sign * samples[cycle]
+    rst = np.where(time < release_us * 1e-6, vdd, 0.0)
+    vbn = 0.5 + bias_drift * np.exp(-time / 5e-6)
+    columns = {
+        "time": time, "v(clk)": clock, "v(in_p)": 0.6 + drive / 2, "v(in_n)": 0.6 - drive / 2,
+        "v(bp_p)": 0.6 + output / 2, "v(bp_n)": 0.6 - output / 2, "v(lp_p)": 0.6 + 0 * time,
+        "v(lp_n)": 0.6 + 0 * time, "v(xdut.rst)": rst, "v(xdut.vbn)": vbn,
+        "v(xdut.vbp)": 0.7 + 0 * time, "i(vdd)": -350e-6 + 0 * time,
+    }
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in np.column_stack(list(columns.values())):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def run_script(folder, vdd="1.2"):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
+    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+
+
+def test_script_on_sampled_waveform(tmp_path):
+    write_wave(tmp_path / "ringdown.dat")
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    f0_khz, q = expected()
+    assert float(printed["f0_khz"]) == pytest.approx(f0_khz, rel=1e-4)
+    assert float(printed["q"]) == pytest.approx(q, rel=1e-3)
+    assert float(printed["zero"]) == pytest.approx(1 - A3, abs=1e-4)
+    assert float(printed["power_uw"]) == pytest.approx(420.0, rel=1e-6)
+
+
+def test_inverted_output_keeps_zero_and_gain(tmp_path):
+    write_wave(tmp_path / "ringdown.dat", sign=-1.0)
+    done = run_script(tmp_path)
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["zero"]) == pytest.approx(1 - A3, abs=1e-4)
+    assert float(printed["peak_gain_db"]) == pytest.approx(-0.17, abs=0.02)
+
+
+def test_unsettled_bias_gives_no_figure(tmp_path):
+    write_wave(tmp_path / "ringdown.dat", release_us=3.0, bias_drift=0.1)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_pulse_before_release_gives_no_figure(tmp_path):
+    write_wave(tmp_path / "ringdown.dat", release_us=35.0)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_missing_file_fails(tmp_path):
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_garbled_file_fails(tmp_path):
+    write_wave(tmp_path / "ringdown.dat")
+    lines = (tmp_path / "ringdown.dat").read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    (tmp_path / "ringdown.dat").write_text("\n".join(lines) + "\n")
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_missing_column_fails(tmp_path):
+    write_wave(tmp_path / "ringdown.dat")
+    text = (tmp_path / "ringdown.dat").read_text().replace("i(vdd)", "i(vss)", 1)
+    (tmp_path / "ringdown.dat").write_text(text)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
