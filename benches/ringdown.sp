@@ -6,10 +6,12 @@ ringdown of the whole filter from a 0 v supply
 * supply, reference and clock
 vdd vdd_src 0 pwl(0 0 2u {vdd})
 rsupply vdd_src vdd 0.5
+* the supply network's decoupling, without which the clock edges stall the step control
+csupply vdd 0 100p
 vcm vcm_src 0 pwl(0 0 2u {vcm})
 rvcm vcm_src vcm 100
-vclk clk_src 0 pulse(0 {vdd} 3u 1n 1n 499n 1u)
-rclk clk_src clk 50
+vclk clk_src 0 pulse(0 {vdd} 3u 2n 2n 498n 1u)
+rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {vdd})
 rrst rst_src rst_n 1k
 
@@ -27,7 +29,8 @@ cbp_n bp_n 0 1p
 clp_p lp_p 0 1p
 clp_n lp_n 0 1p
 
-.options num_threads=1 method=gear reltol=1e-4
+* trapezoidal: gear stalled on the first rising clk edge after the release at typical
+.options num_threads=1 method=trap reltol=1e-4
 .csparam tstop={tstop}
 .control
 save v(clk) v(in_p) v(in_n) v(bp_p) v(bp_n) v(lp_p) v(lp_n) v(xdut.rst) v(xdut.vbn) v(xdut.vbp) i(vdd)

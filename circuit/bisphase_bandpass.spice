@@ -33,4 +33,6 @@ xw_vbcn vbcn vss cparasitic c=30f
 xw_vbcp vbcp vss cparasitic c=30f
 xw_vbcm vbcm vss cparasitic c=30f
 xw_sync rst_n_sync vss cparasitic c=10f
+xw_clk clk vss cparasitic c=20f
+xw_rst_n rst_n vss cparasitic c=20f
 .ends bisphase_bandpass

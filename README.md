@@ -1,0 +1,84 @@
+# bisphase-bandpass
+
+bisphase-bandpass is a hard analog macro on IHP SG13G2 that selects the 100 kHz excitation carrier in the readout channel of an AC-driven capacitive sensor. It is the two-integrator switched-capacitor biquad of Hosticka, Brodersen and Gray (the Version 1 bandpass and lowpass in D. E. Hocevar, *Analysis and Design of Second Order Switched Capacitor Filters*, Section 5.2), clocked at 1.000 MHz with Q = 8 and 0 dB peak gain. It runs from 1.08 to 1.32 V over -40 to 85 C on sg13_lv devices and cap_cmim capacitors.
+
+Three things set it apart from the published circuit. The signal path is fully differential, so each sign of the loop is a crossing of wires and not an inverting stage. Every branch capacitor is switched stray-insensitively, with the summing-node switches driven by early phases so that they open before the signal switches (bottom-plate sampling). Every ratio is a ratio of 16 um x 16 um unit capacitors, and all figures are untrimmed.
+
+## Block diagram
+
+```
+        rst_n   clk                                   vcm
+          |      |                                     |
+     +----v------v-+ rst_n_sync +--------+ p1 p1e  +---v------------------------------+
+     |  bpf_ctrl   |----------->| clkgen |-------->|            sc_array              |
+     | (std cells) |            +--------+ p2 p2e  |  bank A (C_A C_1 C_in)           |
+     +-------------+                       rst     |  bank B (C_B C_2 C_3)  TG gates  |
+in_p/n ------------------------------------------->|  sa   oa            sb   ob       |
+     +-------------+  vbn vbp vbcn vbcp vbcm       +--+---^---------------+---^-------+
+     |    bias     |-------------------+              v   |               v   |
+     +-------------+                   +--------->  ota A + cmfb A     ota B + cmfb B
+                                                       |                   |
+                                                    bp_p/n              lp_p/n
+```
+
+| block | source | function |
+|---|---|---|
+| ota | circuit/ota.spice | fully differential folded cascode, NMOS input pair, one for each integrator |
+| cmfb | circuit/cmfb.spice | switched-capacitor common-mode feedback of one OTA |
+| bias | circuit/bias.spice | self-biased cascode beta multiplier on rppd, with start-up |
+| clkgen | circuit/clkgen.spice | non-overlapping phases, early phases, complements, integrator reset |
+| sc_array | circuit/sc_array.spice | unit capacitors of both halves, dummy ring, transmission gates (written by circuit/sc_array.py) |
+| bpf_ctrl | rtl/bpf_ctrl.sv | reset release synchronised to clk, 32-cycle integrator hold (mapped to sg13g2 cells by `make bpf_ctrl`) |
+| top | circuit/bisphase_bandpass.spice | the macro |
+
+## Operation
+
+Both integrators hold in phase 1 and integrate in phase 2. Every branch capacitor samples its source in phase 1 and transfers its charge in phase 2, so with V_A the bandpass and V_B the lowpass output
+
+    V_A(n) = V_A(n-1) + a_in V_in(n-1) - a1 V_B(n-1)
+    V_B(n) = V_B(n-1) + a2 V_A(n-1) - a3 V_B(n-1)
+
+The bandpass is H_A(z) = a_in (z - (1 - a3)) / (z^2 - (2 - a3) z + 1 - a3 + a1 a2). Its loss zero lies at z = 1 - a3 and not at z = 1, which is the mark of this structure.
+
+| capacitor | branch | units per half | ratio |
+|---|---|---|---|
+| C_A | integrator A | 29 | |
+| C_1 | V_B into A (a1) | 24 | 0.8276 |
+| C_in | V_in into A (a_in) | 2 | 0.0690 |
+| C_B | integrator B | 18 | |
+| C_2 | V_A into B (a2) | 8 | 0.4444 |
+| C_3 | damping of B (a3) | 8 | 0.4444 |
+
+The published design has a1 = a_in. Here a_in is 2/29, because a_in = a1 would give a peak gain of +21.5 dB.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| clk | input | 1.000 MHz clock, CMOS levels, phase 1 while high |
+| rst_n | input | asynchronous, low holds the integrators at zero; they are released on the 34th rising clk edge after rst_n rises |
+| vcm | input | common-mode reference, 0.6 V |
+| in_p, in_n | input | differential input around vcm |
+| bp_p, bp_n | output | bandpass, for a load of 1 pF each |
+| lp_p, lp_n | output | lowpass, for a load of 1 pF each |
+
+The input is sampled on the falling clk edge, when p1e opens INPUT_DELAY after it. The input must be settled 200 ns before that edge and held 5 ns after it, so an excitation that steps on rising clk edges is sampled 500 ns after each step. The outputs are valid in the last 100 ns before the falling clk edge. Earlier in phase 1 the emptied sampling capacitors of the next stage pull them towards vcm.
+
+## Results
+
+RESULTS_TABLE
+
+## Usage
+
+The project needs these tools on the PATH: ngspice (45), Yosys with read_slang, python3 with numpy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff` judges every figure against the locked limits of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+Ring-down at typical, printing f0, Q, peak gain, the loss zero and power:
+
+    make ringdown
+
+All tests, from source (the command that CI runs):
+
+    make test
+
+`make test` builds the mapped bpf_ctrl, runs the unit tests of the measurement scripts, and runs `signoff run` whole on each configuration in signoff/. Other targets: `make ringdown-slow` (timed ring-down at the slow corner), `make ota-dc-crossings` (OTA DC transfer at the supply and temperature crossings), `make sc_array` (regenerate the array netlist), `make clkgen-check` and `make bpf_ctrl-check`.
