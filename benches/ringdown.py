@@ -33,9 +33,12 @@ def read_wrdata(path):
         raise FitError(f"{path}: unreadable number ({error})")
     if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 10:
         raise FitError(f"{path}: {len(rows)} rows do not match the header {header}")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise FitError(f"{path}: time does not increase or a value is not finite")
-    return {name: data[:, column] for column, name in enumerate(header)}
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise FitError(f"{path}: time runs backwards or a value is not finite")
+
+    # ngspice can write a few points at one time where it cuts its step; the last one stands
+    last = np.append(np.diff(data[:, 0]) > 0, True)
+    return {name: data[last, column] for column, name in enumerate(header)}
 
 
 def falling_edges(time, clock, threshold):

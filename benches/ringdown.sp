@@ -29,8 +29,8 @@ cbp_n bp_n 0 1p
 clp_p lp_p 0 1p
 clp_n lp_n 0 1p
 
-* trapezoidal: gear stalled on the first rising clk edge after the release at typical
-.options num_threads=1 method=trap reltol=1e-4
+* 10 fF on every node: the kit's flip-flops leave floating stack nodes that stall newton on clock edges
+.options num_threads=1 method=trap reltol=1e-4 cshunt=1e-14
 .csparam tstop={tstop}
 .control
 save v(clk) v(in_p) v(in_n) v(bp_p) v(bp_n) v(lp_p) v(lp_n) v(xdut.rst) v(xdut.vbn) v(xdut.vbp) i(vdd)

@@ -27,7 +27,7 @@ First review
      - One unit of C_A opened on one half moves f0, Q and gain only inside their rows, and a schematic fault never reaches the extracted benches.
      - That fault is dropped. The circuit faults are a start-up branch that can never conduct (row startup) and an OTA sink cascode gated by vbn instead of vbcn (row q, and the gain the model reads).
      - the two circuit faults, and a model run with the OTA fault applied
-     - STARTUP_FAULT_STATUS
+     - start-up fault planted: with it the startup row prints nothing at typical and slow. At fast (ff, 85 C) junction leakage starts the core within 4.2 us, so the row still passes there. The OTA fault is pending.
    * - R3
      - medium
      - With rst_n wired straight to the clock generator, the integrators started on a raw edge before the reference and the CMFB loops had settled.
@@ -39,31 +39,31 @@ First review
      - Headroom and settling were budgeted at the easy corner. At ss, 85 C, 1.08 V the first output stack left 0.56 V against a 0.70 V peak, and slow-corner settling left out slewing.
      - Output stack sized for 0.10 V saturation at typical and at most 0.165 V at 85 C, cascode branches at half the tail, settling budgeted per phase at one slow corner.
      - OTA DC transfer at ss, 85 C, 1.08 V and ff, 85 C, 1.08 V (make ota-dc-crossings, result in the notes), and the ringdown rows at every corner
-     - R4_STATUS
+     - open: 56.0 dB at ss, 85 C, 1.08 V and 57.7 dB at ff, 85 C, 1.08 V against 60 dB (listed as pending). The three signoff corners give 62.3, 62.3 and 62.0 dB.
    * - R5
      - medium
      - A reference that never starts leaks picoamps and drifts slowly, so a settle time taken against its own final value passes.
      - settle_us is printed only when the reference current after 40 us lies within 5 % of the running operating point of the same corner, for a 10 us and a 1 ms supply ramp.
      - startup row at every corner, and the dead start-up fault
-     - R5_STATUS
+     - met at every corner. The reference is within 2 % before the supply reaches 90 % for both ramps, so settle_us is 0.
    * - R6
      - medium
      - At the fast corner kT/C alone gives 160 uV and an OTA noise factor near 3 adds half again, about 240 uV against 200 uV.
      - Noise is estimated at every corner with the OTA noise taken from .noise, and the measured noise factor decides the unit (16 or 20 um) before the array is drawn.
      - noise bench at every corner (stretch row)
-     - R6_STATUS
+     - open (stretch): 240 uV at typical, 201 uV at slow and 280 uV at fast. The OTAs' sampled noise adds about twice the kT/C power. The unit stays at 16 um because a 20 um unit would need about 606 uW.
    * - R7
      - medium
      - CI was counted as six ring-downs although benches share no results, which put it near 130 CPU-minutes.
      - Start-up and its fault run on the bias block, the model's transistor record is 40 us, the layout fault is caught by LVS, and the slow-corner ring-down is timed.
      - run times in the results table of the README
-     - R7_STATUS
+     - open: one ring-down takes 1156 s at the slow corner on one core, over the 8 minute budget; the CI total is in the README
    * - R8
      - low
      - The Q loss from finite OTA gain was taken twice too large, so the 70 dB gain target was 10 dB too high.
      - Q is 7.82 at 70 dB and 7.68 at 60 dB. The OTA must give at least 60 dB at every corner over the swing.
      - ota_loop prints dc_gain_db, and the q row
-     - R8_STATUS
+     - met: dc_gain_db is 62.2, 62.2 and 61.9 dB at typical, slow and fast, and the q row is met at all three corners (7.72, 7.71 and 7.71).
    * - R9
      - low
      - "Valid in phase 1" misled a next stage, because the emptied sampling capacitors pull the outputs down early in phase 1.

@@ -179,3 +179,22 @@ def test_missing_column_fails(tmp_path):
     (tmp_path / "ringdown.dat").write_text(text)
     done = run_script(tmp_path)
     assert done.returncode != 0
+
+
+def test_repeated_time_points_keep_the_last(tmp_path):
+    write_wave(tmp_path / "ringdown.dat")
+    lines = (tmp_path / "ringdown.dat").read_text().splitlines()
+    lines.insert(6000, lines[6000])
+    (tmp_path / "ringdown.dat").write_text("\n".join(lines) + "\n")
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+
+
+def test_time_running_backwards_fails(tmp_path):
+    write_wave(tmp_path / "ringdown.dat")
+    lines = (tmp_path / "ringdown.dat").read_text().splitlines()
+    lines[6000], lines[6001] = lines[6001], lines[6000]
+    (tmp_path / "ringdown.dat").write_text("\n".join(lines) + "\n")
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""

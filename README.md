@@ -63,11 +63,45 @@ The published design has a1 = a_in. Here a_in is 2/29, because a_in = a1 would g
 | bp_p, bp_n | output | bandpass, for a load of 1 pF each |
 | lp_p, lp_n | output | lowpass, for a load of 1 pF each |
 
-The input is sampled on the falling clk edge, when p1e opens INPUT_DELAY after it. The input must be settled 200 ns before that edge and held 5 ns after it, so an excitation that steps on rising clk edges is sampled 500 ns after each step. The outputs are valid in the last 100 ns before the falling clk edge. Earlier in phase 1 the emptied sampling capacitors of the next stage pull them towards vcm.
+The input is sampled on the falling clk edge, when p1e opens 0.7 to 1.5 ns after it (clkgen testbench, fast to slow). The input must be settled 200 ns before that edge and held 5 ns after it, so an excitation that steps on rising clk edges is sampled 500 ns after each step. The outputs are valid in the last 100 ns before the falling clk edge. Earlier in phase 1 the emptied sampling capacitors of the next stage pull them towards vcm.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the five analog blocks as hand-written transistor netlists with estimated wire loads, and bpf_ctrl as the kit's transistor-level standard cells. No block is drawn yet, so nothing here is from an extracted layout and nothing is from the model. The figures were printed by `signoff sim signoff/bisphase_bandpass.toml BENCH` at each corner on 2026-12-24 and by the `signoff run` of CI, which runs the same decks.
+
+| figure | bench | typical | slow | fast | limit |
+|---|---|---|---|---|---|
+| f0 (kHz) | ringdown | 100.03 | 100.02 | 100.02 | 99 to 101 |
+| Q | ringdown | 7.72 | 7.71 | 7.71 | 7.2 to 8.8 |
+| peak bandpass gain (dB) | ringdown | -0.36 | -0.37 | -0.37 | -1.5 to 1.5 |
+| loss zero | ringdown | 0.5555 | 0.5555 | 0.5555 | (1 - a3 = 0.5556 by counts) |
+| supply power (uW) | ringdown | 443 | 250 | 736 | at most 600 at typical |
+| alpha1, alpha2, alpha3 sigma/mean (%) | ratios, 30 samples | ALPHA_SIGMAS | | | at most 0.25 |
+| OTA offset, 3 sigma (mV) | ota_offset, 30 samples | OFFSET_3SIGMA | | | within 9 |
+| phase margin, phase 1 (deg) | ota_loop | 88.0 | 80.0 | 80.2 | at least 60 |
+| phase margin, phase 2 (deg) | ota_loop | 90.8 | 104.7 | 85.3 | at least 60 |
+| CMFB phase margin (deg) | ota_loop | 91.8 | 97.5 | 91.9 | at least 60 |
+| OTA DC gain (dB) | ota_loop | 62.2 | 62.2 | 61.9 | at least 60 (plan) |
+| reference settling after 90 % of vdd (us) | startup | 0 | 0 | 0 | at most 20 |
+| output noise, 93.75 to 106.25 kHz (uVrms, estimate) | noise | 240 | 201 | 280 | at most 200 (stretch) |
+
+The supply power at the fast corner is above 600 uW, which the specification limits at typical only. The reference current rises with temperature, so the OTAs run about 1.6 times their typical current at 85 C.
+
+The noise figure is an estimate from .noise and the sampled kT/C of the array, because ngspice has no periodic noise analysis and its devices are silent in transient. The kT/C of the array alone is 139, 117 and 160 uV, and the OTAs' sampled thermal noise adds about twice that power.
+
+The OTA was also run outside the signoff corners (`make ota-dc-crossings`). At ss, 85 C, 1.08 V it gives 56.0 dB and at ff, 85 C, 1.08 V 57.7 dB, both below 60 dB. This is listed as open.
+
+| run time | |
+|---|---|
+| one ring-down at the slow corner, one core (`make ringdown-slow`) | 1156 s |
+| one ring-down at typical, one core | about 1030 s |
+| CI, whole (`bash .ci/run` on 8 cores) | CI_TIME |
+
+The ring-down is over its 8 minute budget. About 600 MOS devices with PSP models, half of them in the eight flip-flops of bpf_ctrl, set the time per step.
+
+## Open items
+
+signoff/pending lists every row that is not met and every part of the specification that is not built yet: the drawn array and its configuration, the real-number model and its bench, the control logic's benches and flow, three of the four planted faults, and the datasheet. CI prints the list.
 
 ## Usage
 
