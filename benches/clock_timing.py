@@ -6,6 +6,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
+
 SETTLE_S = 1.5e-6
 MAX_SAMPLE_DELAY_S = 100e-9
 PHASE_LINES = {
@@ -14,40 +17,14 @@ PHASE_LINES = {
 }
 
 
-class TimingError(Exception):
-    pass
+TimingError = MeasurementError
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, keyed by node name."""
-    if not os.path.isfile(path):
-        raise TimingError(f"no waveform file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if not header or header[0] != "time":
-        raise TimingError(f"{path}: first column is not time")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise TimingError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(header) or table.shape[0] < 10:
-        raise TimingError(f"{path}: expected {len(header)} columns and some rows")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
-        raise TimingError(f"{path}: values not finite or time not ascending")
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
-    return {name: table[:, column] for column, name in enumerate(names)}
-
-
-def crossings(time, value, level, rising):
-    """Interpolated times at which value crosses level in one direction."""
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+def read_columns(path):
+    """Waveform columns keyed by node name, v(p1) read as p1."""
+    data = read_wrdata(path)
+    return {name[2:-1] if name.startswith("v(") and name.endswith(")") else name: value
+            for name, value in data.items()}
 
 
 def intervals(time, value, level, active_high, start_after):
@@ -125,14 +102,20 @@ def edge_times(time, value, low, high, start_after):
     return result
 
 
-def clkgen_figures(data, settle=SETTLE_S):
-    for name in ["clk", "vdd"] + [line for phase in PHASE_LINES.values() for line in phase.values()]:
+def time_and_supply(data, names):
+    """The time column and the final supply, once every named column is there."""
+    for name in names:
         if name not in data:
             raise TimingError(f"no column {name}")
-    time = data["time"]
     vdd = float(data["vdd"][-1])
     if vdd <= 0.5:
         raise TimingError(f"supply {vdd} V is not up")
+    return data["time"], vdd
+
+
+def clkgen_figures(data, settle=SETTLE_S):
+    lines = [line for phase in PHASE_LINES.values() for line in phase.values()]
+    time, vdd = time_and_supply(data, ["clk", "vdd"] + lines)
     low, mid, high = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
 
     active = {}
@@ -181,13 +164,7 @@ def clkgen_figures(data, settle=SETTLE_S):
 
 
 def release_figures(data):
-    for name in ("clk", "rst_n", "rst", "vdd"):
-        if name not in data:
-            raise TimingError(f"no column {name}")
-    time = data["time"]
-    vdd = float(data["vdd"][-1])
-    if vdd <= 0.5:
-        raise TimingError(f"supply {vdd} V is not up")
+    time, vdd = time_and_supply(data, ("clk", "rst_n", "rst", "vdd"))
     supply_up = crossings(time, data["vdd"], 0.99 * vdd, rising=True)
     if not supply_up.size:
         raise TimingError("supply never reaches 99 % of its final value")
@@ -234,7 +211,7 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[2] if os.path.isabs(argv[2]) else os.path.join(folder, argv[2])
     try:
-        data = read_wrdata(path)
+        data = read_columns(path)
         figures = clkgen_figures(data) if argv[1] == "clkgen" else release_figures(data)
     except TimingError as error:
         print(f"clock_timing: {error}", file=sys.stderr)

@@ -7,6 +7,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
+
 CLOCK_HZ = 1.0e6
 SAMPLE_BEFORE_FALL = 30e-9
 RECORD_CYCLES = 100
@@ -14,38 +17,7 @@ SETTLED_BIAS_V = 2e-3
 SETTLED_CM_V = 5e-3
 
 
-class FitError(Exception):
-    pass
-
-
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise FitError(f"no waveform file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if not header or header[0] != "time":
-        raise FitError(f"{path}: first column is not time")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise FitError(f"{path}: unreadable number ({error})")
-    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 10:
-        raise FitError(f"{path}: {len(rows)} rows do not match the header {header}")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise FitError(f"{path}: time runs backwards or a value is not finite")
-
-    # ngspice can write a few points at one time where it cuts its step; the last one stands
-    last = np.append(np.diff(data[:, 0]) > 0, True)
-    return {name: data[last, column] for column, name in enumerate(header)}
-
-
-def falling_edges(time, clock, threshold):
-    above = clock > threshold
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (clock[index] - threshold) / (clock[index] - clock[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
+FitError = MeasurementError
 
 
 def arx_fit(output, drive):
@@ -87,7 +59,7 @@ def figures(coefficients, clock_hz=CLOCK_HZ):
 
 def sample_record(wave, vdd):
     """Bandpass and input once per clock, in the last 100 ns of phase 1 (clk high)."""
-    edges = falling_edges(wave["time"], wave["v(clk)"], vdd / 2)
+    edges = crossings(wave["time"], wave["v(clk)"], vdd / 2, rising=False)
     if len(edges) < RECORD_CYCLES + 5:
         raise FitError(f"only {len(edges)} clock edges in the record")
     instants = edges - SAMPLE_BEFORE_FALL

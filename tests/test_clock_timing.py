@@ -142,9 +142,9 @@ def test_garbled_file_fails(tmp_path):
     path = tmp_path / "clkgen.txt"
     path.write_text("time v(clk)\n0 0\n1e-9 nonsense\n")
     with pytest.raises(clock_timing.TimingError):
-        clock_timing.read_wrdata(str(path))
+        clock_timing.read_columns(str(path))
     with pytest.raises(clock_timing.TimingError):
-        clock_timing.read_wrdata(str(tmp_path / "missing.txt"))
+        clock_timing.read_columns(str(tmp_path / "missing.txt"))
 
 
 def test_script_prints_figures(tmp_path):

@@ -1,0 +1,43 @@
+"""Reading ngspice wrdata files and finding level crossings, shared by the post scripts."""
+
+import os
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, keyed by header name."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not header or header[0] != "time":
+        raise MeasurementError(f"{path}: first column is not time")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 10:
+        raise MeasurementError(f"{path}: {len(rows)} rows do not match the header {header}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards or a value is not finite")
+
+    # ngspice can write a few points at one time where it cuts its step; the last one stands
+    last = np.append(np.diff(data[:, 0]) > 0, True)
+    return {name: data[last, column] for column, name in enumerate(header)}
+
+
+def crossings(time, value, level, rising):
+    """Interpolated times at which value crosses level in one direction."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
