@@ -76,8 +76,8 @@ Every figure below comes from the schematic: the five analog blocks as hand-writ
 | peak bandpass gain (dB) | ringdown | -0.36 | -0.37 | -0.37 | -1.5 to 1.5 |
 | loss zero | ringdown | 0.5555 | 0.5555 | 0.5555 | (1 - a3 = 0.5556 by counts) |
 | supply power (uW) | ringdown | 443 | 250 | 736 | at most 600 at typical |
-| alpha1, alpha2, alpha3 sigma/mean (%) | ratios, 30 samples | ALPHA_SIGMAS | | | at most 0.25 |
-| OTA offset, 3 sigma (mV) | ota_offset, 30 samples | OFFSET_3SIGMA | | | within 9 |
+| alpha1, alpha2, alpha3 sigma/mean (%) | ratios, 30 samples | 0.011, 0.023, 0.021 | | | at most 0.25 |
+| OTA offset, 3 sigma (mV) | ota_offset, 30 samples | -2.44 to 2.30 | | | within 9 |
 | phase margin, phase 1 (deg) | ota_loop | 88.0 | 80.0 | 80.2 | at least 60 |
 | phase margin, phase 2 (deg) | ota_loop | 90.8 | 104.7 | 85.3 | at least 60 |
 | CMFB phase margin (deg) | ota_loop | 91.8 | 97.5 | 91.9 | at least 60 |
