@@ -6,7 +6,6 @@ ringdown of the whole filter from a 0 v supply
 * supply, reference and clock
 vdd vdd_src 0 pwl(0 0 2u {vdd})
 rsupply vdd_src vdd 0.5
-* the supply network's decoupling, without which the clock edges stall the step control
 csupply vdd 0 100p
 vcm vcm_src 0 pwl(0 0 2u {vcm})
 rvcm vcm_src vcm 100

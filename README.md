@@ -63,7 +63,7 @@ The published design has a1 = a_in. Here a_in is 2/29, because a_in = a1 would g
 | bp_p, bp_n | output | bandpass, for a load of 1 pF each |
 | lp_p, lp_n | output | lowpass, for a load of 1 pF each |
 
-The input is sampled on the falling clk edge, when p1e opens 0.7 to 1.5 ns after it (clkgen testbench, fast to slow). The input must be settled 200 ns before that edge and held 5 ns after it, so an excitation that steps on rising clk edges is sampled 500 ns after each step. The outputs are valid in the last 100 ns before the falling clk edge. Earlier in phase 1 the emptied sampling capacitors of the next stage pull them towards vcm.
+The input is sampled on the falling clk edge, when p1e opens 0.7 to 1.5 ns after it (clkgen testbench, fast to slow). The input must be settled 200 ns before that edge and held 5 ns after it, so an excitation that steps on rising clk edges is sampled 500 ns after each step. The setup time is seven time constants of the slowest sampling path (27 ns at the slow corner) and was not simulated on its own; the ring-down steps its input on a rising clk edge. The outputs are valid in the last 100 ns before the falling clk edge. Earlier in phase 1 the emptied sampling capacitors of the next stage pull them towards vcm.
 
 ## Results
 
