@@ -95,7 +95,7 @@ The OTA was also run outside the signoff corners (`make ota-dc-crossings`). At s
 |---|---|
 | one ring-down at the slow corner, one core (`make ringdown-slow`) | 1156 s |
 | one ring-down at typical, one core | about 1030 s |
-| CI, whole (`bash .ci/run` on 8 cores) | CI_TIME |
+| CI, whole (`make test` inside `bash .ci/run`, 8 cores) | 1370 s |
 
 The ring-down is over its 8 minute budget. About 600 MOS devices with PSP models, half of them in the eight flip-flops of bpf_ctrl, set the time per step.
 
