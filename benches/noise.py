@@ -183,12 +183,10 @@ def main():
         with open(os.environ["SIGNOFF_NETLIST"]) as handle:
             counts, size = unit_counts(handle.read())
         variance = {}
-        unit_values = []
         for name, (feedback, branch, load) in configurations(counts).items():
             figures = simulate(folder, name, feedback, branch, load, size, vdd)
             variance[name] = figures["output_noise_total"] ** 2
-            unit_values.append(figures["unit_capacitance"])
-        ktc_power, ota_power = estimate(counts, unit_values[0], variance, temperature)
+        ktc_power, ota_power = estimate(counts, figures["unit_capacitance"], variance, temperature)
     except (NoiseError, KeyError, ValueError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
