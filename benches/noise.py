@@ -10,7 +10,15 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import noise_model  # noqa: E402
 
-BRANCHES = {"c_a": "ca", "c_1": "c1", "c_in": "cin", "c_b": "cb", "c_2": "c2", "c_3": "c3"}
+# top and bottom plate nets of each capacitor's p half, the same in the schematic and the extraction
+PLATES = {
+    "c_a": ("sa_p", "oa_p"),
+    "c_1": ("c1_p_right", "c1_p_left"),
+    "c_in": ("cin_p_right", "cin_p_left"),
+    "c_b": ("sb_p", "ob_p"),
+    "c_2": ("c2_p_right", "c2_p_left"),
+    "c_3": ("c3_p_right", "c3_p_left"),
+}
 NEXT_STAGE_F = 1e-12
 
 DECK = """noise of one integrator ota, {name}
@@ -74,14 +82,26 @@ class NoiseError(Exception):
 
 
 def unit_counts(netlist_text):
-    """Units of each capacitor of the p half, and the unit's w and l, from sc_array."""
+    """Units of each capacitor of the p half, and the unit's w and l, from sc_array.
+
+    The units are found by the nets on their plates, so that the drawn array's extracted netlist,
+    whose instances are renumbered, reads the same as the schematic."""
     body = re.search(r"^\.subckt\s+sc_array\b(.*?)^\.ends", netlist_text, re.S | re.M | re.I)
     if not body:
         raise NoiseError("no sc_array in the netlist")
+    plates = {}
+    for top, bottom, parameters in re.findall(
+            r"^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", body.group(1), re.M | re.I):
+        size = dict(re.findall(r"\b([wl])\s*=\s*(\S+)", parameters, re.I))
+        if set(size) != {"w", "l"}:
+            raise NoiseError(f"a unit between {top} and {bottom} has no w and l")
+        plates.setdefault((top.lower(), bottom.lower()), []).append((size["w"], size["l"]))
     counts = {}
     sizes = set()
-    for key, prefix in BRANCHES.items():
-        units = re.findall(rf"^x{prefix}_p_\d+\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", body.group(1), re.M | re.I)
+    for key, (top, bottom) in PLATES.items():
+        if (bottom, top) in plates:
+            raise NoiseError(f"units of {key} with their plates turned round")
+        units = plates.get((top, bottom), [])
         if not units:
             raise NoiseError(f"no units of {key} in sc_array")
         counts[key] = len(units)

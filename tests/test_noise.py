@@ -20,10 +20,23 @@ UNIT = 0.386e-12
 def array_text(counts, size="w=16u l=16u"):
     lines = [".subckt sc_array a b", "xdummy_a_01 vcm vss cap_cmim w=16u l=16u"]
     for key, units in counts.items():
-        prefix = noise.BRANCHES[key]
         for half in ("p", "n"):
-            lines += [f"x{prefix}_{half}_{k:02d} top_{prefix} bottom_{prefix} cap_cmim {size}" for k in range(1, units + 1)]
+            top, bottom = (net.replace("_p", f"_{half}") for net in noise.PLATES[key])
+            lines += [f"x{key}_{half}_{k:02d} {top} {bottom} cap_cmim {size}" for k in range(1, units + 1)]
     return "\n".join(lines + [".ends sc_array"]) + "\n"
+
+
+def extracted_text(counts):
+    """The same array as Magic writes it: renumbered instances, l before w, parasitics."""
+    lines = [".subckt sc_array in_p in_n sa_p", "X0 vcm vss cap_cmim l=16u w=16u"]
+    index = 1
+    for key, units in counts.items():
+        top, bottom = noise.PLATES[key]
+        for _ in range(units):
+            lines.append(f"X{index} {top} {bottom} cap_cmim l=16u w=16u")
+            index += 1
+    lines += ["C0 sa_p vss 12.3f", ".ends"]
+    return "\n".join(lines) + "\n"
 
 
 def test_counts_read_from_the_array():
@@ -46,8 +59,29 @@ def test_missing_array_or_branch_fails():
 
 
 def test_mixed_unit_sizes_fail():
-    text = array_text(COUNTS).replace("xc2_p_01 top_c2 bottom_c2 cap_cmim w=16u l=16u",
-                                      "xc2_p_01 top_c2 bottom_c2 cap_cmim w=20u l=20u")
+    text = array_text(COUNTS).replace("xc_2_p_01 c2_p_right c2_p_left cap_cmim w=16u l=16u",
+                                      "xc_2_p_01 c2_p_right c2_p_left cap_cmim w=20u l=20u")
+    assert text != array_text(COUNTS)
+    with pytest.raises(noise.NoiseError):
+        noise.unit_counts(text)
+
+
+def test_counts_read_from_an_extracted_array():
+    changed = dict(COUNTS, c_a=28, c_2=9)
+    counts, size = noise.unit_counts(extracted_text(changed))
+    assert counts == changed
+    assert size == ("16u", "16u")
+
+
+def test_plates_turned_round_fail():
+    text = extracted_text(COUNTS).replace("c3_p_right c3_p_left cap_cmim", "c3_p_left c3_p_right cap_cmim", 1)
+    with pytest.raises(noise.NoiseError):
+        noise.unit_counts(text)
+
+
+def test_unit_without_size_fails():
+    text = extracted_text(COUNTS).replace("X1 sa_p oa_p cap_cmim l=16u w=16u", "X1 sa_p oa_p cap_cmim l=16u")
+    assert text != extracted_text(COUNTS)
     with pytest.raises(noise.NoiseError):
         noise.unit_counts(text)
 
