@@ -1,0 +1,29 @@
+# Ring-down run time
+
+## Symptom
+
+One whole-filter ring-down took 1156 s at the slow corner on one core, against the 8 minutes that the plan allows. Three of them, one a corner, set both the critical path of CI on 8 cores and most of its CPU time on 2 cores.
+
+## Cause
+
+The transient takes about 560 time points a clock cycle, and most of the time goes into the clock edges, where each of the 600 PSP devices (half of them in the flip-flops of bpf_ctrl) is evaluated through many Newton iterations. The largest step of 5 ns, set by the step of the tran line, was not the limit: a 20 ns largest step removed a quarter of the points but only 12 % of the time.
+
+## Trials
+
+Every run is the ringdown deck at typical with `signoff sim`, on the schematic array and the first OTA, with one setting changed. The times are elapsed seconds on one core while three to five other simulations ran on the machine, so they compare only roughly.
+
+| change | time (s) | f0 (kHz) | Q | peak gain (dB) | power (uW) |
+|---|---|---|---|---|---|
+| none (reltol 1e-4, 5 ns largest step, release 10.27 us) | 1180 | 100.031 | 7.72221 | -0.358116 | 443.451 |
+| 10 ns largest step | 1117 | 100.031 | 7.72221 | -0.358107 | 443.459 |
+| 20 ns largest step | 1044 | 100.031 | 7.72221 | -0.358112 | 443.456 |
+| reltol 3e-4, 20 ns largest step | 791 | 100.031 | 7.72221 | -0.358048 | 443.470 |
+| reltol 5e-4, 20 ns largest step | 629 | 100.031 | 7.72234 | -0.357983 | 443.503 |
+| reltol 1e-3 | 648 | 100.023 | 7.71782 | -0.356277 | 443.536 |
+| release at 5.27 us and pulse at 43 us | 1322 | 100.031 | 7.72221 | -0.358116 | 443.451 |
+
+A reltol of 1e-3 moves Q by -0.057 %, which is more than the 0.05 % allowed for a change of simulator settings, so it was not taken. A reltol of 5e-4 with a 20 ns largest step moves Q by +0.002 %, the peak gain by 0.0001 dB (0.002 % of the linear gain) and f0 by less than the fit's last digit, at about half the run time. The earlier release moves no figure at typical and shortens the run by only 3 %. Combined with the new tolerance and step it ran at typical (582 s, f0 100.031 kHz, Q 7.72235, -0.357678 dB) but stopped at the slow corner with "timestep too small" at the clk edge at 15.0 us, so the release stays at 10.27 us. The hold of 32 cycles in bpf_ctrl and the 100 us record set the rest of the run.
+
+## Fix
+
+The ringdown deck runs with reltol 5e-4 and a 20 ns largest step. At the slow corner this ran in 622 s of one core (`signoff sim signoff/bisphase_bandpass.toml ringdown --corner slow`, schematic array, first OTA) and gave 100.022 kHz, Q 7.7102 and -0.37073 dB. That is still over the 8 minutes of the plan, so the run time stays on the pending list.
