@@ -38,25 +38,12 @@ BRANCHES = [
 
 RESET_WIDTH = 2
 
-# Wire loads are estimated before layout. A unit sits on a pitch of about 20 um, so
-# each unit of a net adds 20 um of strap, and every net adds a trunk of one bank side
-# to its switch row. Wire is taken at 0.15 fF/um (minimum width Metal2 to Metal4 over
-# field, area and fringe). A bottom plate (Metal5) adds 2 fF per unit to substrate.
-WIRE_FF_PER_UM = 0.15
-PITCH_UM = 20.0
-BANK_SIDE_UM = {"a": 260.0, "b": 220.0}
-BOTTOM_PLATE_FF = 2.0
-
 EDGE_UM = 0.34
 SHARED_UM = 0.38
 
 
 def other(half):
     return "n" if half == "p" else "p"
-
-
-def bank_of(node):
-    return "a" if node == "sa" else "b"
 
 
 def dummy_counts(units):
@@ -106,14 +93,6 @@ def gate_subckt(width, fingers, reason):
         f"xp a enb b vdd sg13_lv_pmos {geometry}",
         f".ends sc_tg{width}",
     ]
-
-
-def wire(net, bank, units, bottom_plates, extra_um=0.0):
-    length = units * PITCH_UM + BANK_SIDE_UM[bank] + extra_um
-    load = WIRE_FF_PER_UM * length
-    if bottom_plates:
-        load += BOTTOM_PLATE_FF * units
-    return f"xw_{net} {net} vss cparasitic c={round(load)}f"
 
 
 def capacitor_bank(prefix, plus, minus, count):
@@ -166,20 +145,6 @@ def generate(units=None):
     lines.append("* dummy ring, used as vcm decoupling")
     lines += capacitor_bank("dummy_a", "vcm", "vss", dummies_a)
     lines += capacitor_bank("dummy_b", "vcm", "vss", dummies_b)
-
-    lines.append("")
-    lines.append("* estimated wire loads, 3 ff per unit of strap plus a bank side of trunk,")
-    lines.append("* and 2 ff per unit where the net holds bottom plates")
-    for half in ("p", "n"):
-        lines.append(wire(f"sa_{half}", "a", units["ca"], False))
-        lines.append(wire(f"sb_{half}", "b", units["cb"], False))
-        # outputs also run to the other bank, where the next branch samples them
-        lines.append(wire(f"oa_{half}", "a", units["ca"], True, BANK_SIDE_UM["b"]))
-        lines.append(wire(f"ob_{half}", "b", units["cb"], True, BANK_SIDE_UM["a"]))
-        for name, _source, _source_half, summing, _width in BRANCHES:
-            bank = bank_of(summing)
-            lines.append(wire(f"{name}_{half}_left", bank, units[name], True))
-            lines.append(wire(f"{name}_{half}_right", bank, units[name], False))
 
     lines.append(".ends sc_array")
     return "\n".join(lines) + "\n"

@@ -110,3 +110,84 @@ def test_counts_are_parameters():
 def test_counts_beyond_the_bank_fail():
     with pytest.raises(ValueError):
         load_generator().generate(dict(PLAN, ca=60))
+
+
+def test_no_estimated_wire_loads():
+    text = NETLIST.read_text()
+    assert "cparasitic" not in text
+    assert "wire" not in text
+
+
+LAYOUT = ROOT / "layout" / "sc_array.tcl"
+
+# unit kind letters of the placement maps
+KINDS = {"A": "ca", "F": "c1", "I": "cin", "B": "cb", "S": "c2", "T": "c3"}
+
+
+def placement_maps(text):
+    maps = {}
+    for bank, body in re.findall(r"^set map\((\w)\) \{(.*?)\}", text, re.M | re.S):
+        maps[bank] = body.split()
+    return maps
+
+
+def check_bank(rows, columns, height):
+    """Counts of each kind and half, after checking the ring and the point symmetry."""
+    assert len(rows) == height and all(len(row) == columns for row in rows)
+    assert set(rows[0]) == set(rows[-1]) == {"D"}
+    assert all(row[0] == row[-1] == "D" for row in rows)
+    for r, row in enumerate(rows):
+        for c, kind in enumerate(row):
+            mirror = rows[height - 1 - r][columns - 1 - c]
+            if kind in "IiD":
+                assert mirror == kind, (r, c)
+            else:
+                assert mirror == kind.swapcase(), (r, c)
+    return collections.Counter("".join(rows))
+
+
+@pytest.fixture(scope="module")
+def maps():
+    return placement_maps(LAYOUT.read_text())
+
+
+def test_bank_a_map(maps):
+    counts = check_bank(maps["a"], 13, 12)
+    for letter in "AFI":
+        assert counts[letter] == counts[letter.lower()] == PLAN[KINDS[letter]]
+    assert counts["D"] == 46
+
+
+def test_bank_b_map(maps):
+    counts = check_bank(maps["b"], 11, 10)
+    for letter in "BST":
+        assert counts[letter] == counts[letter.lower()] == PLAN[KINDS[letter]]
+    assert counts["D"] + 46 == DUMMIES
+
+
+def test_input_pairs_sit_on_the_centre(maps):
+    rows = maps["a"]
+    inner = [row[1:-1] for row in rows[1:-1]]
+    assert [r for r, row in enumerate(inner) if row[5] == "I"] == [4, 5]
+    places = sorted((r, c) for r, row in enumerate(inner) for c, kind in enumerate(row) if kind == "i")
+    assert places == [(4, 4), (5, 6)]
+
+
+def test_map_checks_catch_a_swapped_unit(maps):
+    rows = list(maps["a"])
+    rows[1] = rows[1][:1] + rows[1][1].swapcase() + rows[1][2:]
+    with pytest.raises(AssertionError):
+        check_bank(rows, 13, 12)
+
+
+def test_map_checks_catch_a_broken_ring(maps):
+    rows = list(maps["b"])
+    rows[0] = "A" + rows[0][1:]
+    with pytest.raises(AssertionError):
+        check_bank(rows, 11, 10)
+
+
+def test_missing_map_fails():
+    assert placement_maps("set plates {}\n") == {}
+    with pytest.raises(KeyError):
+        placement_maps("")["a"]

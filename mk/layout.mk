@@ -1,0 +1,18 @@
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_DIR := build/layout
+
+.PHONY: layout layout-png
+
+# magic runs in a clean folder so that no stale .mag file shadows a generated cell
+layout: $(LAYOUT_DIR)/sc_array.gds
+
+$(LAYOUT_DIR)/sc_array.gds: layout/sc_array.tcl
+	rm -rf $(LAYOUT_DIR)/work
+	mkdir -p $(LAYOUT_DIR)/work
+	cd $(LAYOUT_DIR)/work && LAYOUT_GDS=$(CURDIR)/$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sc_array.tcl > ../sc_array.log 2>&1
+	test -s $@
+
+layout-png: $(LAYOUT_DIR)/sc_array.gds
+	$(KLAYOUT_PYTHON) layout/plot.py $< doc/sc_array_layout.png
