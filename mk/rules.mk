@@ -1,0 +1,6 @@
+RULES_GDS ?= build/layout/sc_array.gds
+
+.PHONY: rules
+
+rules:
+	$(PYTHON) layout/rules.py $(RULES_GDS)
