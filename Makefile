@@ -8,7 +8,7 @@ all: build
 
 include $(wildcard mk/*.mk)
 
-build: bpf_ctrl
+build: bpf_ctrl layout
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -20,7 +20,7 @@ signoff: build
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending
 
-test: build unit signoff
+test: build unit rules signoff
 
 ringdown: build
 	$(SIGNOFF) sim signoff/bisphase_bandpass.toml ringdown --corner typical
