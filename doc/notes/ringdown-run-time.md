@@ -26,4 +26,4 @@ A reltol of 1e-3 moves Q by -0.057 %, which is more than the 0.05 % allowed for 
 
 ## Fix
 
-The ringdown deck runs with reltol 5e-4 and a 20 ns largest step. At the slow corner this ran in 622 s of one core (`signoff sim signoff/bisphase_bandpass.toml ringdown --corner slow`, schematic array, first OTA) and gave 100.022 kHz, Q 7.7102 and -0.37073 dB. That is still over the 8 minutes of the plan, so the run time stays on the pending list.
+The ringdown deck runs with reltol 5e-4 and a 20 ns largest step. At the slow corner this ran in 622 s of one core (`signoff sim signoff/bisphase_bandpass.toml ringdown --corner slow`, schematic array, first OTA) and gave 100.022 kHz, Q 7.7102 and -0.37073 dB, against 100.021 kHz, Q 7.70983 and -0.371258 dB in 1297 s with the old settings, run beside it. That is still over the 8 minutes of the plan, so the run time stays on the pending list.
