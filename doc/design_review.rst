@@ -90,3 +90,55 @@ Second review
      - Phase 1 is clk high. The input is sampled when p1e falls, a few ns after the falling clk edge, and the pin table gives the setup and hold times around that edge and the output window before it. The ring-down steps its input pulse on a rising clk edge, as ordinary logic would.
      - ringdown (input stepped at a rising clk edge) and the clkgen testbench (sample_delay_ns at every corner)
      - fixed
+
+Review of the first circuit and of the layout, model and logic plan
+-------------------------------------------------------------------
+
+Raised after the first whole filter ran, against the changed plan for the layout, the model, the logic, the faults and the run time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - high
+     - A model record of 40 us cannot hold a ring-down, because bpf_ctrl holds the integrators for 32 cycles. A record long enough would be a second whole-filter transient at every corner.
+     - The model is compared inside the ringdown bench, which runs the one whole-filter transient of its corner together with the OTA and ratio runs of that corner and the model in both simulators. The rows model_agreement and thd read ringdown.model_f0_error_pct and ringdown.model_thd_db.
+     - ringdown bench at every corner, row model_agreement
+     - pending: the model and the command form of the ringdown bench are not built yet
+   * - L2
+     - high
+     - CI's CPU time was not budgeted. The slow ring-down alone took 1156 s of one core and set the critical path on 8 cores, and three ring-downs with faults aimed at row q would have taken 29 to 64 minutes on 2 cores.
+     - One whole-filter transient a corner, faults aimed at short benches, and the ring-down's tolerance and largest step relaxed where the figures do not move.
+     - ring-down trials in the notes on its run time, CI's wall and CPU time in the README
+     - open: reltol 5e-4 and a 20 ns largest step moved Q by 0.005 % and halved the slow ring-down to 622 s of one core, still over 8 minutes. Listed as pending.
+   * - L3
+     - high
+     - The OTA fault had no row that could fail. At 46 dB of gain f0 moves 0.5 % in the transistors and the model alike, and a fault on row q would rerun the ring-down at every corner.
+     - The project's own row ota_gain on ota_loop's dc_gain_db (at least 60 dB) at every corner, which the fault fails. A recorded model run with the fault shows the model's Q move.
+     - fault ota_cascode on row ota_gain, and the model run
+     - fault planted (see D1 for the gain it prints); the model run is pending with the model
+   * - L4
+     - low
+     - Top-plate straps of different branches can never be kept apart in bank A, and the rule guarded the wrong neighbours. What matters is coupling to a driven net (10 fF to oa adds 0.09 % to C_A).
+     - Top-plate straps of one bank run side by side on TopMetal2. They stay off the driven nets and phase lines (Metal3 and Metal4), and grounded Metal5 shields them where they cross.
+     - extracted ratios and alpha rows of the sc_array configuration, q on the extracted array
+     - built: the largest coupling from a top-plate net to a driven net away from a unit's own plates is 3.7 fF (sa_p to c1_p_left), and the extracted ratios lie within 0.045 % of the schematic's
+   * - L5
+     - low
+     - C_in as a central 2 x 2 quad sits half a pitch off the centre of bank A's 11 x 10 field and breaks point symmetry.
+     - cin_p takes the two middle units of the centre column and cin_n a diagonal pair beside them, each pair symmetric about the centre.
+     - placement map of layout/sc_array.tcl and its unit tests, extracted alpha_in
+     - built: alpha_in is 0.068967 extracted against 0.068964 on the schematic
+   * - D2
+     - low
+     - The ring-down converges only with a 10 fF shunt on every node, which also loads the OTAs' inner nodes and the clock lines, and its effect was not bounded.
+     - The typical ring-down was run with smaller shunts.
+     - runs in the note on the node shunt
+     - bounded: 1, 2 and 5 fF stop with "timestep too small", 7 fF runs and moves Q by +0.010 % and the gain by 0.001 dB against 10 fF
