@@ -142,3 +142,15 @@ Raised after the first whole filter ran, against the changed plan for the layout
      - The typical ring-down was run with smaller shunts.
      - runs in the note on the node shunt
      - bounded: 1, 2 and 5 fF stop with "timestep too small", 7 fF runs and moves Q by +0.010 % and the gain by 0.001 dB against 10 fF
+   * - D1
+     - medium
+     - The OTA gives 56.0 dB at ss, 85 C, 1.08 V and 57.7 dB at ff, 85 C, 1.08 V against 60 dB, because the constant-gm reference raises the branch currents about 1.5 times hot and the saturation voltages eat the 1.08 V stack.
+     - A mend with regulated NMOS cascodes and a reference on rsil (flatter current over temperature) gives 65.2 to 65.6 dB at the operating point at 85 C and 1.08 V on every process, but its 60 dB swing there is 0.10 to 0.15 V, and it has not been run in the whole filter at every corner. The product keeps the first OTA until it has.
+     - rows ota_gain (every corner) and ota_gain_hot_low_supply (85 C, 1.08 V), and the crossing ring-downs
+     - open: ota_gain_hot_low_supply is on the pending list
+   * - D3
+     - medium
+     - At the slow corner the offset bench stops at its initial point for seeds 18 and 22, so two samples give no figure, and the row runs at typical only.
+     - Node sets at the bench's operating point let every slow seed start with the mended OTA, but one fast seed still stops in mid transient.
+     - 30-seed offset runs at slow and fast (make target)
+     - open: on the pending list
