@@ -29,12 +29,11 @@ clp_p lp_p 0 1p
 clp_n lp_n 0 1p
 
 * 10 fF on every node: the kit's flip-flops leave floating stack nodes that stall newton on clock edges
-* reltol 5e-4 and a 20 ns largest step halve the run time and move f0, q and gain by under 0.002 %
-.options num_threads=1 method=trap reltol=5e-4 cshunt=1e-14
+.options num_threads=1 method=trap reltol=1e-4 cshunt=1e-14
 .csparam tstop={tstop}
 .control
 save v(clk) v(in_p) v(in_n) v(bp_p) v(bp_n) v(lp_p) v(lp_n) v(xdut.rst) v(xdut.vbn) v(xdut.vbp) i(vdd)
-tran 5n $&tstop 0 20n uic
+tran 5n $&tstop uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

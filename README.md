@@ -27,7 +27,7 @@ in_p/n ------------------------------------------->|  sa   oa            sb   ob
 | cmfb | circuit/cmfb.spice | switched-capacitor common-mode feedback of one OTA |
 | bias | circuit/bias.spice | self-biased cascode beta multiplier on rppd, with start-up |
 | clkgen | circuit/clkgen.spice | non-overlapping phases, early phases, complements, integrator reset |
-| sc_array | circuit/sc_array.spice | unit capacitors of both halves, dummy ring, transmission gates (written by circuit/sc_array.py) |
+| sc_array | circuit/sc_array.spice, layout/sc_array.tcl | unit capacitors of both halves, dummy ring, transmission gates (netlist written by circuit/sc_array.py, layout drawn by Magic from layout/sc_array.tcl) |
 | bpf_ctrl | rtl/bpf_ctrl.sv | reset release synchronised to clk, 32-cycle integrator hold (mapped to sg13g2 cells by `make bpf_ctrl`) |
 | top | circuit/bisphase_bandpass.spice | the macro |
 
@@ -105,7 +105,7 @@ signoff/pending lists every row that is not met and every part of the specificat
 
 ## Usage
 
-The project needs these tools on the PATH: ngspice (45), Yosys with read_slang, python3 with numpy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff` judges every figure against the locked limits of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+The project needs these tools on the PATH: ngspice (45), Yosys with read_slang, Magic, python3 with numpy, pytest and KLayout's module klayout, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff` judges every figure against the locked limits of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
 Ring-down at typical, printing f0, Q, peak gain, the loss zero and power:
 
@@ -115,4 +115,4 @@ All tests, from source (the command that CI runs):
 
     make test
 
-`make test` builds the mapped bpf_ctrl, runs the unit tests of the measurement scripts, and runs `signoff run` whole on each configuration in signoff/. Other targets: `make ringdown-slow` (timed ring-down at the slow corner), `make ota-dc-crossings` (OTA DC transfer at the supply and temperature crossings), `make sc_array` (regenerate the array netlist), `make clkgen-check` and `make bpf_ctrl-check`.
+`make test` builds the mapped bpf_ctrl and the drawn array, runs the unit tests of the measurement scripts, measures LU.b and the wide-metal spacing rules on the array's GDS with layout/rules.py, and runs `signoff run` whole on each configuration in signoff/ (signoff/sc_array.toml judges the drawn array alone, with DRC, LVS and extraction). Other targets: `make layout` (the array's GDS under build/layout), `make layout-png`, `make rules`, `make ringdown-slow` (timed ring-down at the slow corner), `make ota-dc-crossings` (OTA DC transfer at the supply and temperature crossings), `make sc_array` (regenerate the array netlist), `make clkgen-check` and `make bpf_ctrl-check`.

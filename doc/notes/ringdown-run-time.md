@@ -24,6 +24,17 @@ Every run is the ringdown deck at typical with `signoff sim`, on the schematic a
 
 A reltol of 1e-3 moves Q by -0.057 %, which is more than the 0.05 % allowed for a change of simulator settings, so it was not taken. A reltol of 5e-4 with a 20 ns largest step moves Q by +0.002 %, the peak gain by 0.0001 dB (0.002 % of the linear gain) and f0 by less than the fit's last digit, at about half the run time. The earlier release moves no figure at typical and shortens the run by only 3 %. Combined with the new tolerance and step it ran at typical (582 s, f0 100.031 kHz, Q 7.72235, -0.357678 dB) but stopped at the slow corner with "timestep too small" at the clk edge at 15.0 us, so the release stays at 10.27 us. The hold of 32 cycles in bpf_ctrl and the 100 us record set the rest of the run.
 
+## Extracted array
+
+With the extracted array the relaxed settings did not hold. In the CI run on the extracted array, reltol 5e-4 with a 20 ns largest step stopped with "timestep too small" at node vdd at typical (35.0 us) and slow (42.0 us), and ran at fast. Further `signoff sim` runs of the ringdown deck on the extracted array gave:
+
+| settings | typical | slow | fast |
+|---|---|---|---|
+| reltol 1e-4, 5 ns largest step | ran | ran | ran |
+| reltol 1e-4, 20 ns largest step | stopped by hand | timestep too small at 42.0 us | stopped by hand |
+| reltol 5e-4, 10 ns largest step | ran | stopped by hand | timestep too small at 30.0 us |
+| reltol 1e-4, 5 ns, 20 fF node shunt | ran | ran, but the common-mode check at release failed (6.01 mV) | not run |
+
 ## Fix
 
-The ringdown deck runs with reltol 5e-4 and a 20 ns largest step. At the slow corner this ran in 622 s of one core (`signoff sim signoff/bisphase_bandpass.toml ringdown --corner slow`, schematic array, first OTA) and gave 100.022 kHz, Q 7.7102 and -0.37073 dB, against 100.021 kHz, Q 7.70983 and -0.371258 dB in 1297 s with the old settings, run beside it. That is still over the 8 minutes of the plan, so the run time stays on the pending list.
+The ringdown deck keeps reltol 1e-4 and the 5 ns largest step, which ran at every corner on both the schematic and the extracted array. The extracted array's wiring capacitance adds about 60 % to the run time (about 32 minutes of CPU for one ring-down with seven simulations side by side on 8 cores), so the run time stays on the pending list.
