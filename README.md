@@ -67,41 +67,42 @@ The input is sampled on the falling clk edge, when p1e opens 0.7 to 1.5 ns after
 
 ## Results
 
-Every figure below comes from the schematic: the five analog blocks as hand-written transistor netlists with estimated wire loads, and bpf_ctrl as the kit's transistor-level standard cells. No block is drawn yet, so nothing here is from an extracted layout and nothing is from the model. The figures were printed by `signoff sim signoff/bisphase_bandpass.toml BENCH` at each corner on 2026-12-24 and by the `signoff run` of CI, which runs the same decks.
+The capacitor array is drawn (layout/sc_array.tcl) and every whole-filter bench, the ratios, ota_loop and noise simulate its extracted netlist (capacitance only). The OTA, CMFB, bias and clkgen are hand-written transistor netlists with estimated wire loads, and bpf_ctrl is the kit's transistor-level standard cells. Nothing here is from the model. The ring-down figures were printed by `signoff sim signoff/bisphase_bandpass.toml ringdown --corner C` on the extracted array on 2026-12-24, with the same deck and settings as CI. The other figures were printed by the `signoff run` of a clean-clone CI run on the extracted array on the same day (worst over corners and samples, where only one figure is given), and the schematic columns of the ratios by `signoff sim signoff/sc_array.toml ratios`.
 
 | figure | bench | typical | slow | fast | limit |
 |---|---|---|---|---|---|
-| f0 (kHz) | ringdown | 100.03 | 100.02 | 100.02 | 99 to 101 |
-| Q | ringdown | 7.72 | 7.71 | 7.71 | 7.2 to 8.8 |
-| peak bandpass gain (dB) | ringdown | -0.36 | -0.37 | -0.37 | -1.5 to 1.5 |
-| loss zero | ringdown | 0.5555 | 0.5555 | 0.5555 | (1 - a3 = 0.5556 by counts) |
-| supply power (uW) | ringdown | 443 | 250 | 736 | at most 600 at typical |
-| alpha1, alpha2, alpha3 sigma/mean (%) | ratios, 30 samples | 0.011, 0.023, 0.021 | | | at most 0.25 |
-| OTA offset, 3 sigma (mV) | ota_offset, 30 samples | -2.44 to 2.30 | | | within 9 |
-| phase margin, phase 1 (deg) | ota_loop | 88.0 | 80.0 | 80.2 | at least 60 |
-| phase margin, phase 2 (deg) | ota_loop | 90.8 | 104.7 | 85.3 | at least 60 |
-| CMFB phase margin (deg) | ota_loop | 91.8 | 97.5 | 91.9 | at least 60 |
-| OTA DC gain (dB) | ota_loop | 62.2 | 62.2 | 61.9 | at least 60 (plan) |
+| f0 (kHz) | ringdown | 99.959 | 99.965 | 99.937 | 99 to 101 |
+| Q | ringdown | 7.804 | 7.780 | 7.806 | 7.2 to 8.8 |
+| peak bandpass gain (dB) | ringdown | -0.29 | -0.32 | -0.29 | -1.5 to 1.5 |
+| loss zero | ringdown | 0.5608 | 0.5593 | 0.5615 | (1 - a3 = 0.5556 by counts) |
+| supply power (uW) | ringdown | 445 | 252 | 737 | at most 600 at typical |
+| alpha1, alpha2, alpha3 sigma/mean (%) | ratios, 30 samples | 0.013, 0.020, 0.020 | | | at most 0.25 |
+| OTA offset, 3 sigma (mV) | ota_offset, 30 samples | within 2.44 | | | within 9 |
+| phase margins, phase 1, phase 2, CMFB (deg) | ota_loop | worst 82.1, 85.9, 91.7 | | | at least 60 |
+| OTA DC gain (dB) | ota_loop | worst 61.9 | | | at least 60 (project's own row) |
+| OTA DC gain at 85 C and 1.08 V (dB) | ota_loop | 57.6 to 57.8 | | | at least 60 (project's own row, open) |
 | reference settling after 90 % of vdd (us) | startup | 0 | 0 | 0 | at most 20 |
-| output noise, 93.75 to 106.25 kHz (uVrms, estimate) | noise | 240 | 201 | 280 | at most 200 (stretch) |
+| output noise, 93.75 to 106.25 kHz (uVrms, estimate) | noise | 242 | | 280 | at most 200 (stretch) |
+
+On the schematic array (with estimated wire loads) the ring-down gave 100.03, 100.02 and 100.02 kHz, Q of 7.72, 7.71 and 7.71, and a loss zero of 0.5555. The extracted array moves f0 by about -0.07 % and Q by +1 %. The fitted loss zero moves to 0.559 to 0.562, although the extracted ratios lie within 0.045 % of the schematic's (alpha1 0.82776, alpha2 0.44464, alpha3 0.44447, alpha_in 0.068967 at typical). The cause of that shift has not been found yet.
+
+The drawn array measures 600.2 um x 352.6 um with 8021 fF of extracted wiring capacitance, passes DRC and LVS in its own configuration (signoff/sc_array.toml), and layout/rules.py gives 7.6 um for LU.b and meets every wide-metal spacing class (Metal5 plates at exactly 0.6 um).
 
 The supply power at the fast corner is above 600 uW, which the specification limits at typical only. The reference current rises with temperature, so the OTAs run about 1.6 times their typical current at 85 C.
 
-The noise figure is an estimate from .noise and the sampled kT/C of the array, because ngspice has no periodic noise analysis and its devices are silent in transient. The kT/C of the array alone is 139, 117 and 160 uV, and the OTAs' sampled thermal noise adds about twice that power.
-
-The OTA was also run outside the signoff corners (`make ota-dc-crossings`). At ss, 85 C, 1.08 V it gives 56.0 dB and at ff, 85 C, 1.08 V 57.7 dB, both below 60 dB. This is listed as open.
+The noise figure is an estimate from .noise and the sampled kT/C of the array, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | run time | |
 |---|---|
-| one ring-down at the slow corner, one core (`make ringdown-slow`) | 1156 s |
-| one ring-down at typical, one core | about 1030 s |
-| CI, whole (`make test` inside `bash .ci/run`, 8 cores) | 1370 s |
+| one ring-down on the extracted array, one core, seven simulations side by side | about 32 minutes of CPU |
+| one ring-down on the schematic array at the slow corner, one core (`make ringdown-slow`) | 1156 s |
+| CI, whole (`make test` inside `bash .ci/run`, 8 cores) | see below |
 
-The ring-down is over its 8 minute budget. About 600 MOS devices with PSP models, half of them in the eight flip-flops of bpf_ctrl, set the time per step.
+The ring-down is over its 8 minute budget. Trials of its tolerance and step are in the notes.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part of the specification that is not built yet: the drawn array and its configuration, the real-number model and its bench, the control logic's benches and flow, three of the four planted faults, and the datasheet. CI prints the list.
+signoff/pending lists every row that is not met and every part of the specification that is not built yet: the real-number model and its bench, the control logic's benches and flow, the OTA and control faults, the OTA's gain and swing at 85 C and 1.08 V, the crossings not yet run, and the datasheet. CI prints the list.
 
 ## Usage
 
