@@ -67,7 +67,7 @@ The input is sampled on the falling clk edge, when p1e opens 0.7 to 1.5 ns after
 
 ## Results
 
-The capacitor array is drawn (layout/sc_array.tcl) and every whole-filter bench, the ratios, ota_loop and noise simulate its extracted netlist (capacitance only). The OTA, CMFB, bias and clkgen are hand-written transistor netlists with estimated wire loads, and bpf_ctrl is the kit's transistor-level standard cells. Nothing here is from the model. The ring-down figures were printed by `signoff sim signoff/bisphase_bandpass.toml ringdown --corner C` on the extracted array on 2026-12-24, with the same deck and settings as CI. The other figures were printed by the `signoff run` of a clean-clone CI run on the extracted array on the same day (worst over corners and samples, where only one figure is given), and the schematic columns of the ratios by `signoff sim signoff/sc_array.toml ratios`.
+The capacitor array is drawn (layout/sc_array.tcl) and every whole-filter bench, the ratios, ota_loop and noise simulate its extracted netlist (capacitance only). The OTA, CMFB, bias and clkgen are hand-written transistor netlists with estimated wire loads, and bpf_ctrl is the kit's transistor-level standard cells. Nothing here is from the model. The ring-down figures were printed by `signoff sim signoff/bisphase_bandpass.toml ringdown --corner C` on the extracted array on 2026-12-24, and the clean-clone CI run printed the same figures. The other figures were printed by the `signoff run` of a clean-clone CI run on the extracted array on the same day (worst over corners and samples, where only one figure is given), and the schematic columns of the ratios by `signoff sim signoff/sc_array.toml ratios`.
 
 | figure | bench | typical | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -96,9 +96,9 @@ The noise figure is an estimate from .noise and the sampled kT/C of the array, b
 |---|---|
 | one ring-down on the extracted array, one core, seven simulations side by side | about 32 minutes of CPU |
 | one ring-down on the schematic array at the slow corner, one core (`make ringdown-slow`) | 1156 s |
-| CI, whole (`make test` inside `bash .ci/run`, 8 cores) | see below |
+| CI, whole (`make test` inside `bash .ci/run` on a clean clone, 8 cores) | 2025 s wall, 9425 s user CPU |
 
-The ring-down is over its 8 minute budget. Trials of its tolerance and step are in the notes.
+The ring-down is over its 8 minute budget and CI is over its 30 minute aim on 8 cores. On 2 cores the CPU time above means about 80 minutes. Trials of the ring-down's tolerance and step are in the notes.
 
 ## Open items
 
