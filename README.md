@@ -67,7 +67,7 @@ The input is sampled on the falling clk edge, when p1e opens 0.7 to 1.5 ns after
 
 ## Results
 
-The capacitor array is drawn (layout/sc_array.tcl) and every whole-filter bench, the ratios, ota_loop and noise simulate its extracted netlist (capacitance only). The OTA, CMFB, bias and clkgen are hand-written transistor netlists with estimated wire loads, and bpf_ctrl is the kit's transistor-level standard cells. Nothing here is from the model. The ring-down figures were printed by `signoff sim signoff/bisphase_bandpass.toml ringdown --corner C` on the extracted array on 2026-12-24, and the clean-clone CI run printed the same figures. The other figures were printed by the `signoff run` of a clean-clone CI run on the extracted array on the same day (worst over corners and samples, where only one figure is given), and the schematic columns of the ratios by `signoff sim signoff/sc_array.toml ratios`.
+The capacitor array is drawn (layout/sc_array.tcl) and every whole-filter bench, the ratios, ota_loop and noise simulate its extracted netlist (capacitance only). The OTA, CMFB, bias and clkgen are hand-written transistor netlists with estimated wire loads, and bpf_ctrl is the kit's transistor-level standard cells. Nothing here is from the model. The ring-down figures were printed by `signoff sim signoff/bisphase_bandpass.toml ringdown --corner C` on the extracted array on 2026-12-24, and the clean-clone CI run printed the same figures. The other figures were printed by the `signoff run` of a clean-clone CI run on the extracted array on the same day (worst over corners and samples, where only one figure is given), except the noise at typical, which `signoff sim signoff/bisphase_bandpass.toml noise --corner typical` printed on the extracted array. The extracted ratios quoted below were printed by `signoff sim signoff/sc_array.toml ratios --corner typical --samples 0`.
 
 | figure | bench | typical | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The capacitor array is drawn (layout/sc_array.tcl) and every whole-filter bench,
 | OTA DC gain (dB) | ota_loop | worst 61.9 | | | at least 60 (project's own row) |
 | OTA DC gain at 85 C and 1.08 V (dB) | ota_loop | 57.6 to 57.8 | | | at least 60 (project's own row, open) |
 | reference settling after 90 % of vdd (us) | startup | 0 | 0 | 0 | at most 20 |
-| output noise, 93.75 to 106.25 kHz (uVrms, estimate) | noise | 242 | | 280 | at most 200 (stretch) |
+| output noise, 93.75 to 106.25 kHz (uVrms, estimate) | noise | 242 | 201 | 280 | at most 200 (stretch) |
 
 On the schematic array (with estimated wire loads) the ring-down gave 100.03, 100.02 and 100.02 kHz, Q of 7.72, 7.71 and 7.71, and a loss zero of 0.5555. The extracted array moves f0 by about -0.07 % and Q by +1 %. The fitted loss zero moves to 0.559 to 0.562, although the extracted ratios lie within 0.045 % of the schematic's (alpha1 0.82776, alpha2 0.44464, alpha3 0.44447, alpha_in 0.068967 at typical). The cause of that shift has not been found yet.
 

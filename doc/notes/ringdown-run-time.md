@@ -37,4 +37,4 @@ With the extracted array the relaxed settings did not hold. In the CI run on the
 
 ## Fix
 
-The ringdown deck keeps reltol 1e-4 and the 5 ns largest step, which ran at every corner on both the schematic and the extracted array. The extracted array's wiring capacitance adds about 60 % to the run time (about 32 minutes of CPU for one ring-down with seven simulations side by side on 8 cores), so the run time stays on the pending list.
+The ringdown deck keeps reltol 1e-4 and the 5 ns largest step, which ran at every corner on both the schematic and the extracted array. On the extracted array one ring-down took about 32 minutes of CPU with seven simulations side by side on 8 cores, against about 20 minutes on the schematic array with four side by side, so the run time stays on the pending list.
