@@ -27,6 +27,12 @@ xcmfb outp outn cmc vcm vbcm p1 p1b p2 p2b vdd 0 cmfb
 xloadp outp 0 cap_cmim w=25u l=25u
 xloadn outn 0 cap_cmim w=25u l=25u
 
+* the operating point has no dc path on cmc and starts the clock generator between its two
+* phases, so Newton can fail on some mismatch draws at ss and -40 C. The nodeset places the
+* outputs, cmc and phase 2 where the first clock edge finds them.
+.nodeset v(outp)={vcm} v(outn)={vcm} v(cmc)=0.4
+.nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0 v(p2e)={vdd} v(p2eb)=0
+
 .control
 save v(outp) v(outn) v(vcm)
 tran 2n 24u

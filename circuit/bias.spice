@@ -2,7 +2,7 @@
 
 .subckt bias vbn vbp vbcn vbcp vbcm vdd vss
 
-* core, 10 uA a branch, each device a replica of its ota counterpart
+* core, 7.2 uA a branch at typical, each device a replica of its ota counterpart
 xm3 top1 vbp vdd vdd sg13_lv_pmos w=48u l=2u ng=2 as=16.3p ad=9.12p ps=97.36u pd=48.76u
 xm3c vbn vbcp top1 vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xm1 vbn vbn vss vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
@@ -14,9 +14,13 @@ xm2a deg vbn src vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=
 xm2b deg vbn src vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
 xm2d deg vbn src vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
 xm2e deg vbn src vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
-xr src vss vss rppd w=1u l=25u b=0
+* silicided poly, because its +3100 ppm/K offsets the weak-inversion law of the core. The
+* branch currents then stay within 0.75 to 1.35 times typical over the corners instead of 0.6
+* to 1.55 times, which keeps the 85 C saturation voltages inside a 1.08 V output stack.
+* 8.3 kohm keeps the slow corner's current where the settling budget puts it
+xr src vss vss rsil w=0.5u l=60u b=9
 
-* cascode gate references, 5 uA each
+* cascode gate references, 3.6 uA each
 xpbn top3 vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xpbnc vbcn vbcp top3 vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xdbcn vbcn vbcn vss vss sg13_lv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -24,7 +28,7 @@ xdbcn vbcn vbcn vss vss sg13_lv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u p
 xdbcp vbcp vbcp vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xnbp vbcp vbn vss vss sg13_lv_nmos w=15u l=6u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
-* cmc reference, 10 uA into a replica of the cmc-gated sink
+* cmc reference, 7.2 uA into a replica of the cmc-gated sink
 xpcm top4 vbp vdd vdd sg13_lv_pmos w=48u l=2u ng=2 as=16.3p ad=9.12p ps=97.36u pd=48.76u
 xpcmc vbcm vbcp top4 vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xdcm vbcm vbcm vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u

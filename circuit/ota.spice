@@ -7,22 +7,47 @@
 xinp foldn inp tail vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 xinn foldp inn tail vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 
-* tail, 80 uA
+* tail, 60 uA at typical
 * every vbn device uses 15 um fingers because the model's current per width changes with finger width
 xtail tail vbn vss vss sg13_lv_nmos w=240u l=6u ng=16 as=50.1p ad=45.6p ps=276.7u pd=246.1u
 
-* top sources, 80 uA each, wide for a low saturation voltage at 85 C
+* top sources, 60 uA each, wide for a low saturation voltage at 85 C
 xtopp foldp vbp vdd vdd sg13_lv_pmos w=384u l=2u ng=16 as=80.2p ad=73p ps=438.7u pd=390.1u
 xtopn foldn vbp vdd vdd sg13_lv_pmos w=384u l=2u ng=16 as=80.2p ad=73p ps=438.7u pd=390.1u
 
-* cascodes, 40 uA each
+* cascodes, 30 uA each
 xpcp outp vbcp foldp vdd sg13_lv_pmos w=128u l=1u ng=8 as=29.1p ad=24.3p ps=163.6u pd=131u
 xpcn outn vbcp foldn vdd sg13_lv_pmos w=128u l=1u ng=8 as=29.1p ad=24.3p ps=163.6u pd=131u
-xncp outp vbcn sinkp vss sg13_lv_nmos w=120u l=3u ng=4 as=31.8p ad=22.8p ps=182.1u pd=121.5u
-xncn outn vbcn sinkn vss sg13_lv_nmos w=120u l=3u ng=4 as=31.8p ad=22.8p ps=182.1u pd=121.5u
 
-* sinks, 30 uA on vbn and 10 uA on cmc
-* long sinks and cascodes because the lv nmos reaches only about 30 in gm/gds
+* regulated nmos cascodes
+* the lv nmos stops near 33 in gm/gds at any length, so each cascode gate is driven by its own
+* amplifier that holds the sink drain on sinkref. With about 20 of amplifier gain the cascode
+* can be short, so the amplifier drives only a small gate.
+xncp outp gatep sinkp vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xncn outn gaten sinkn vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+
+* sink drain reference, 3.6 uA at typical
+* a follower at the current density of a 30 um x 3 um cascode finger puts sinkref where a plain
+* vbcn cascode would hold the sink drain, so the sink keeps its saturation margin at every corner
+xsfol vdd vbcn sinkref vss sg13_lv_nmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xssnk sinkref vbn vss vss sg13_lv_nmos w=15u l=6u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+
+* cascode amplifiers, 4 uA each
+* pmos inputs because the sink drains sit 0.14 to 0.25 V above vss
+xbtp boostp vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xbip gatep sinkp boostp vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xbrp mirrorp sinkref boostp vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xbdp mirrorp mirrorp vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbop gatep mirrorp vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+xbtn boostn vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xbin gaten sinkn boostn vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xbrn mirrorn sinkref boostn vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xbdn mirrorn mirrorn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbon gaten mirrorn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* sinks, 22 uA on vbn and 8 uA on cmc
+* long sinks because the lv nmos reaches only about 30 in gm/gds
 * the cmc share is small and short so that its gate capacitance stays below the sense capacitors
 xsbp sinkp vbn vss vss sg13_lv_nmos w=90u l=6u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u
 xscp sinkp cmc vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -36,5 +61,8 @@ xcwop outp vss cparasitic c=30f
 xcwon outn vss cparasitic c=30f
 xcwt tail vss cparasitic c=10f
 xcwc cmc vss cparasitic c=15f
+xcwgp gatep vss cparasitic c=10f
+xcwgn gaten vss cparasitic c=10f
+xcwr sinkref vss cparasitic c=10f
 
 .ends ota

@@ -4,8 +4,10 @@ PDK_ROOT ?= /opt/pdk
 OTA_DC_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OTA_DC_DIR := build/ota_dc_crossings
 
-# crossings outside the signoff corners: name, process, passives, temperature, supply
-OTA_DC_CROSSINGS := ss_85c_1v08:ss:bcs:85:1.08 ff_85c_1v08:ff:bcs:85:1.08
+# the signoff corners and the hot, low-supply crossings: name, process, passives, temperature, supply
+OTA_DC_CROSSINGS := typical:tt:typ:27:1.2 slow:ss:wcs:-40:1.08 fast:ff:bcs:85:1.32 \
+  ss_85c_1v08:ss:wcs:85:1.08 ss_bcs_85c_1v08:ss:bcs:85:1.08 \
+  ff_85c_1v08:ff:bcs:85:1.08 ff_wcs_85c_1v08:ff:wcs:85:1.08
 
 ota-dc-crossings: benches/ota_dc.sp circuit/ota.spice circuit/cmfb.spice circuit/bias.spice
 	@mkdir -p $(OTA_DC_DIR)
