@@ -68,19 +68,25 @@ def sample_record(wave, vdd):
     return instants, output, drive
 
 
-def settled_at_release(wave, vdd, release):
+def settled_at_release(wave, instants, release):
     """Bias and both output common modes hold their final values when the integrators start."""
+    before = instants[instants < release]
+    if len(before) == 0:
+        raise FitError("no clock sample before the release")
+    moments = np.array([before[-1], instants[-1]])
+
+    # once a clock, at the bandpass sample instant, because the common modes step with the phases
     time = wave["time"]
     checks = {"v(xdut.vbn)": SETTLED_BIAS_V, "v(xdut.vbp)": SETTLED_BIAS_V}
     for name, limit in checks.items():
-        drift = abs(np.interp(release, time, wave[name]) - wave[name][-1])
-        if drift > limit:
-            raise FitError(f"{name} moves {drift * 1e3:.2f} mV after the release")
+        start, end = np.interp(moments, time, wave[name])
+        if abs(start - end) > limit:
+            raise FitError(f"{name} moves {abs(start - end) * 1e3:.2f} mV after the release")
     for stage in ("bp", "lp"):
         common = (wave[f"v({stage}_p)"] + wave[f"v({stage}_n)"]) / 2
-        drift = abs(np.interp(release, time, common) - common[-1])
-        if drift > SETTLED_CM_V:
-            raise FitError(f"{stage} common mode moves {drift * 1e3:.2f} mV after the release")
+        start, end = np.interp(moments, time, common)
+        if abs(start - end) > SETTLED_CM_V:
+            raise FitError(f"{stage} common mode moves {abs(start - end) * 1e3:.2f} mV after the release")
 
 
 def ringdown(wave, vdd):
@@ -98,7 +104,7 @@ def ringdown(wave, vdd):
     stop = start + RECORD_CYCLES + 2
     if stop > len(output):
         raise FitError("the record ends before 100 us of ring-down")
-    settled_at_release(wave, vdd, release)
+    settled_at_release(wave, instants, release)
     result = figures(arx_fit(output[start:stop], drive[start:stop]))
     window = (time >= instants[start]) & (time <= instants[stop - 1])
     current = np.trapezoid(wave["i(vdd)"][window], time[window]) / np.ptp(time[window])

@@ -94,7 +94,8 @@ def test_silent_record_gives_no_figure():
         ringdown.arx_fit(np.zeros(50), np.zeros(50))
 
 
-def write_wave(path, vdd=1.2, release_us=20.5, pulse_us=30.0, sign=1.0, bias_drift=0.0):
+def write_wave(path, vdd=1.2, release_us=20.5, pulse_us=30.0, sign=1.0, bias_drift=0.0,
+               spike=None, drift=None):
     step = 10e-9
     time = np.arange(0, 140e-6, step)
     clock = np.where((time % 1e-6) < 0.5e-6, vdd, 0.0)
@@ -106,10 +107,17 @@ def write_wave(path, vdd=1.2, release_us=20.5, pulse_us=30.0, sign=1.0, bias_dri
     output = sign * samples[cycle]
     rst = np.where(time < release_us * 1e-6, vdd, 0.0)
     vbn = 0.5 + bias_drift * np.exp(-time / 5e-6)
+
+    # common mode per stage: a step in the first 100 ns of each phase 1, or a slow settling
+    common = {"bp": 0.6 + 0 * time, "lp": 0.6 + 0 * time}
+    for stage, height in (spike or {}).items():
+        common[stage] = common[stage] + np.where((time % 1e-6) < 0.1e-6, height, 0.0)
+    for stage, height in (drift or {}).items():
+        common[stage] = common[stage] + height * np.exp(-time / 40e-6)
     columns = {
         "time": time, "v(clk)": clock, "v(in_p)": 0.6 + drive / 2, "v(in_n)": 0.6 - drive / 2,
-        "v(bp_p)": 0.6 + output / 2, "v(bp_n)": 0.6 - output / 2, "v(lp_p)": 0.6 + 0 * time,
-        "v(lp_n)": 0.6 + 0 * time, "v(xdut.rst)": rst, "v(xdut.vbn)": vbn,
+        "v(bp_p)": common["bp"] + output / 2, "v(bp_n)": common["bp"] - output / 2,
+        "v(lp_p)": common["lp"], "v(lp_n)": common["lp"], "v(xdut.rst)": rst, "v(xdut.vbn)": vbn,
         "v(xdut.vbp)": 0.7 + 0 * time, "i(vdd)": -350e-6 + 0 * time,
     }
     with open(path, "w") as handle:
@@ -148,6 +156,34 @@ def test_unsettled_bias_gives_no_figure(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+@pytest.mark.parametrize("stage", ["bp", "lp"])
+def test_common_mode_step_within_a_phase_is_not_drift(tmp_path, stage):
+    # the release at 20.05 us falls in a 20 mV step that every phase 1 starts with
+    write_wave(tmp_path / "ringdown.dat", release_us=20.05, spike={stage: 0.02})
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["f0_khz"]) == pytest.approx(expected()[0], rel=1e-4)
+
+
+@pytest.mark.parametrize("drifts", [{"bp": 0.04, "lp": 0.0}, {"bp": 0.0, "lp": 0.04}])
+def test_settling_common_mode_gives_no_figure(tmp_path, drifts):
+    # 40 mV decaying with 40 us leaves about 24 mV at the release, 1.2 mV at the end
+    write_wave(tmp_path / "ringdown.dat", drift=drifts)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    stage = "bp" if drifts["bp"] else "lp"
+    assert f"{stage} common mode moves" in done.stderr
+
+
+def test_common_mode_just_within_check(tmp_path):
+    # 6 mV decaying with 40 us: 3.6 mV at the last sample before the release, 0.2 mV at the end
+    write_wave(tmp_path / "ringdown.dat", drift={"bp": 0.006})
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
 
 
 def test_pulse_before_release_gives_no_figure(tmp_path):
