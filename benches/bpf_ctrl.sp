@@ -2,7 +2,9 @@ reset release through bpf_ctrl and clkgen from power-up
 
 .include ../build/bpf_ctrl/bpf_ctrl.spice
 .include ../circuit/clkgen.spice
-.options num_threads=1 method=gear reltol=1e-4
+* 10 fF on every node, as in the ring-down: the kit's flip-flops leave floating stack nodes that
+* stall newton on clock edges at 85 C and 1.08 V
+.options num_threads=1 method=gear reltol=1e-4 cshunt=1e-14
 
 .subckt gate_load_n g vcm vss width=170u
 xm vcm g vcm vss sg13_lv_nmos w={width} l=0.13u ng=20 as={0.18u*width} ad={0.18u*width} ps={1.1*width} pd={1.1*width}

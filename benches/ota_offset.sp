@@ -4,7 +4,9 @@ ota offset in unity feedback with cmfb, bias and clock generator
 .include ../circuit/cmfb.spice
 .include ../circuit/bias.spice
 .include ../circuit/clkgen.spice
-.options num_threads=1 method=gear reltol=1e-4
+* the stack and delay nodes of the clock generator carry no wire load, and Newton fails on
+* them at some phase releases at ff and 85 C. cshunt gives every node 10 fF, as in the ring-down.
+.options num_threads=1 method=gear reltol=1e-4 cshunt=1e-14
 
 vsupply vdd 0 {vdd}
 vref vcm_source 0 {vcm}
@@ -38,6 +40,12 @@ save v(outp) v(outn) v(vcm)
 tran 2n 24u
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2 - v(vcm)
+
+* a transient that stopped early keeps its rows, and linearize would stretch them to 24 us
+set finished = 0
+if time[length(time) - 1] > 23.99e-6
+  set finished = 1
+end
 linearize vod vocm
 
 * last 4 us of the uniform 2 ns grid
@@ -45,8 +53,8 @@ let offset = mean(vod[10000,12000])
 let cmerror = mean(vocm[10000,12000])
 let cmspread = maximum(vocm[10000,12000]) - minimum(vocm[10000,12000])
 
-* no figure unless the common-mode loop has settled near vcm
-if (abs(cmerror) < 0.05) & (cmspread < 0.02)
+* no figure unless the transient reached its end and the common-mode loop settled near vcm
+if $finished & (abs(cmerror) < 0.05) & (cmspread < 0.02)
   let offset_mv = offset*1000
   echo "offset_mv = $&offset_mv"
 end

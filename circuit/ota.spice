@@ -39,20 +39,26 @@ xbip gatep sinkp boostp vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.
 xbrp mirrorp sinkref boostp vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xbdp mirrorp mirrorp vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbop gatep mirrorp vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* about 40 fF on the cascode gate takes the local loop from 56 to 40 MHz and 57 to 63 deg,
+* still above the 27 MHz crossing of the main loops
+xccp gatep vss cap_cmim w=5u l=5u
 
 xbtn boostn vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xbin gaten sinkn boostn vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xbrn mirrorn sinkref boostn vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xbdn mirrorn mirrorn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbon gaten mirrorn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xccn gaten vss cap_cmim w=5u l=5u
 
-* sinks, 22 uA on vbn and 8 uA on cmc
-* long sinks because the lv nmos reaches only about 30 in gm/gds
-* the cmc share is small and short so that its gate capacitance stays below the sense capacitors
-xsbp sinkp vbn vss vss sg13_lv_nmos w=90u l=6u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u
-xscp sinkp cmc vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xsbn sinkn vbn vss vss sg13_lv_nmos w=90u l=6u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u
-xscn sinkn cmc vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* sinks, 15 uA on vbn and 15 uA on cmc
+* long vbn sinks because the lv nmos reaches only about 30 in gm/gds
+* the cmc share carries half the sink current, because every current error between the ota
+* and the bias replicas moves the output common mode by that error over the gm of this share.
+* Its gate area is still a tenth of the sense capacitors'.
+xsbp sinkp vbn vss vss sg13_lv_nmos w=60u l=6u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
+xscp sinkp cmc vss vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsbn sinkn vbn vss vss sg13_lv_nmos w=60u l=6u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
+xscn sinkn cmc vss vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * wire loads
 xcwfp foldp vss cparasitic c=20f

@@ -27,12 +27,12 @@ First review
      - One unit of C_A opened on one half moves f0, Q and gain only inside their rows, and a schematic fault never reaches the extracted benches.
      - That fault is dropped. The circuit faults are a start-up branch that can never conduct (row startup) and an OTA sink cascode gated by vbn instead of vbcn (row q, and the gain the model reads).
      - the two circuit faults, and a model run with the OTA fault applied
-     - start-up fault planted: with it the startup row prints nothing at typical and slow. At fast (ff, 85 C) junction leakage starts the core within 4.2 us, so the row still passes there. The OTA fault is pending.
+     - both faults planted and caught. With the start-up fault the startup row prints nothing at typical and slow. At fast (ff, 85 C) junction leakage starts the core within 4.2 us, so the row still passes there. With the OTA fault ota_loop prints 29.8, 23.1 and 32.4 dB at typical, slow and fast, and ota_gain fails on those figures. The model run is pending with the model.
    * - R3
      - medium
      - With rst_n wired straight to the clock generator, the integrators started on a raw edge before the reference and the CMFB loops had settled.
      - bpf_ctrl synchronises the release and holds the integrators for 32 cycles. It is mapped to kit standard cells and simulated at transistor level in every whole-filter testbench.
-     - ringdown testbench, with rst_n released in mid phase and a check that vbn, vbp and both output common modes hold their final values (within 2 mV and 5 mV) when rst falls; the fit prints nothing otherwise
+     - ringdown testbench, with rst_n released in mid phase and a check that vbn, vbp and both output common modes hold their final values (within 2 mV and 5 mV) at the last sample before rst falls, sampled once a clock; the fit prints nothing otherwise
      - built
    * - R4
      - high
@@ -63,7 +63,7 @@ First review
      - The Q loss from finite OTA gain was taken twice too large, so the 70 dB gain target was 10 dB too high.
      - Q is 7.82 at 70 dB and 7.68 at 60 dB. The OTA must give at least 60 dB at every corner over the swing.
      - ota_loop prints dc_gain_db, and the q row
-     - met: dc_gain_db is 62.2, 62.2 and 61.9 dB at typical, slow and fast, and the q row is met at all three corners (7.72, 7.71 and 7.71).
+     - met: with the regulated-cascode OTA dc_gain_db is 69.8, 67.8 and 70.6 dB at typical, slow and fast, and Q on the extracted array is 7.92, 7.87 and 7.93.
    * - R9
      - low
      - "Valid in phase 1" misled a next stage, because the emptied sampling capacitors pull the outputs down early in phase 1.
@@ -123,7 +123,7 @@ Raised after the first whole filter ran, against the changed plan for the layout
      - The OTA fault had no row that could fail. At 46 dB of gain f0 moves 0.5 % in the transistors and the model alike, and a fault on row q would rerun the ring-down at every corner.
      - The project's own row ota_gain on ota_loop's dc_gain_db (at least 60 dB) at every corner, which the fault fails. A recorded model run with the fault shows the model's Q move.
      - fault ota_cascode on row ota_gain, and the model run
-     - fault planted (see D1 for the gain it prints); the model run is pending with the model
+     - fault planted and caught: ota_loop prints 29.8, 23.1 and 32.4 dB at typical, slow and fast with it (the testbench now prints its gain at any operating point and the common-mode error as the row ota_common_mode); the model run is pending with the model
    * - L4
      - low
      - Top-plate straps of different branches can never be kept apart in bank A, and the rule guarded the wrong neighbours. What matters is coupling to a driven net (10 fF to oa adds 0.09 % to C_A).

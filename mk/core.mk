@@ -12,7 +12,8 @@ OTA_DC_CROSSINGS := typical:tt:typ:27:1.2 slow:ss:wcs:-40:1.08 fast:ff:bcs:85:1.
 ota-dc-crossings: benches/ota_dc.sp circuit/ota.spice circuit/cmfb.spice circuit/bias.spice
 	@mkdir -p $(OTA_DC_DIR)
 	@rm -f $(OTA_DC_DIR)/summary.txt
-	@for crossing in $(OTA_DC_CROSSINGS); do \
+	@failed=""; \
+	for crossing in $(OTA_DC_CROSSINGS); do \
 	  set -- $$(echo $$crossing | tr : " "); \
 	  dir=$(OTA_DC_DIR)/$$1; mkdir -p $$dir; \
 	  { head -n 1 benches/ota_dc.sp; \
@@ -27,7 +28,11 @@ ota-dc-crossings: benches/ota_dc.sp circuit/ota.spice circuit/cmfb.spice circuit
 	    tail -n +2 benches/ota_dc.sp | grep -v "^\.include \.\./circuit/"; \
 	  } > $$dir/run.sp; \
 	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
-	  (cd $$dir && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1) || exit 1; \
-	  grep -E "^[a-z_]+ = [-+0-9.eE]+$$" $$dir/run.log | sed "s/^/$$1 /" >> $(OTA_DC_DIR)/summary.txt; \
-	done
-	@cat $(OTA_DC_DIR)/summary.txt
+	  figures=""; \
+	  if (cd $$dir && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1); then \
+	    figures=$$(grep -E "^[a-z_]+ = [-+0-9.eE]+$$" $$dir/run.log | sed "s/ = /=/" | paste -sd " "); \
+	  else failed="$$failed $$1"; fi; \
+	  echo "$$1 $${figures:-no figure}" >> $(OTA_DC_DIR)/summary.txt; \
+	done; \
+	cat $(OTA_DC_DIR)/summary.txt; \
+	if [ -n "$$failed" ]; then echo "ngspice failed at:$$failed" >&2; exit 1; fi

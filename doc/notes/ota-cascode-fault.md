@@ -12,14 +12,16 @@ The common-mode check was folded into the printing of every figure. The testbenc
 
 ## Gains with the fault
 
-`signoff sim signoff/bisphase_bandpass.toml ota_loop --corner typical,slow,fast` on a copy of the checkout with the patch applied (schematic OTA, CMFB and bias, extracted sc_array).
+`signoff sim signoff/bisphase_bandpass.toml ota_loop --corner typical,slow,fast` on a copy of the checkout with the patch applied (schematic OTA, CMFB and bias, extracted sc_array), with the sinks split evenly between vbn and cmc.
 
 | corner | dc_gain_db | cm_error_mv | dc_gain_db at 85 C, 1.08 V |
 |---|---|---|---|
-| typical | 30.4 | 81.7 | 30.7 |
-| slow | 24.8 | 98.9 | 29.0 |
-| fast | 32.9 | 58.2 | 32.3 |
+| typical | 29.8 | 49.8 | 30.3 |
+| slow | 23.1 | 62.7 | 28.4 |
+| fast | 32.4 | 33.8 | 32.0 |
 
-Without the fault the same run gives 69.8, 67.7 and 70.8 dB, and 65.5, 65.5 and 65.2 dB at 85 C and 1.08 V, with common-mode errors of 5.4, 22.8 and 16.2 mV.
+At typical and fast the common-mode error stays inside 50 mV, so only the gain catches the fault there. Without the fault the same OTA gives 69.8, 67.8 and 70.6 dB, and 65.4, 65.4 and 64.9 dB at 85 C and 1.08 V, with common-mode errors of 3.7, 13.7 and 7.7 mV.
+
+With the earlier sinks (8 of 30 uA on cmc) the fault gave 30.4, 24.8 and 32.9 dB and common-mode errors of 82, 99 and 58 mV.
 
 A variant with the sinkref follower's gate on vbn gave 59.4 dB at typical, too close to the row to serve as a planted fault.

@@ -22,17 +22,19 @@ The resistor was sized so that the slow corner keeps the current that the settli
 
 ## Results
 
-Peak gain and the single-ended swing over which the gain stays at 60 dB or more, from `make ota-dc-crossings` on the schematic (the ota_dc part of `make crossings`).
+Peak gain and the single-ended swing over which the gain stays at 60 dB or more, from the ota_dc part of `make crossings` on the schematic, with the regulated cascodes, the rsil reference and the sinks split evenly between vbn and cmc (the split is described in the note on the ring-down's common-mode step).
 
 | case | process | temperature | supply | passives | peak gain | swing at 60 dB |
 |---|---|---|---|---|---|---|
-| typical | tt | 27 C | 1.20 V | typ | 70.9 dB | 0.301 V |
-| slow | ss | -40 C | 1.08 V | wcs | 68.3 dB | 0.222 V |
-| fast | ff | 85 C | 1.32 V | bcs | 72.2 dB | 0.322 V |
-| ss_85c_1v08 | ss | 85 C | 1.08 V | wcs | 66.3 dB | 0.148 V |
-| ss_bcs_85c_1v08 | ss | 85 C | 1.08 V | bcs | 64.0 dB | 0.102 V |
-| ff_85c_1v08 | ff | 85 C | 1.08 V | bcs | 65.5 dB | 0.132 V |
-| ff_wcs_85c_1v08 | ff | 85 C | 1.08 V | wcs | 67.9 dB | 0.175 V |
+| typical | tt | 27 C | 1.20 V | typ | 70.8 dB | 0.302 V |
+| slow | ss | -40 C | 1.08 V | wcs | 68.5 dB | 0.233 V |
+| fast | ff | 85 C | 1.32 V | bcs | 71.9 dB | 0.328 V |
+| ss_85c_1v08 | ss | 85 C | 1.08 V | wcs | 66.3 dB | 0.149 V |
+| ss_bcs_85c_1v08 | ss | 85 C | 1.08 V | bcs | 64.0 dB | 0.105 V |
+| ff_85c_1v08 | ff | 85 C | 1.08 V | bcs | 65.2 dB | 0.122 V |
+| ff_wcs_85c_1v08 | ff | 85 C | 1.08 V | wcs | 67.5 dB | 0.164 V |
+
+Before the split of the sinks the same cases gave 70.9, 68.3, 72.2, 66.3, 64.0, 65.5 and 67.9 dB, and 0.301, 0.222, 0.322, 0.148, 0.102, 0.132 and 0.175 V.
 
 The gain at the operating point now holds 60 dB everywhere, but the 0.15 V swing is still missed at 85 C and 1.08 V. The output high point is the limit. At 0.75 V only 0.33 V is left for the top PMOS and its cascode, whose saturation voltages are 0.159 V and 0.152 V there, so the cascode leaves saturation about 0.1 V above vcm. The CMFB forces both outputs to move together, so the differential gain follows the weaker side and not the mean of both.
 
