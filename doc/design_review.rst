@@ -39,7 +39,7 @@ First review
      - Headroom and settling were budgeted at the easy corner. At ss, 85 C, 1.08 V the first output stack left 0.56 V against a 0.70 V peak, and slow-corner settling left out slewing.
      - Output stack sized for 0.10 V saturation at typical and at most 0.165 V at 85 C, cascode branches at half the tail, settling budgeted per phase at one slow corner.
      - OTA DC transfer at ss, 85 C, 1.08 V and ff, 85 C, 1.08 V (make ota-dc-crossings, result in the notes), and the ringdown rows at every corner
-     - open: 56.0 dB at ss, 85 C, 1.08 V and 57.7 dB at ff, 85 C, 1.08 V against 60 dB (listed as pending). The three signoff corners give 62.3, 62.3 and 62.0 dB.
+     - gain met, swing open: the OTA with regulated NMOS cascodes and an rsil reference (see D1) gives 64.9 to 65.4 dB at the operating point at 85 C and 1.08 V and 63.8 dB with ss devices and bcs passives. Its 60 dB swing there is 0.105 to 0.149 V at three of four cases against 0.15 V (listed as pending with five recorded attempts).
    * - R5
      - medium
      - A reference that never starts leaks picoamps and drifts slowly, so a settle time taken against its own final value passes.
@@ -145,12 +145,70 @@ Raised after the first whole filter ran, against the changed plan for the layout
    * - D1
      - medium
      - The OTA gives 56.0 dB at ss, 85 C, 1.08 V and 57.7 dB at ff, 85 C, 1.08 V against 60 dB, because the constant-gm reference raises the branch currents about 1.5 times hot and the saturation voltages eat the 1.08 V stack.
-     - A mend with regulated NMOS cascodes and a reference on rsil (flatter current over temperature) gives 65.2 to 65.6 dB at the operating point at 85 C and 1.08 V on every process, but its 60 dB swing there is 0.10 to 0.15 V, and it has not been run in the whole filter at every corner. The product keeps the first OTA until it has.
-     - rows ota_gain (every corner) and ota_gain_hot_low_supply (85 C, 1.08 V), and the crossing ring-downs
-     - open: ota_gain_hot_low_supply is on the pending list
+     - Regulated NMOS cascodes, each driven by a small PMOS-input amplifier that holds the sink drain on a replica of the old cascode source, and a reference on rsil whose temperature coefficient keeps the branch currents within 0.75 to 1.35 times typical. The sinks are split evenly between vbn and cmc (see M2 below and the note on the ring-down's common-mode step).
+     - rows ota_gain (every corner) and ota_gain_hot_low_supply (85 C, 1.08 V), make crossings, and the crossing ring-downs
+     - fixed for the gain: 67.8 to 70.6 dB at the corners and 64.9 to 65.4 dB at 85 C and 1.08 V. The ring-down at ss and ff, 85 C, 1.08 V gives f0 99.99 and 99.97 kHz and Q 7.86 and 7.85 on the extracted array. The swing stays open (R4).
    * - D3
      - medium
      - At the slow corner the offset bench stops at its initial point for seeds 18 and 22, so two samples give no figure, and the row runs at typical only.
-     - Node sets at the bench's operating point let every slow seed start with the mended OTA, but one fast seed still stops in mid transient.
-     - 30-seed offset runs at slow and fast (make target)
-     - open: on the pending list
+     - Node sets at the bench's operating point let every slow seed start. Two fast seeds stopped in mid transient on an undamped node of the clock generator, and the bench now carries the 10 fF node shunt of the ring-down and prints nothing for a transient that stopped early.
+     - make offset-corners, 30 seeds at typical, slow and fast
+     - fixed: 30 of 30 seeds at each corner, 3 sigma within -2.46, -2.48 and -2.47 mV
+
+Review of the changed OTA and bias
+----------------------------------
+
+Raised against the plan as changed by the regulated NMOS cascodes, the rsil reference, the even split of the sinks, the common-mode row and the ring-down's sampled settling check, by a reviewer who had only the specification and the changed plan. Figures marked as estimates are the reviewer's hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - M1
+     - medium
+     - Each cascode amplifier closes a loop of its own, and no bench shows its stability, which the specification asks of every feedback amplifier. Estimated crossing near 31 MHz.
+     - The loop was broken at the outp cascode gate of both OTAs (voltage and current injection). It crossed at about 56 MHz with 57.4 to 60.1 deg of margin, so each amplifier output now carries a 5 um x 5 um cap_cmim, which gives 63.1 to 66.8 deg at about 30 to 42 MHz, above the 27 MHz crossing of the main loops.
+     - row cascode_pm (benches/cascode_loop.py) at every corner, and the same bench at 85 C, 1.08 V (note on the cascode loop)
+     - fixed: 64.5, 65.1 and 63.2 deg at typical, slow and fast, 63.6 to 66.8 deg at 85 C and 1.08 V, 57.9 deg at typical without the capacitors
+   * - M2
+     - low
+     - The common-mode row at 50 mV is looser than the swing it protects: at ss, 85 C, 1.08 V only 0.10 V of swing is left at 60 dB.
+     - The row ota_common_mode now allows 25 mV. The sinks' even split halved the error, to 13.7 mV at worst (slow).
+     - row ota_common_mode at every corner, and make crossings
+     - fixed: 3.7, 13.7 and 7.7 mV at typical, slow and fast
+   * - M3
+     - low
+     - The OTA fault must still move a figure of the model, and the changed plan named only ota_gain.
+     - The recorded model run with the fault stays planned with the model.
+     - model run with tests/faults/ota_cascode.patch
+     - pending with the model
+   * - M4
+     - low
+     - The noise paragraph of the plan (an OTA noise factor adding 50 % in power) gives 196 uVrms and not the 240 uVrms it states. Estimated 203 uVrms at fast with the new devices.
+     - None in the design: the noise testbench measures the OTA share from .noise instead of the factor.
+     - noise testbench at every corner (stretch row)
+     - open (stretch): the testbench gives about twice the kT/C power from the OTAs
+   * - M5
+     - low
+     - The changed plan did not say what the ring-down does when its settling check fails, and a common-mode loop that settled only within each phase would look the same at both sampling instants.
+     - The ring-down prints no figure and exits non-zero when the check fails, so every ring-down row fails. Settling within a phase is what the fitted f0, Q and gain measure.
+     - unit tests of benches/ringdown.py (a step inside the phase passes, a settling common mode on either output fails), ringdown rows
+     - built
+   * - M6
+     - low
+     - With a current-constant reference the worst settling moves to 85 C with wcs passives. Estimated 435 ns for OTA A in phase 2 against about 470 ns.
+     - None beyond the run: the ring-down at ss, 85 C, 1.08 V with wcs passives gives Q 7.86, 0.2 % from the slow corner's figure.
+     - crossing ring-downs
+     - met
+   * - M7
+     - medium
+     - The cascode amplifier's output cannot rise far above its PMOS input pair's source, and its input devices may leave saturation when the cascode gate needs sinkref plus a large Vgs (estimate at ss, -40 C).
+     - None: a collapsed amplifier would take the OTA's gain down with it, and the gain holds at every corner and crossing.
+     - rows ota_gain and ota_gain_hot_low_supply, ota_loop in make crossings (67.8 dB at ss, -40 C, 1.08 V)
+     - met at every corner and crossing run. A recorded operating point gives the amplifier's input device 58 to 90 mV above its saturation voltage at the corners and at 85 C, 1.08 V (note on the cascode loop); no bench in CI prints it

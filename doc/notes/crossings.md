@@ -14,7 +14,7 @@ Each block's shortest testbench is run once, outside CI, at the crossings that t
 
 ## Source of the figures
 
-Every figure in the result tables that follow was printed by one run of `make crossings CROSSINGS_DIR=build/h2/crossings CROSSINGS_JOBS=2` on 2026-12-24, with the regulated-cascode OTA and the rsil reference, apart from the f0 and Q shifts computed from its ratios. Each line of its summary was compared with the figures in the run.log and post.log of its run, and all 32 agree. The figures are from the schematic, except that the ota_loop, clkgen and ratios testbenches simulate the extracted layout of sc_array. Each signoff run ends with "Not a sign-off. Schematic of bias, ota, cmfb, clkgen, bpf_ctrl", so sc_array is not among the schematic cells, and the cells file of each ota_loop, clkgen and ratios run begins with "sc_array, extracted by Magic", because the models configuration gives sc_array its layout. The passive copies reuse those cells files. Their cap_cmim units follow the swapped capacitor section, while the extracted wiring capacitors are fixed values. The startup and bpf_ctrl testbenches contain no array, and the OTA DC transfer runs hand-made decks of the ota, cmfb and bias schematics. Nothing here is from the model.
+Every figure in the result tables was printed by one run of `make crossings` on 2026-12-24, with the regulated-cascode OTA, the rsil reference and the sinks split evenly between vbn and cmc, apart from the f0 and Q shifts computed from its ratios. The OTA's 40 fF compensation of its cascode amplifiers was added after this run. It changes no DC figure and moved the phase margins of ota_loop by less than 0.1 deg at the signoff corners. The figures are from the schematic, except that the ota_loop, clkgen and ratios testbenches simulate the extracted layout of sc_array, whose cells file begins with "sc_array, extracted by Magic". The passive copies reuse those cells files. Their cap_cmim units follow the swapped capacitor section, while the extracted wiring capacitors are fixed values. The startup and bpf_ctrl testbenches contain no array, and the OTA DC transfer runs hand-made decks of the ota, cmfb and bias schematics. Nothing here is from the model.
 
 ## OTA DC transfer
 
@@ -22,27 +22,27 @@ The OTA must give at least 60 dB over a 0.15 V single-ended swing at every corne
 
 | case | process | temperature | supply | passives | peak gain | swing at 60 dB | output common mode against vcm | status |
 |---|---|---|---|---|---|---|---|---|
-| typical | tt | 27 C | 1.20 V | typ | 70.9 dB | 0.301 V | +5.8 mV | met |
-| slow (slow_cold) | ss | -40 C | 1.08 V | wcs | 68.3 dB | 0.222 V | +24.2 mV | met |
-| fast | ff | 85 C | 1.32 V | bcs | 72.2 dB | 0.322 V | -17.8 mV | met |
-| ss_85c_1v08 (ss_hot_low_supply) | ss | 85 C | 1.08 V | wcs | 66.3 dB | 0.148 V | +4.8 mV | swing missed |
-| ss_bcs_85c_1v08 (ss_bcs_hot_low_supply) | ss | 85 C | 1.08 V | bcs | 64.0 dB | 0.102 V | +9.3 mV | swing missed |
-| ff_85c_1v08 (ff_hot_low_supply) | ff | 85 C | 1.08 V | bcs | 65.5 dB | 0.132 V | -15.0 mV | swing missed |
-| ff_wcs_85c_1v08 (ff_wcs_hot_low_supply) | ff | 85 C | 1.08 V | wcs | 67.9 dB | 0.175 V | -21.3 mV | met |
+| typical | tt | 27 C | 1.20 V | typ | 70.8 dB | 0.302 V | +3.8 mV | met |
+| slow (slow_cold) | ss | -40 C | 1.08 V | wcs | 68.5 dB | 0.233 V | +14.2 mV | met |
+| fast | ff | 85 C | 1.32 V | bcs | 71.9 dB | 0.328 V | -8.1 mV | met |
+| ss_85c_1v08 (ss_hot_low_supply) | ss | 85 C | 1.08 V | wcs | 66.3 dB | 0.149 V | +3.4 mV | swing missed |
+| ss_bcs_85c_1v08 (ss_bcs_hot_low_supply) | ss | 85 C | 1.08 V | bcs | 64.0 dB | 0.105 V | +5.7 mV | swing missed |
+| ff_85c_1v08 (ff_hot_low_supply) | ff | 85 C | 1.08 V | bcs | 65.2 dB | 0.122 V | -6.7 mV | swing missed |
+| ff_wcs_85c_1v08 (ff_wcs_hot_low_supply) | ff | 85 C | 1.08 V | wcs | 67.5 dB | 0.164 V | -9.5 mV | met |
 
-The gain at the operating point holds 60 dB at every case, but the swing is missed at three of the four hot, low-supply cases. The cause and the attempts so far are in the note on the OTA gain at 85 C and 1.08 V. This is open.
+The gain at the operating point holds 60 dB at every case, but the swing is missed at three of the four hot, low-supply cases. The cause and the attempts are in the note on the OTA gain at 85 C and 1.08 V. This is open.
 
 ## OTA loops
 
-The ota_loop testbench loads each OTA with its array in each phase. The phase margins must be at least 60 deg (the specification's row), the DC gain at least 60 dB, and the output common mode within 50 mV of vcm (the project's own rows).
+The ota_loop testbench loads each OTA with its array in each phase. The phase margins must be at least 60 deg (the specification's row), the DC gain at least 60 dB, and the output common mode within 25 mV of vcm (the project's own rows).
 
 | crossing | phase margin, phase 1 | phase margin, phase 2 | phase margin, CMFB | DC gain | common-mode error | status |
 |---|---|---|---|---|---|---|
-| slow_cold | 87.6 deg | 109.3 deg | 100.0 deg | 67.7 dB | 22.8 mV | met |
-| ff_hot_low_supply | 85.2 deg | 88.6 deg | 94.3 deg | 65.2 dB | 13.7 mV | met |
-| ss_hot_low_supply | 96.1 deg | 96.9 deg | 94.6 deg | 65.5 dB | 4.4 mV | met |
-| ss_bcs_hot_low_supply | 95.1 deg | 98.4 deg | 95.3 deg | 63.7 dB | 8.6 mV | met |
-| ff_wcs_hot_low_supply | 86.4 deg | 89.0 deg | 93.8 deg | 66.7 dB | 19.3 mV | met |
+| slow_cold | 86.8 deg | 107.3 deg | 103.9 deg | 67.8 dB | 13.7 mV | met |
+| ff_hot_low_supply | 85.3 deg | 88.6 deg | 94.1 deg | 64.9 dB | 6.4 mV | met |
+| ss_hot_low_supply | 96.1 deg | 96.9 deg | 95.1 deg | 65.4 dB | 3.3 mV | met |
+| ss_bcs_hot_low_supply | 95.1 deg | 98.4 deg | 95.9 deg | 63.8 dB | 5.5 mV | met |
+| ff_wcs_hot_low_supply | 86.4 deg | 89.0 deg | 93.4 deg | 66.4 dB | 9.1 mV | met |
 
 ## Reference start-up
 
@@ -50,11 +50,11 @@ The startup testbench ramps the supply of the bias block, loaded by both OTAs, f
 
 | crossing | settle time | status |
 |---|---|---|
-| slow_cold | 1.08 us | met |
-| ff_hot_low_supply | 1.16 us | met |
-| ss_hot_low_supply | 0.70 us | met |
-| ss_bcs_hot_low_supply | 0.76 us | met |
-| ff_wcs_hot_low_supply | 1.38 us | met |
+| slow_cold | 1.10 us | met |
+| ff_hot_low_supply | 0.76 us | met |
+| ss_hot_low_supply | 0.28 us | met |
+| ss_bcs_hot_low_supply | 0.42 us | met |
+| ff_wcs_hot_low_supply | 0.94 us | met |
 
 ## Clock generator
 
@@ -62,10 +62,10 @@ The clkgen testbench drives the extracted array's switch gates. The non-overlap 
 
 | crossing | non-overlap | early gap | phase fully on | sample delay | slowest edge | status |
 |---|---|---|---|---|---|---|
-| slow_cold | 5.03 ns | 4.52 ns | 486.9 ns | 1.79 ns | 1.73 ns | met |
+| slow_cold | 5.03 ns | 4.51 ns | 486.9 ns | 1.79 ns | 1.73 ns | met |
 | ff_hot_low_supply | 6.18 ns | 5.22 ns | 486.1 ns | 1.05 ns | 1.19 ns | met |
-| ss_hot_low_supply | 7.35 ns | 6.18 ns | 482.7 ns | 1.72 ns | 1.85 ns | met |
-| ss_bcs_hot_low_supply | 7.37 ns | 6.18 ns | 482.9 ns | 1.68 ns | 1.77 ns | met |
+| ss_hot_low_supply | 7.34 ns | 6.18 ns | 482.7 ns | 1.72 ns | 1.85 ns | met |
+| ss_bcs_hot_low_supply | 7.37 ns | 6.17 ns | 482.9 ns | 1.68 ns | 1.77 ns | met |
 | ff_wcs_hot_low_supply | 6.16 ns | 5.22 ns | 486.0 ns | 1.08 ns | 1.25 ns | met |
 
 ## Reset release
@@ -74,13 +74,11 @@ The bpf_ctrl testbench powers up bpf_ctrl (the kit's transistor-level cells) and
 
 | crossing | release cycles | delay after the edge | rst glitches | status |
 |---|---|---|---|---|
-| slow_cold | 34 | 1.02 ns | 0 | met |
-| ff_hot_low_supply | 34 | 0.57 ns | 0 | met |
-| ss_hot_low_supply | | | | no figure, timestep too small at 39.0 us (node rst_n) |
-| ss_bcs_hot_low_supply | | | | no figure, timestep too small at 16.0 us (node clk) |
-| ff_wcs_hot_low_supply | | | | no figure, timestep too small at 11.5 us (node clk) |
-
-See the failure below. The hold is therefore shown at two of the five crossings only.
+| slow_cold | 34 | 1.77 ns | 0 | met |
+| ff_hot_low_supply | 34 | 1.02 ns | 0 | met |
+| ss_hot_low_supply | 34 | 1.66 ns | 0 | met |
+| ss_bcs_hot_low_supply | 34 | 1.65 ns | 0 | met |
+| ff_wcs_hot_low_supply | 34 | 1.03 ns | 0 | met |
 
 ## Capacitor ratios
 
@@ -98,13 +96,13 @@ At slow_cold alpha2 and alpha3 sit 0.17 % and 0.27 % above their counts, against
 
 ## Misses
 
-Two cases are open. The OTA's 60 dB swing is under 0.15 V at ss_hot_low_supply, ss_bcs_hot_low_supply and ff_hot_low_supply. The bpf_ctrl testbench prints no figure at ss_hot_low_supply, ss_bcs_hot_low_supply and ff_wcs_hot_low_supply, which the next section describes. Every other block meets its limit or budget at every crossing.
+The OTA's 60 dB swing is under 0.15 V at ss_hot_low_supply, ss_bcs_hot_low_supply and ff_hot_low_supply. Every other block meets its limit or budget at every crossing.
 
 ## Reset release testbench at 85 C and 1.08 V
 
 ### Symptom
 
-The bpf_ctrl testbench stopped with "Timestep too small" at three crossings and printed no figure: at 39.0 us on node rst_n at ss_hot_low_supply (`signoff sim`, log in build/h2/crossings/runs/ss_hot_low_supply/spec/bpf_ctrl/slow_temp_85.0_vdd_1.08/run.log), at 16.0 us on node clk at ss_bcs_hot_low_supply and at 11.5 us on node clk at ff_wcs_hot_low_supply (the copies, logs in build/h2/crossings/runs/CROSSING/bpf_ctrl/run.log). The same deck completes at slow_cold and ff_hot_low_supply.
+The bpf_ctrl testbench stopped with "Timestep too small" at three crossings and printed no figure: at 39.0 us on node rst_n at ss_hot_low_supply (`make crossings`), at 16.0 us on node clk at ss_bcs_hot_low_supply and at 11.5 us on node clk at ff_wcs_hot_low_supply. The same deck completes at slow_cold and ff_hot_low_supply.
 
 ### Cause
 
@@ -122,15 +120,15 @@ The failing decks were copied and run by hand in ngspice with the ring-down's 10
 
 The shunt also delays the edges of the logic. The ff_hot_low_supply deck, which completes without it, gave 34 cycles and no glitch with it too, but its release delay grew from 0.57 ns to 1.02 ns. The count and the glitches are the figures that the hold needs, and the shunt moved neither.
 
-The testbench itself is unchanged, so the table of reset release above still shows no figure at these crossings. Adding the shunt to the testbench and rerunning `make crossings` is open.
+The testbench now carries the shunt, and the reset release table above comes from it.
 
 ## Ring-down at 85 C and 1.08 V
 
-`make crossing-ringdowns` ran the whole filter once at each hot, low-supply crossing, with the regulated-cascode OTA and the rsil reference. The array is still the schematic sc_array, not an extracted layout.
+`signoff sim signoff/bisphase_bandpass.toml ringdown --corner slow,fast --at temp=85 --at vdd=1.08` (the recipe of `make crossing-ringdowns`) ran the whole filter once at each hot, low-supply crossing, on the extracted array, with the regulated-cascode OTA, the rsil reference and the split sinks, before the 40 fF compensation of the cascode amplifiers.
 
-| crossing | f0 | Q | peak gain | power |
-|---|---|---|---|---|
-| ss, 85 C, 1.08 V, wcs | 100.05 kHz | 7.78 | -0.29 dB | 271 uW |
-| ff, 85 C, 1.08 V, bcs | 100.05 kHz | 7.77 | -0.30 dB | 402 uW |
+| crossing | f0 | Q | peak gain | loss zero | power |
+|---|---|---|---|---|---|
+| ss, 85 C, 1.08 V, wcs | 99.989 kHz | 7.855 | -0.230 dB | 0.5598 | 273 uW |
+| ff, 85 C, 1.08 V, bcs | 99.969 kHz | 7.853 | -0.231 dB | 0.5609 | 403 uW |
 
-At ff the ring-down post script printed no figure, because the bandpass common mode moved 6.38 mV between the release instant and the end of the run against its 5 mV check. Sampled once a clock, the common mode is flat at 0.5828 V for 30 us before the release and steps to 0.5791 V at the release, so the loops had settled and the step comes with the release itself. The ff figures above were computed by the same fit with that check left out, and are not signoff figures.
+The rows allow f0 from 99 to 101 kHz, Q from 7.2 to 8.8 and peak gain within 1.5 dB.

@@ -28,19 +28,17 @@ The testbench now prints an offset only when the transient reached 24 us. It che
 
 ## Results
 
-`make offset-corners` runs the 30 seeds at typical, slow and fast, on the schematic, with the regulated-cascode OTA and the rsil reference. The figures below come from `signoff sim signoff/bisphase_bandpass.toml ota_offset --corner C --samples 30 -j 2` with the testbench as it stands. The sigma is the sample sigma, and mean +- 3 sigma is what the offset row judges.
+`make offset-corners` runs the 30 seeds at typical, slow and fast, on the schematic. The figures below come from one run of it, with the regulated-cascode OTA, the rsil reference and the sinks split evenly between vbn and cmc. The sigma is the sample sigma, and mean +- 3 sigma is what the offset row judges.
 
 | corner | seeds with a figure | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|---|
-| typical | 30 | -0.192 mV | 0.744 mV | -2.42 mV | 2.04 mV |
-| slow | 30 | -0.203 mV | 0.745 mV | -2.44 mV | 2.03 mV |
-| fast | 30 | -0.180 mV | 0.753 mV | -2.44 mV | 2.08 mV |
+| typical | 30 | -0.191 mV | 0.756 mV | -2.46 mV | 2.08 mV |
+| slow | 30 | -0.202 mV | 0.758 mV | -2.48 mV | 2.07 mV |
+| fast | 30 | -0.179 mV | 0.764 mV | -2.47 mV | 2.11 mV |
 
-The specification allows 9 mV at 3 sigma.
+The specification allows 9 mV at 3 sigma. Every seed gives a figure at every corner, and signoff judged the offset row at -2.46, -2.48 and -2.47 mV. Before the split of the sinks the same seeds gave -2.42, -2.44 and -2.44 mV.
 
-Every seed gives a figure at every corner. signoff judged the offset row at -2.42, -2.44 and -2.44 mV (typical, slow, fast).
-
-The shunt moved the offsets of the seeds that had finished before, compared seed by seed with the runs without it, by the amounts below. At slow five seeds moved by more than 1 uV (seeds 2, 10, 19, 24 and 30). A largest step of 1 ns without the shunt moved seeds 19 and 24 at slow by 3 nV and 1 nV, so these moves come from the added capacitance and not from the tolerances. They are 0.2 % of the sigma, and the slow mean - 3 sigma moved from -2.439 mV to -2.438 mV.
+Before the split of the sinks, the shunt moved the offsets of the seeds that had finished before, compared seed by seed with the runs without it, by the amounts below. At slow five seeds moved by more than 1 uV (seeds 2, 10, 19, 24 and 30). A largest step of 1 ns without the shunt moved seeds 19 and 24 at slow by 3 nV and 1 nV, so these moves come from the added capacitance and not from the tolerances. They are 0.2 % of the sigma, and the slow mean - 3 sigma moved from -2.439 mV to -2.438 mV.
 
 | corner | seeds compared | largest move |
 |---|---|---|
@@ -48,4 +46,4 @@ The shunt moved the offsets of the seeds that had finished before, compared seed
 | slow | 30 | 1.75 uV (seed 24) |
 | fast | 28 (all but 7 and 30) | 0.46 uV (seed 19) |
 
-Seed 7 gives 0.852 mV and seed 30 gives -1.246 mV at fast.
+Before the split of the sinks, seed 7 gave 0.852 mV and seed 30 gave -1.246 mV at fast.
