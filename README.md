@@ -67,7 +67,7 @@ The input is sampled on the falling clk edge, when p1e opens at most 1.8 ns afte
 
 ## Results
 
-The capacitor array is drawn (layout/sc_array.tcl) and every whole-filter bench, the ratios, ota_loop, cascode_loop and noise simulate its extracted netlist (capacitance only). The OTA, CMFB, bias and clkgen are hand-written transistor netlists with estimated wire loads, and bpf_ctrl is the kit's transistor-level standard cells. Nothing here is from the model. Unless a line says otherwise, the figures were printed by the `signoff run` of a clean-clone CI run on 2026-12-24 (commit cdfea27), worst over corners and samples where only one figure is given. The cascode-loop margins were printed by `signoff sim signoff/bisphase_bandpass.toml cascode_loop --corner typical,slow,fast`, and the extracted ratios by `signoff sim signoff/sc_array.toml ratios --corner typical --samples 0`.
+The capacitor array is drawn (layout/sc_array.tcl) and every whole-filter bench, the ratios, ota_loop, cascode_loop and noise simulate its extracted netlist (capacitance only). The OTA, CMFB, bias and clkgen are hand-written transistor netlists with estimated wire loads, and bpf_ctrl is the kit's transistor-level standard cells. Nothing here is from the model. Unless a line says otherwise, the figures were printed by the `signoff run` of a clean-clone CI run on 2026-12-24 (commit a1527cf), worst over corners and samples where only one figure is given, and the extracted ratios by `signoff sim signoff/sc_array.toml ratios --corner typical --samples 0`.
 
 | figure | bench | typical | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -105,6 +105,7 @@ The noise figure is an estimate from .noise and the sampled kT/C of the array, b
 | one ring-down on the extracted array, one core, seven simulations side by side | about 32 minutes of CPU |
 | one ring-down on the schematic array at the slow corner, one core (`make ringdown-slow`) | 1156 s |
 | CI, whole (`make test` inside `bash .ci/run` on a clean clone of commit cdfea27, 8 cores) | 2021 s wall, 9431 s user CPU |
+| CI, whole, on commit a1527cf, with two other ring-downs running for its first 25 minutes | 2215 s wall, 9708 s user CPU |
 
 The ring-down is over its 8 minute budget and CI is over its 30 minute aim on 8 cores. On 2 cores the CPU time above means about 80 minutes. Trials of the ring-down's tolerance and step are in the notes.
 
