@@ -4,6 +4,8 @@ The OTA, its CMFB (held in phase 2) and the bias block are swept open loop in be
 
 ## Results
 
+The figures below are for the first OTA (unregulated NMOS cascodes, rppd reference) and the two crossings that the target then ran. The OTA as it stands and the seven cases that the target now runs are in the notes on the OTA gain at 85 C and 1.08 V and on the crossings.
+
 | case | process | temperature | supply | passives | peak gain | swing at 60 dB | status |
 |---|---|---|---|---|---|---|---|
 | typical | tt | 27 C | 1.20 V | typ | 62.3 dB | 0.218 V | pass |
