@@ -10,6 +10,9 @@ import sys
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+from waveform import MeasurementError, read_table  # noqa: E402
+
 LOOP_DECK = os.path.join(HERE, "ota_loop.sp")
 PROBED = "ota_probed"
 CASCODE = "xncp"
@@ -58,8 +61,7 @@ end
 """
 
 
-class LoopError(Exception):
-    pass
+LoopError = MeasurementError
 
 
 def subcircuit(netlist_text, name):
@@ -135,22 +137,12 @@ def write_deck(path, header, netlist, probed, circuit):
 
 def read_sweep(path, names):
     """Complex vectors of an ac wrdata file, by name, and its frequencies."""
-    if not os.path.isfile(path):
-        raise LoopError(f"no sweep file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
+    header, data = read_table(path)
     expected = ["frequency"] + [name for name in names for _ in range(2)]
     if header != expected:
         raise LoopError(f"{path}: header {header} is not {expected}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise LoopError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 10:
-        raise LoopError(f"{path}: {len(rows)} rows do not match the header")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] <= 0:
-        raise LoopError(f"{path}: a value is not finite or the frequencies do not rise")
+    if np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] <= 0:
+        raise LoopError(f"{path}: the frequencies do not rise from above zero")
     vectors = {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(names)}
     return data[:, 0], vectors
 

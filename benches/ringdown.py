@@ -76,17 +76,13 @@ def settled_at_release(wave, instants, release):
     moments = np.array([before[-1], instants[-1]])
 
     # once a clock, at the bandpass sample instant, because the common modes step with the phases
-    time = wave["time"]
-    checks = {"v(xdut.vbn)": SETTLED_BIAS_V, "v(xdut.vbp)": SETTLED_BIAS_V}
-    for name, limit in checks.items():
-        start, end = np.interp(moments, time, wave[name])
+    traces = [(name, wave[name], SETTLED_BIAS_V) for name in ("v(xdut.vbn)", "v(xdut.vbp)")]
+    traces += [(f"{stage} common mode", (wave[f"v({stage}_p)"] + wave[f"v({stage}_n)"]) / 2, SETTLED_CM_V)
+               for stage in ("bp", "lp")]
+    for label, trace, limit in traces:
+        start, end = np.interp(moments, wave["time"], trace)
         if abs(start - end) > limit:
-            raise FitError(f"{name} moves {abs(start - end) * 1e3:.2f} mV after the release")
-    for stage in ("bp", "lp"):
-        common = (wave[f"v({stage}_p)"] + wave[f"v({stage}_n)"]) / 2
-        start, end = np.interp(moments, time, common)
-        if abs(start - end) > SETTLED_CM_V:
-            raise FitError(f"{stage} common mode moves {abs(start - end) * 1e3:.2f} mV after the release")
+            raise FitError(f"{label} moves {abs(start - end) * 1e3:.2f} mV after the release")
 
 
 def ringdown(wave, vdd):

@@ -9,23 +9,31 @@ class MeasurementError(Exception):
     pass
 
 
-def read_wrdata(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, keyed by header name."""
+def read_table(path):
+    """Header names and rows of numbers of a wrdata file written with wr_vecnames."""
     if not os.path.isfile(path):
-        raise MeasurementError(f"no waveform file {path}")
+        raise MeasurementError(f"no data file {path}")
     with open(path) as handle:
         header = handle.readline().split()
         rows = [line.split() for line in handle if line.strip()]
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: first column is not time")
     try:
         data = np.array(rows, dtype=float)
     except ValueError as error:
         raise MeasurementError(f"{path}: unreadable number ({error})") from None
     if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 10:
         raise MeasurementError(f"{path}: {len(rows)} rows do not match the header {header}")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasurementError(f"{path}: time runs backwards or a value is not finite")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    return header, data
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, keyed by header name."""
+    header, data = read_table(path)
+    if header[0] != "time":
+        raise MeasurementError(f"{path}: first column is not time")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
 
     # ngspice can write a few points at one time where it cuts its step; the last one stands
     last = np.append(np.diff(data[:, 0]) > 0, True)
