@@ -106,6 +106,7 @@ The noise figure is an estimate from .noise and the sampled kT/C of the array, b
 | one ring-down on the schematic array at the slow corner, one core (`make ringdown-slow`) | 1156 s |
 | CI, whole (`make test` inside `bash .ci/run` on a clean clone of commit cdfea27, 8 cores) | 2021 s wall, 9431 s user CPU |
 | CI, whole, on commit a1527cf, with two other ring-downs running for its first 25 minutes | 2215 s wall, 9708 s user CPU |
+| CI, whole, on commit efe112f, on an otherwise idle machine | 1900 s wall, 8873 s user CPU |
 
 The ring-down is over its 8 minute budget and CI is over its 30 minute aim on 8 cores. On 2 cores the CPU time above means about 80 minutes. Trials of the ring-down's tolerance and step are in the notes.
 
