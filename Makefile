@@ -1,6 +1,5 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build test unit signoff ringdown ringdown-slow clean
 
@@ -8,17 +7,27 @@ all: build
 
 include $(wildcard mk/*.mk)
 
-build: bpf_ctrl layout
+build: bpf_ctrl layout model
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn array's own run takes one core beside the whole filter's, whose ring-downs set the time
+CORES ?= $(shell nproc)
+FILTER_CORES := $(shell n=$(CORES); [ $$n -gt 2 ] && echo $$((n - 1)) || echo 2)
+
 signoff: build
-	@set -e; for config in $(CONFIGS); do \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done; \
-	echo "== open items (signoff/pending)"; cat signoff/pending
+	@configs=$$(ls signoff/*.toml | grep -v "limits.toml$$" | paste -sd " "); \
+	[ "$$configs" = "signoff/bisphase_bandpass.toml signoff/sc_array.toml" ] || \
+	  { echo "signoff: the configurations are now $$configs; run each of them here"; exit 1; }; \
+	mkdir -p build/logs; \
+	$(SIGNOFF) run -j 1 signoff/sc_array.toml > build/logs/signoff-sc_array.log 2>&1 & array=$$!; \
+	echo "== $(SIGNOFF) run -j $(FILTER_CORES) signoff/bisphase_bandpass.toml"; \
+	$(SIGNOFF) run -j $(FILTER_CORES) signoff/bisphase_bandpass.toml; filter=$$?; \
+	wait $$array; array=$$?; \
+	echo "== $(SIGNOFF) run -j 1 signoff/sc_array.toml"; cat build/logs/signoff-sc_array.log; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
+	[ $$filter -eq 0 ] && [ $$array -eq 0 ]
 
 test: build unit rules signoff
 

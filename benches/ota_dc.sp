@@ -34,7 +34,7 @@ xloadp outp 0 cap_cmim w=25u l=25u
 xloadn outn 0 cap_cmim w=25u l=25u
 
 .control
-save v(outp) v(outn) v(vcm)
+save v(outp) v(outn) v(vcm) v(inp) v(inn)
 dc vdiff -4m 4m 4u
 let vod = v(outp) - v(outn)
 let gain = deriv(vod)
@@ -73,6 +73,13 @@ if peak >= 1000
   echo "swing_v = $&swing"
 end
 echo "vocm_error_v = $&vocm_error"
+
+* the transfer curve, for the model
+let vid = v(inp) - v(inn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata ota_transfer.dat vid vod
 .endc
 
 .end

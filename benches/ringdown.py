@@ -102,6 +102,7 @@ def ringdown(wave, vdd):
         raise FitError("the record ends before 100 us of ring-down")
     settled_at_release(wave, instants, release)
     result = figures(arx_fit(output[start:stop], drive[start:stop]))
+    result["window"] = (start, stop)
     window = (time >= instants[start]) & (time <= instants[stop - 1])
     current = np.trapezoid(wave["i(vdd)"][window], time[window]) / np.ptp(time[window])
     result["power_uw"] = abs(current) * vdd * 1e6

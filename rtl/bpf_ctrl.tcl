@@ -2,6 +2,7 @@ yosys -import
 
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set out build/bpf_ctrl
+if {[info exists ::env(BPF_CTRL_OUT)]} { set out $::env(BPF_CTRL_OUT) }
 
 read_liberty -lib $liberty
 read_slang rtl/bpf_ctrl.sv

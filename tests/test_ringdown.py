@@ -84,6 +84,19 @@ def test_real_poles_give_no_figure():
         ringdown.figures(ringdown.arx_fit(output, drive))
 
 
+# listed miss: over a record that grows by 1e15 the least-squares fit loses rank and raises
+# before it reaches the poles, so a growing ring still prints no figure, but not for its poles
+@pytest.mark.xfail(strict=True, reason="the fit is ill-conditioned on a record that grows by 1e15")
+def test_growing_record_poles_recovered():
+    drive = np.zeros(110)
+    drive[3] = 0.6
+    output = biquad(110, drive, a1=-A1)
+    coefficients = ringdown.arx_fit(output[2:104], drive[2:104])
+    poles = np.sort(np.roots([1.0, coefficients[0], coefficients[1]]).real)
+    expected_poles = np.sort(np.roots([1, -(2 - A3), 1 - A3 - A1 * A2]).real)
+    assert poles == pytest.approx(expected_poles, rel=1e-3)
+
+
 def test_growing_ring_gives_no_figure():
     with pytest.raises(ringdown.FitError):
         ringdown.figures([-2 * 1.01 * math.cos(0.6), 1.01**2, 0.1, 0.0])
@@ -149,6 +162,22 @@ def test_inverted_output_keeps_zero_and_gain(tmp_path):
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(printed["zero"]) == pytest.approx(1 - A3, abs=1e-4)
     assert float(printed["peak_gain_db"]) == pytest.approx(-0.17, abs=0.02)
+
+
+def test_fit_window_starts_one_sample_before_the_pulse(tmp_path):
+    write_wave(tmp_path / "ringdown.dat", pulse_us=31.0)
+    wave = ringdown.read_wrdata(str(tmp_path / "ringdown.dat"))
+    instants, _, drive = ringdown.sample_record(wave, 1.2)
+    start, stop = ringdown.ringdown(wave, 1.2)["window"]
+    assert stop - start == ringdown.RECORD_CYCLES + 2
+    assert abs(drive[start]) < 1e-9 and drive[start + 1] == pytest.approx(0.6)
+
+
+def test_record_shorter_than_the_ring_gives_no_figure(tmp_path):
+    write_wave(tmp_path / "ringdown.dat", pulse_us=60.0)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "ends before" in done.stderr
 
 
 def test_unsettled_bias_gives_no_figure(tmp_path):

@@ -1,0 +1,193 @@
+# bisphase-bandpass datasheet
+
+bisphase-bandpass is a hard analog macro on IHP SG13G2 that selects the 100 kHz excitation carrier in the readout channel of an AC-driven capacitive sensor. It is the two-integrator switched-capacitor biquad of Hosticka, Brodersen and Gray (the Version 1 bandpass and lowpass in D. E. Hocevar, *Analysis and Design of Second Order Switched Capacitor Filters*, Section 5.2), built fully differential on sg13_lv devices and cap_cmim capacitors. It is clocked at 1.000 MHz and gives f0 = 100 kHz, Q = 8 and 0 dB peak gain at its bandpass output, with a lowpass output from the second integrator. Every capacitor ratio is a ratio of unit-capacitor counts, and no figure is trimmed.
+
+## Block diagram
+
+```
+        rst_n   clk                                   vcm
+          |      |                                     |
+     +----v------v-+ rst_n_sync +--------+ p1 p1e  +---v------------------------------+
+     |  bpf_ctrl   |----------->| clkgen |-------->|            sc_array              |
+     | (std cells) |            +--------+ p2 p2e  |  bank A (C_A C_1 C_in)           |
+     +-------------+                       rst     |  bank B (C_B C_2 C_3)  TG gates  |
+in_p/n ------------------------------------------->|  sa   oa            sb   ob       |
+     +-------------+  vbn vbp vbcn vbcp vbcm       +--+---^---------------+---^-------+
+     |    bias     |-------------------+              v   |               v   |
+     +-------------+                   +--------->  ota A + cmfb A     ota B + cmfb B
+                                                       |                   |
+                                                    bp_p/n              lp_p/n
+```
+
+| block | function |
+|---|---|
+| ota | fully differential folded cascode with an NMOS input pair and regulated NMOS cascodes, one for each integrator |
+| cmfb | switched-capacitor common-mode feedback, one for each OTA |
+| bias | self-biased cascode beta multiplier on an rsil resistor, with its start-up branch |
+| clkgen | non-overlapping phases p1 and p2, their early versions p1e and p2e, complements, and the integrator reset rst |
+| sc_array | unit capacitors of both integrators with their dummy rings, and the transmission gates (drawn, see the layout plot) |
+| bpf_ctrl | release of rst_n synchronised to clk and a 32-cycle integrator hold, in kit standard cells |
+
+Integrator A (OTA A with C_A) gives the bandpass output and integrator B (OTA B with C_B) the lowpass output. Both integrators hold in phase 1 and integrate in phase 2.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.08 | 1.20 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| clock frequency | | 1.000 | | MHz |
+| vcm | | 0.6 | | V |
+| load on each output | | 1 | | pF |
+| differential output amplitude | | | 400 | mVpp |
+
+The OTA's output stack is budgeted for 0.1 V peak on each output about vcm (0.70 V high and 0.50 V low), which is 400 mVpp differential, the amplitude of the distortion row. The results below were simulated with a 1 kOhm source on each input, 100 Ohm sources on clk and vcm, and 1 pF on each output. The signoff corners are listed below. Every corner was simulated on transistors, and the crossings of supply, temperature and passives named in the results were run outside CI.
+
+| corner | devices | vdd | temperature | passives |
+|---|---|---|---|---|
+| typical | tt | 1.20 V | 27 C | typ |
+| slow | ss | 1.08 V | -40 C | wcs |
+| fast | ff | 1.32 V | 85 C | bcs |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| clk | input | 1.000 MHz clock, CMOS levels, phase 1 while high |
+| rst_n | input | asynchronous, low holds the integrators at zero, released on the 34th rising clk edge after rst_n rises |
+| vcm | input | common-mode reference, 0.6 V |
+| in_p, in_n | input | differential input around vcm |
+| bp_p, bp_n | output | bandpass, for a load of 1 pF each |
+| lp_p, lp_n | output | lowpass, for a load of 1 pF each |
+
+The input is sampled when p1e falls, just after the falling clk edge. An excitation that steps on rising clk edges is therefore sampled 500 ns after each step. The outputs are valid in the last 100 ns before the falling clk edge. Earlier in phase 1 the emptied sampling capacitors of the next stage pull them towards vcm.
+
+| timing | value | source |
+|---|---|---|
+| input setup before the falling clk edge | 200 ns | seven time constants of the slowest sampling path (27 ns at the slow corner), not simulated on its own |
+| input hold after the falling clk edge | 5 ns | p1e falls 1.79 ns after the edge at ss, -40 C, 1.08 V (clkgen testbench of `make crossings`, extracted array) |
+| output valid window | last 100 ns before the falling clk edge | the ring-down samples the outputs 30 ns before that edge |
+| each phase fully on | at least 482.7 ns | clkgen testbench of `make crossings` at every crossing, with a 50 % clk duty cycle |
+
+The ring-down steps its input on a rising clk edge, as ordinary logic would, so the setup time is covered only with its full 500 ns.
+
+## Transfer function
+
+Every branch capacitor samples its source in phase 1 and transfers its charge in phase 2. With V_A the bandpass and V_B the lowpass output,
+
+    V_A(n) = V_A(n-1) + a_in V_in(n-1) - a1 V_B(n-1)
+    V_B(n) = V_B(n-1) + a2 V_A(n-1) - a3 V_B(n-1)
+
+so that
+
+    H_A(z) = a_in (z - (1 - a3)) / (z^2 - (2 - a3) z + 1 - a3 + a1 a2)
+    H_B(z) = a_in a2 / (z^2 - (2 - a3) z + 1 - a3 + a1 a2)
+
+The unit capacitor is a 16 um x 16 um cap_cmim. Each half circuit holds the counts below, 89 units, so the filter holds 178 active units besides its dummies.
+
+| capacitor | branch | units per half | ratio | published design |
+|---|---|---|---|---|
+| C_A | integrator A | 29 | | |
+| C_1 | V_B into A (a1) | 24 | 24/29 = 0.8276 | 0.8295 |
+| C_in | V_in into A (a_in) | 2 | 2/29 = 0.0690 | a_in = a1 |
+| C_B | integrator B | 18 | | |
+| C_2 | V_A into B (a2) | 8 | 8/18 = 0.4444 | 0.4429 |
+| C_3 | damping of B (a3) | 8 | 8/18 = 0.4444 | 0.4429 |
+
+The published design point for F = 0.10 and Q = 8 takes a2 = a3, and so does this design. Computed from the count ratios by the natural mapping, the transfer function gives f0 = 100.10 kHz, Q = 7.89, a peak gain of -0.17 dB and a bandpass gain at DC of -21.6 dB. Q moves 5.5 times as fast as a1 or a2 and -6.0 times as fast as a3, so matching, OTA gain and settling set the accuracy.
+
+## Reset and start-up
+
+rst_n is asynchronous. While it is low, bpf_ctrl holds rst_n_sync low and the clock generator asserts rst, which closes a transmission gate across each integrating capacitor (C_A and C_B) and holds both integrators at zero. An assertion in mid-phase starts the clearing at once, without waiting for a clock edge. The phases keep running in reset, so the branch capacitors keep sampling and the common-mode loops keep refreshing.
+
+After rst_n rises, bpf_ctrl passes the release through a two-stage synchroniser and then holds the integrators for 32 more clk cycles, so that the reference and both CMFB loops settle before the filter starts. rst falls just after the 34th rising clk edge counted from the release, and the hold counter then stops. The clock must run for the release to happen.
+
+The reference starts from 0 V by its own start-up branch, which injects current while the loop sits at zero and turns off once it runs. The startup row is measured from the supply reaching 90 % of vdd for 10 us and 1 ms supply ramps.
+
+## Results
+
+Every figure below comes from transistor-level simulation in ngspice. "Extracted" means that the bench simulates the drawn array's extracted netlist (capacitance only) with the OTA, CMFB, bias and clkgen as hand-written netlists with estimated wire loads, and bpf_ctrl as the kit's transistor-level cells. "Schematic" means a bench that contains no array. No figure here is from the model. Where one figure stands for several, it is the worst over samples. The runs are listed after the table.
+
+| figure | bench | source | typical | slow | fast | limit | run |
+|---|---|---|---|---|---|---|---|
+| f0 (kHz) | ringdown | extracted | 100.005 | 99.996 | 99.992 | 99 to 101 | 1 |
+| Q | ringdown | extracted | 7.916 | 7.874 | 7.932 | 7.2 to 8.8 | 1 |
+| peak bandpass gain (dB) | ringdown | extracted | -0.17 | -0.22 | -0.15 | -1.5 to 1.5 | 1 |
+| loss zero | ringdown | extracted | 0.5608 | 0.5594 | 0.5616 | none (0.5556 by counts) | 1 |
+| supply power (uW) | ringdown | extracted | 351 | 256 | 498 | at most 600 at typical | 1 |
+| alpha1, alpha2, alpha3 sigma/mean (%), 30 samples | ratios | extracted | 0.013, 0.020, 0.020 | | | at most 0.25 | 1 |
+| alpha1, alpha2, alpha3, alpha_in, nominal | ratios | extracted | 0.82776, 0.44464, 0.44447, 0.068967 | | | none | 2 |
+| OTA offset, 3 sigma (mV), 30 samples | ota_offset | schematic | within -2.46 | within -2.48 | within -2.47 | within 9 | 1 at typical, 3 at slow and fast |
+| phase margin, phase 1 (deg) | ota_loop | extracted | 86.9 | 86.8 | 82.1 | at least 60 | 1 |
+| phase margin, phase 2 (deg) | ota_loop | extracted | 89.8 | 107.4 | 85.7 | at least 60 | 1 |
+| phase margin, CMFB (deg) | ota_loop | extracted | 94.1 | 103.9 | 93.6 | at least 60 | 1 |
+| phase margin, regulated cascodes (deg) | cascode_loop | extracted | 64.5 | 65.1 | 63.2 | at least 60 (project's own row) | 1 |
+| OTA DC gain (dB) | ota_loop | extracted | 69.8 | 67.8 | 70.6 | at least 60 (project's own row) | 1 |
+| OTA DC gain at 85 C and 1.08 V (dB) | ota_loop | extracted | 65.4 | 65.4 | 64.9 | at least 60 (project's own row) | 1 |
+| OTA output common mode against vcm (mV) | ota_loop | extracted | 3.7 | 13.7 | 7.7 | at most 25 (project's own row) | 1 |
+| reference settling after 90 % of vdd (us) | startup | schematic | 0 | 1.1 | 0 | at most 20 | 1 |
+| output noise, 93.75 to 106.25 kHz (uVrms) | noise | extracted, estimate | 240 | 203 | 277 | at most 200 (stretch row) | 1 |
+
+The OTA DC gain at 85 C and 1.08 V is listed under the corner whose devices and passives it uses. The specification limits supply power at typical only. The rsil reference keeps the branch currents within 0.75 to 1.35 times typical over the corners, so the fast corner draws 498 uW.
+
+At the crossings of supply and temperature outside the signoff corners, the ring-down on the extracted array gave the figures below (run 5).
+
+| crossing | f0 (kHz) | Q | peak gain (dB) | loss zero | power (uW) |
+|---|---|---|---|---|---|
+| ss, 85 C, 1.08 V, wcs passives | 99.989 | 7.855 | -0.230 | 0.5598 | 273 |
+| ff, 85 C, 1.08 V, bcs passives | 99.969 | 7.853 | -0.231 | 0.5609 | 403 |
+
+The drawn array measures 600.2 um x 352.6 um and carries 8021 fF of extracted wiring capacitance. It passes DRC and LVS in its own configuration (signoff/sc_array.toml, run 1). The project's rule script (layout/rules.py, run 1) gives 7.6 um as the largest distance from an N+ region outside a well to a substrate tie, against 20 um (LU.b), and finds every wide-metal spacing class met, with the Metal5 plates at exactly 0.6 um.
+
+| run | command |
+|---|---|
+| 1 | CI on a clean clone of commit a1527cf on 2026-12-24 (`make test`, which runs the rule script and `signoff run` on each configuration in signoff/) |
+| 2 | `signoff sim signoff/sc_array.toml ratios --corner typical --samples 0` |
+| 3 | `make offset-corners`, 30 seeds at each corner, outside CI (CI runs the offset row at typical only) |
+| 4 | `make crossings`, every block's testbench at -40 C and 1.08 V, at 85 C and 1.08 V, and with the passives crossed against the devices |
+| 5 | `make crossing-ringdowns`, which runs `signoff sim signoff/bisphase_bandpass.toml ringdown --corner slow,fast --at temp=85 --at vdd=1.08` |
+| 6 | CI on a clean clone of commit efe112f on 2026-12-24 (`make test`), its ring-down at typical |
+
+## Plots
+
+![Ring-down of the whole filter at typical](plots/ringdown.png)
+
+The ring-down at typical on the extracted array (run 6). A 0.6 V differential pulse of one clock period is applied after the release, and the bandpass output is sampled once a clock, 30 ns before the falling clk edge. The line is the fitted second-order response, run from the first two samples on the record's own input. The fit over these 102 samples gives the same f0, Q, peak gain and zero as run 1 at typical. The plot is drawn by doc/plots/ringdown.py (`make plots`).
+
+![Drawn capacitor array and switches](sc_array_layout.png)
+
+The drawn sc_array, from its GDS by `make layout-png`. Bank A (13 x 12 units with its dummy ring) is on the left and bank B (11 x 10) on the right, each with its row of transmission gates below it.
+
+## Changes from the published circuit
+
+The published circuit is single-ended. This one is fully differential, so each sign of the loop is a crossing of wires and not an inverting stage, and each OTA has its own switched-capacitor common-mode feedback.
+
+Every branch capacitor is switched stray-insensitively. Its top plate connects only to a summing node or to vcm and its bottom plate only to a driven node, so the plate and switch parasitics do not enter the ratios. The summing-node switches are driven by the early phases p1e and p2e, which open before the signal switches, so that the charge injected when a branch opens does not depend on the signal (bottom-plate sampling). The input is sampled at that instant.
+
+Every ratio is a ratio of unit capacitors, placed common-centroid with a complete ring of dummies in each bank. The p-half and n-half units of each capacitor are point-symmetric about the bank's centre, so that a linear gradient moves each branch and its integrating capacitor together. The sigma of each ratio over mismatch is given in the results, and stays under a tenth of its limit.
+
+The published design feeds the input through a capacitor equal to a1. That gives a peak gain of +21.5 dB, and the specification asks for 0 dB, so the input branch here is 2/29 of C_A. The largest capacitor ratio is therefore C_A / C_in = 14.5 instead of the published 2.3.
+
+## Loss zero
+
+The bandpass of this structure has its loss zero at z = 1 - a3 and not at z = 1, because the pole of the damped integrator B, at z = 1 - a3, lies in the feedback path of integrator A and appears as a zero of the bandpass. By counts the zero lies at 0.5556. Its visible trace is a bandpass gain at DC of -21.6 dB, about 21.4 dB below the peak, instead of a null.
+
+The ring-down fit measures the zero on the transistors. On the schematic array (with estimated wire loads, and an earlier OTA) it lay at 0.5555. On the extracted array it lies at 0.5594 to 0.5616 over the corners (run 1) and at 0.5598 and 0.5609 at 85 C and 1.08 V (run 5), about 0.004 to 0.006 above the counts' value. The extracted ratios lie within 0.045 % of the schematic's and give 0.5555 themselves, so the ratios do not explain the shift. Its cause has not been found.
+
+## Noise
+
+The output noise from 93.75 to 106.25 kHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the OTA's noise from .noise, adds the sampled kT/C of the extracted array, and puts both through the filter's noise transfer. It gives 240, 203 and 277 uVrms at typical, slow and fast (run 1), against the 200 uVrms of the specification's stretch row, which is therefore not met. The OTAs' sampled noise adds about twice the power of the array's kT/C. A 20 um unit would lower the kT/C power by 1.56 times, but by estimate the same settling would then take about 606 uW at typical, over the 600 uW limit, and the fast corner would still reach about 224 uVrms. The unit therefore stays at 16 um.
+
+## Limitation of the OTA swing at 85 C and 1.08 V
+
+Each OTA must keep 60 dB of gain over a 0.15 V single-ended swing at every corner. It does so at the three signoff corners. At 85 C and 1.08 V the gain at the operating point stays between 63.8 and 66.4 dB (ota_loop, extracted array, run 4), but the swing over which it holds 60 dB is under 0.15 V at three of the four cases of devices and passives (OTA DC transfer on the schematic, run 4).
+
+| case | peak gain (dB) | swing at 60 dB (V) |
+|---|---|---|
+| ss, 85 C, 1.08 V, wcs passives | 66.3 | 0.149 |
+| ss, 85 C, 1.08 V, bcs passives | 64.0 | 0.105 |
+| ff, 85 C, 1.08 V, bcs passives | 65.2 | 0.122 |
+| ff, 85 C, 1.08 V, wcs passives | 67.5 | 0.164 |
+
+The high side of the output limits the swing. At 1.08 V and 85 C the top PMOS and its cascode have too little headroom, and the cascode leaves saturation about 0.1 V above vcm. Because the CMFB moves both outputs together, the differential gain follows the weaker side. The ring-down at both hot, low-supply crossings still meets the f0, Q and gain rows (run 5), but its signal stays small. No distortion figure covers these crossings. The attempts to widen the swing are recorded in the notes on the OTA gain at 85 C and 1.08 V, and this case is open.
