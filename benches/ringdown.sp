@@ -1,7 +1,7 @@
 ringdown of the whole filter from a 0 v supply
 .include $ROOT/circuit/bisphase_bandpass.spice
 
-.param trelease=10.27u tpulse=48u pulse=0.6 tstop=151u
+.param trelease=5.27u tpulse=43u pulse=0.6 tstop=146u
 
 * supply, reference and clock
 vdd vdd_src 0 pwl(0 0 2u {vdd})

@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import model_params  # noqa: E402
 import ringdown  # noqa: E402
+import run_model  # noqa: E402
 from waveform import MeasurementError, read_wrdata  # noqa: E402
 
 SIMULATORS = ("icarus", "verilator")
@@ -50,15 +51,13 @@ def compare(transistor_f0_khz, model_results):
     return max(abs(result["f0_khz"] / transistor_f0_khz - 1) * 100 for result in model_results.values())
 
 
-def run_model(params, folder):
-    import run_model as model  # noqa: E402
-
+def model_figures(params, folder):
     results, distortion = {}, {}
     for simulator in SIMULATORS:
         work = os.path.join(folder, "model", simulator)
         os.makedirs(work, exist_ok=True)
-        results[simulator] = model.ringdown(params, simulator, work)
-        distortion[simulator] = model.thd(params, simulator, work, THD_OUTPUT_VPP)
+        results[simulator] = run_model.ringdown(params, simulator, work)
+        distortion[simulator] = run_model.thd(params, simulator, work, THD_OUTPUT_VPP)
     return results, distortion
 
 
@@ -101,9 +100,9 @@ def measure(process, work, folder, header, netlist, vdd, corner):
         return 1
 
     try:
-        results, distortion = run_model(params, folder)
+        results, distortion = model_figures(params, folder)
         error_pct = compare(transistor["f0_khz"], results)
-    except (MeasurementError, OSError, ValueError, RuntimeError) as error:
+    except (MeasurementError, run_model.ModelError, OSError, ValueError) as error:
         print(f"ringdown: model: {error}", file=sys.stderr)
         return 1
     print(f"model_f0_error_pct = {error_pct:.4g}")

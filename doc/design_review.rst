@@ -21,13 +21,13 @@ First review
      - A configuration of kind models runs no DRC, LVS or extraction, so a drawn array would go unchecked and a via fault in it would have nothing to fail.
      - The drawn sc_array gets an analog configuration of its own (DRC, LVS, extraction, one row on the array), and the models configuration takes the array through its layout key.
      - drc, lvs and pex of the sc_array configuration, and the via fault
-     - pending: the array is not drawn yet
+     - built: the sc_array configuration passes DRC, LVS and extraction, and LVS catches the missing via (tests/faults/array_via.patch)
    * - R2
      - high
      - One unit of C_A opened on one half moves f0, Q and gain only inside their rows, and a schematic fault never reaches the extracted benches.
      - That fault is dropped. The circuit faults are a start-up branch that can never conduct (row startup) and an OTA sink cascode gated by vbn instead of vbcn (row q, and the gain the model reads).
      - the two circuit faults, and a model run with the OTA fault applied
-     - both faults planted and caught. With the start-up fault the startup row prints nothing at typical and slow. At fast (ff, 85 C) junction leakage starts the core within 4.2 us, so the row still passes there. With the OTA fault ota_loop prints 29.8, 23.1 and 32.4 dB at typical, slow and fast, and ota_gain fails on those figures. The model run is pending with the model.
+     - both faults planted and caught. With the start-up fault the startup row prints nothing at typical and slow. At fast (ff, 85 C) junction leakage starts the core within 4.2 us, so the row still passes there. With the OTA fault ota_loop prints 29.8, 23.1 and 32.4 dB at typical, slow and fast, and ota_gain fails on those figures. In the model, with the ota_loop gains and crossings of the faulted OTA (make model-ota-fault), Q falls from 7.850 to 5.255 at typical, from 7.770 to 4.198 at slow and from 7.848 to 5.608 at fast.
    * - R3
      - medium
      - With rst_n wired straight to the clock generator, the integrators started on a raw edge before the reference and the CMFB loops had settled.
@@ -111,7 +111,7 @@ Raised after the first whole filter ran, against the changed plan for the layout
      - A model record of 40 us cannot hold a ring-down, because bpf_ctrl holds the integrators for 32 cycles. A record long enough would be a second whole-filter transient at every corner.
      - The model is compared inside the ringdown bench, which runs the one whole-filter transient of its corner together with the OTA and ratio runs of that corner and the model in both simulators. The rows model_agreement and thd read ringdown.model_f0_error_pct and ringdown.model_thd_db.
      - ringdown bench at every corner, row model_agreement
-     - pending: the model and the command form of the ringdown bench are not built yet
+     - built: benches/ringdown_bench.py starts the ring-down, runs ratios, ota_loop, ota_dc and the OTA's current limit beside it, writes the model's parameter file and runs the model in Icarus and Verilator. At typical the model's f0 is 0.092 % from the transistors' (signoff sim of the ringdown bench); the other corners are in the README's results
    * - L2
      - high
      - CI's CPU time was not budgeted. The slow ring-down alone took 1156 s of one core and set the critical path on 8 cores, and three ring-downs with faults aimed at row q would have taken 29 to 64 minutes on 2 cores.
@@ -123,7 +123,7 @@ Raised after the first whole filter ran, against the changed plan for the layout
      - The OTA fault had no row that could fail. At 46 dB of gain f0 moves 0.5 % in the transistors and the model alike, and a fault on row q would rerun the ring-down at every corner.
      - The project's own row ota_gain on ota_loop's dc_gain_db (at least 60 dB) at every corner, which the fault fails. A recorded model run with the fault shows the model's Q move.
      - fault ota_cascode on row ota_gain, and the model run
-     - fault planted and caught: ota_loop prints 29.8, 23.1 and 32.4 dB at typical, slow and fast with it (the testbench now prints its gain at any operating point and the common-mode error as the row ota_common_mode); the model run is pending with the model
+     - fault planted and caught: ota_loop prints 29.8, 23.1 and 32.4 dB at typical, slow and fast with it (the testbench now prints its gain at any operating point and the common-mode error as the row ota_common_mode); the model's Q falls from 7.850 to 5.255 at typical, 4.198 at slow and 5.608 at fast with the faulted OTA's gains and crossings (make model-ota-fault)
    * - L4
      - low
      - Top-plate straps of different branches can never be kept apart in bank A, and the rule guarded the wrong neighbours. What matters is coupling to a driven net (10 fF to oa adds 0.09 % to C_A).
@@ -187,7 +187,7 @@ Raised against the plan as changed by the regulated NMOS cascodes, the rsil refe
      - The OTA fault must still move a figure of the model, and the changed plan named only ota_gain.
      - The recorded model run with the fault stays planned with the model.
      - model run with tests/faults/ota_cascode.patch
-     - pending with the model
+     - run: Q from 7.850 to 5.255 at typical, 7.770 to 4.198 at slow, 7.848 to 5.608 at fast (make model-ota-fault with the faulted OTA's ota_loop log)
    * - M4
      - low
      - The noise paragraph of the plan (an OTA noise factor adding 50 % in power) gives 196 uVrms and not the 240 uVrms it states. Estimated 203 uVrms at fast with the new devices.

@@ -129,3 +129,13 @@ def test_model_error_takes_the_larger_in_either_order():
 def test_model_error_without_results_fails():
     with pytest.raises(model_params.ParameterError):
         ringdown_bench.compare(100.0, {})
+
+
+def test_model_figures_of_the_counts_in_both_simulators(tmp_path):
+    results, distortion = ringdown_bench.model_figures(os.path.join(ROOT, "model", "ideal.params"), str(tmp_path))
+    assert set(results) == {"icarus", "verilator"}
+    for simulator in results:
+        assert results[simulator]["f0_khz"] == pytest.approx(100.0954, rel=1e-5)
+        assert results[simulator]["q"] == pytest.approx(7.8887, rel=1e-4)
+        assert distortion[simulator] < -100
+    assert ringdown_bench.compare(100.0954, results) < 1e-3

@@ -38,3 +38,15 @@ With the extracted array the relaxed settings did not hold. In the CI run on the
 ## Fix
 
 The ringdown deck keeps reltol 1e-4 and the 5 ns largest step, which ran at every corner on both the schematic and the extracted array. On the extracted array one ring-down took about 32 minutes of CPU with seven simulations side by side on 8 cores, against about 20 minutes on the schematic array with four side by side, so the run time stays on the pending list.
+
+## Earlier release on the extracted array
+
+With reltol 1e-4 and the 5 ns largest step kept, the release was moved to 5.27 us, the pulse to 43 us and the end to 146 us (`signoff sim signoff/bisphase_bandpass.toml ringdown --corner typical,slow,fast -j 3` on a copy with only that line changed, extracted array). Every corner ran, and the settling check at the release passed with the same margins (the lowpass common mode moves 1.597 mV at slow against 1.596 mV before). No figure moved by more than a hundredth of what a change of simulator settings may move it.
+
+| corner | f0 (kHz) | Q | peak gain (dB) | zero | power (uW) |
+|---|---|---|---|---|---|
+| typical | 100.005 (+0.000015) | 7.9158 (-0.0003 %) | -0.165841 (-0.000031) | 0.560819 | 351.246 |
+| slow | 99.9955 (+0.000002) | 7.8738 (-0.0001 %) | -0.219003 (-0.000007) | 0.559362 | 256.105 |
+| fast | 99.9918 (-0.000011) | 7.93245 (-0.0002 %) | -0.147909 (-0.000017) | 0.561557 | 497.615 |
+
+The run has 3.3 % fewer time points (81211 against 83975 at typical). The deck now releases at 5.27 us. The three ring-downs of that trial took 2063 to 2100 s of CPU each with five to seven simulations side by side, which is no measured saving on its own because no run of the old deck shared that load.
