@@ -107,7 +107,7 @@ The reference starts from 0 V by its own start-up branch, which injects current 
 
 ## Results
 
-Every figure below comes from transistor-level simulation in ngspice. "Extracted" means that the bench simulates the drawn array's extracted netlist (capacitance only) with the OTA, CMFB, bias and clkgen as hand-written netlists with estimated wire loads, and bpf_ctrl as the kit's transistor-level cells. "Schematic" means a bench that contains no array. No figure here is from the model. Where one figure stands for several, it is the worst over samples. The runs are listed after the table.
+Every figure below comes from transistor-level simulation in ngspice. "Extracted" means that the bench simulates the drawn array's extracted netlist (capacitance only) with the OTA, CMFB, bias and clkgen as hand-written netlists with estimated wire loads, and bpf_ctrl as the kit's transistor-level cells. "Schematic" means a bench that contains no array. "Model" means the real-number model with the parameters that the ringdown bench took from its own block runs at that corner. Where one figure stands for several, it is the worst over samples. The runs are listed after the table.
 
 | figure | bench | source | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ Every figure below comes from transistor-level simulation in ngspice. "Extracted
 | supply power (uW) | ringdown | extracted | 351 | 256 | 498 | at most 600 at typical | 1 |
 | alpha1, alpha2, alpha3 sigma/mean (%), 30 samples | ratios | extracted | 0.013, 0.020, 0.020 | | | at most 0.25 | 1 |
 | alpha1, alpha2, alpha3, alpha_in, nominal | ratios | extracted | 0.82776, 0.44464, 0.44447, 0.068967 | | | none | 2 |
-| OTA offset, 3 sigma (mV), 30 samples | ota_offset | schematic | within -2.46 | within -2.48 | within -2.47 | within 9 | 1 at typical, 3 at slow and fast |
+| OTA offset, 3 sigma (mV), 30 samples | ota_offset | schematic | within -2.45 | within -2.48 | within -2.47 | within 9 | 1 at typical, 3 at slow and fast |
 | phase margin, phase 1 (deg) | ota_loop | extracted | 86.9 | 86.8 | 82.1 | at least 60 | 1 |
 | phase margin, phase 2 (deg) | ota_loop | extracted | 89.8 | 107.4 | 85.7 | at least 60 | 1 |
 | phase margin, CMFB (deg) | ota_loop | extracted | 94.1 | 103.9 | 93.6 | at least 60 | 1 |
@@ -128,8 +128,17 @@ Every figure below comes from transistor-level simulation in ngspice. "Extracted
 | OTA output common mode against vcm (mV) | ota_loop | extracted | 3.7 | 13.7 | 7.7 | at most 25 (project's own row) | 1 |
 | reference settling after 90 % of vdd (us) | startup | schematic | 0 | 1.1 | 0 | at most 20 | 1 |
 | output noise, 93.75 to 106.25 kHz (uVrms) | noise | extracted, estimate | 240 | 203 | 277 | at most 200 (stretch row) | 1 |
+| model f0 error against the ring-down (%) | ringdown | model | 0.092 | 0.184 | 0.111 | at most 1 | 1 |
+| model f0 (kHz), Icarus and Verilator alike | ringdown | model | 100.098 | 100.180 | 100.103 | none | 1 |
+| model Q, Icarus and Verilator alike | ringdown | model | 7.850 | 7.770 | 7.848 | none | 1 |
+| THD at 400 mVpp differential output (dB) | ringdown | model | -115.3 | -108.1 | -119.9 | at most -50 (stretch row) | 1 |
+| sigma of Q over 30 mismatch samples of the ratios | model-q-sigma | model, extracted ratios | 0.0096 | | | none | 7 |
+| failed checks of the control testbench and reset test | control | RTL, cells, model | 0 | | | 0 | 1 |
+| worst setup slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 99.40 | | | at least 0 | 1 |
+| worst hold slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 0.127 | | | at least 0 | 1 |
+| routing and DRC violations | flow | routed bpf_ctrl | 0 | | | 0 | 1 |
 
-The OTA DC gain at 85 C and 1.08 V is listed under the corner whose devices and passives it uses. The specification limits supply power at typical only. The rsil reference keeps the branch currents within 0.75 to 1.35 times typical over the corners, so the fast corner draws 498 uW.
+The OTA DC gain at 85 C and 1.08 V is listed under the corner whose devices and passives it uses. The control and flow figures have no corner of their own and are listed under typical. The setup slack is that of the asynchronous rst_n input against its 100 ns bound. The specification limits supply power at typical only. The rsil reference keeps the branch currents within 0.75 to 1.35 times typical over the corners, so the fast corner draws 498 uW.
 
 At the crossings of supply and temperature outside the signoff corners, the ring-down on the extracted array gave the figures below (run 5).
 
@@ -138,26 +147,59 @@ At the crossings of supply and temperature outside the signoff corners, the ring
 | ss, 85 C, 1.08 V, wcs passives | 99.989 | 7.855 | -0.230 | 0.5598 | 273 |
 | ff, 85 C, 1.08 V, bcs passives | 99.969 | 7.853 | -0.231 | 0.5609 | 403 |
 
-The drawn array measures 600.2 um x 352.6 um and carries 8021 fF of extracted wiring capacitance. It passes DRC and LVS in its own configuration (signoff/sc_array.toml, run 1). The project's rule script (layout/rules.py, run 1) gives 7.6 um as the largest distance from an N+ region outside a well to a substrate tie, against 20 um (LU.b), and finds every wide-metal spacing class met, with the Metal5 plates at exactly 0.6 um.
+The drawn array measures 600.2 um x 352.6 um and carries 8021 fF of extracted wiring capacitance. It passes DRC and LVS in its own configuration (signoff/sc_array.toml, run 1), and LVS catches a strap with a missing via (a planted fault). The project's rule script (layout/rules.py, run 1) gives 7.6 um as the largest distance from an N+ region outside a well to a substrate tie, against 20 um (LU.b), and finds every wide-metal spacing class met, with the Metal5 plates at exactly 0.6 um.
 
 | run | command |
 |---|---|
-| 1 | CI on a clean clone of commit a1527cf on 2026-12-24 (`make test`, which runs the rule script and `signoff run` on each configuration in signoff/) |
+| 1 | CI on a clean clone of commit 98555e4 on 2026-12-24 (`bash .ci/run`, whose `make test` runs the rule script and `signoff run` on each configuration in signoff/) |
 | 2 | `signoff sim signoff/sc_array.toml ratios --corner typical --samples 0` |
 | 3 | `make offset-corners`, 30 seeds at each corner, outside CI (CI runs the offset row at typical only) |
 | 4 | `make crossings`, every block's testbench at -40 C and 1.08 V, at 85 C and 1.08 V, and with the passives crossed against the devices |
 | 5 | `make crossing-ringdowns`, which runs `signoff sim signoff/bisphase_bandpass.toml ringdown --corner slow,fast --at temp=85 --at vdd=1.08` |
-| 6 | CI on a clean clone of commit efe112f on 2026-12-24 (`make test`), its ring-down at typical |
+| 6 | `make model-sweep model-thd` on the parameter files that run 1's ringdown bench wrote at each corner |
+| 7 | `make model-q-sigma` on the typical parameter file of run 1 and the 30 samples of `signoff sim signoff/sc_array.toml ratios --corner typical --samples 30` |
+| 8 | `make model-ota-fault` on the parameter file of each corner with the ota_loop log of a run with tests/faults/ota_cascode.patch applied (`signoff sim signoff/bisphase_bandpass.toml model_parameters` on a patched copy) |
 
 ## Plots
 
 ![Ring-down of the whole filter at typical](plots/ringdown.png)
 
-The ring-down at typical on the extracted array (run 6). A 0.6 V differential pulse of one clock period is applied after the release, and the bandpass output is sampled once a clock, 30 ns before the falling clk edge. The line is the fitted second-order response, run from the first two samples on the record's own input. The fit over these 102 samples gives the same f0, Q, peak gain and zero as run 1 at typical. The plot is drawn by doc/plots/ringdown.py (`make plots`).
+The ring-down at typical on the extracted array (run 1). A 0.6 V differential pulse of one clock period is applied after the release, and the bandpass output is sampled once a clock, 30 ns before the falling clk edge. The line is the fitted second-order response, run from the first two samples on the record's own input. The fit over these 102 samples gives the f0, Q, peak gain and zero of the results table at typical. The plot is drawn by doc/plots/ringdown.py (`make plots`).
+
+![Swept-tone response of the model at the three corners](plots/sweep.png)
+
+The swept-tone response of the bandpass output in the model at each corner, 50 to 150 kHz in 1 kHz steps (run 6). The phase is that of the once-a-clock output samples against the input samples. At 100 kHz it is near -58.7 deg, because the output follows the input by one clock and the loss zero lies at 1 - a3. The three corners lie within 0.1 dB of each other. Drawn by doc/plots/sweep.py.
+
+![THD against output amplitude in the model](plots/thd.png)
+
+THD of the bandpass output at 100 kHz against differential output amplitude in the model (run 6), harmonics 2 to 5 of the once-a-clock samples. Drawn by doc/plots/thd.py.
 
 ![Drawn capacitor array and switches](sc_array_layout.png)
 
 The drawn sc_array, from its GDS by `make layout-png`. Bank A (13 x 12 units with its dummy ring) is on the left and bank B (11 x 10) on the right, each with its row of transmission gates below it.
+
+## Real-number model
+
+model/bpf_model.sv is a real-number SystemVerilog model of the two integrators that runs unchanged in Icarus Verilog and Verilator. It steps once per clock phase. In phase 2 it conserves the charge at each summing node with the node at the OTA input that holds the output on the OTA's DC transfer curve, so that the finite gain both leaks each integrator and scales each transfer, and the curve gives the distortion. Each transfer then settles by 1 - exp(-t/tau) in the time left after slewing at the OTA's current limit. In phase 1 each output recovers from the pull of the emptied sampling capacitors with the phase 1 time constant. model/README.md gives its ports and parameter file.
+
+The ringdown bench writes the parameter file of its own corner from runs made beside the transistor ring-down: the extracted ratios (ratios bench), each OTA's gain and loop crossing in each phase (ota_loop), the OTA's DC transfer (ota_dc) and its output current limit. It then runs the model in both simulators on the same pulse and prints the larger of the two f0 errors against the transistors, which is at most 0.184 % (run 1). The two simulators gave identical samples.
+
+| model run | typical | slow | fast |
+|---|---|---|---|
+| Q, and Q with the OTA gain set to 1e9 | 7.850, 7.913 | 7.770 | 7.848 |
+| Q with the OTA fault (sink cascode gate on vbn, run 8) | 5.255 | 4.198 | 5.608 |
+| f0 with the OTA fault (kHz, run 8) | 98.58 | 94.89 | 98.87 |
+| loss zero | 0.5555 | | |
+
+The model's Q lies 0.8 to 1.3 % below the transistors' Q. With the gain set to 1e9 it rises to 7.913 at typical, against 7.916 on the transistors, while ideal settling leaves it at 7.850. The difference is therefore the finite-gain loss that the model takes from ota_loop's gain of about 70 dB, which the transistor ring-down does not show. Its cause has not been found. With the OTA fault the gain falls to about 30 dB and the model's Q falls by 28 to 46 %. No transistor ring-down was run with the fault. It is caught in CI by the project's own row on the OTA's gain, on a short bench.
+
+The model contains the OTA's DC curve, finite gain, settling and slewing, and nothing else. Charge injection of the switches, the voltage coefficient of the capacitors and the CMFB are not modelled, so its THD of -108 to -120 dB at 400 mVpp (run 1) shows only that the OTAs' transfer curve is not the limit. The stretch row on THD is met in that sense. Over the 30 mismatch samples of the extracted ratios at typical the model's Q has a sigma of 0.0096, 0.12 % of its mean (run 7).
+
+## Control logic
+
+bpf_ctrl is synthesisable SystemVerilog (rtl/bpf_ctrl.sv), mapped to sg13g2 standard cells by Yosys and simulated at transistor level in every whole-filter bench. Its testbench (benches/control_tb.sv) runs the RTL with the model in Icarus and checks that both integrators stay at zero through reset and for exactly 32 cycles after the synchronised release while a non-zero input is applied, that rst_n asserted in the middle of either phase clears them before the next clk edge, and that the filter then rings as the counts' difference equations give it. A reset test (benches/reset_tb.sv) runs the RTL and the mapped netlist with the kit's cell models, and fails on any unknown output from the first assertion of rst_n on. Both gave no failure (run 1). A hold counter that releases one cycle early, planted as a fault, fails the testbench.
+
+The kit's stock OpenROAD flow places and routes bpf_ctrl in a 120 um x 120 um block and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate (flow/bpf_ctrl.sh). The worst setup slack is 99.40 ns, on the asynchronous rst_n input against its 100 ns bound, and the worst hold slack is 0.127 ns. The router and the KLayout DRC leave no violation. The deck's 15 density and coverage items are not counted, because they are chip-level rules over 800 um windows that the block without fill cannot meet.
 
 ## Changes from the published circuit
 
@@ -173,7 +215,7 @@ The published design feeds the input through a capacitor equal to a1. That gives
 
 The bandpass of this structure has its loss zero at z = 1 - a3 and not at z = 1, because the pole of the damped integrator B, at z = 1 - a3, lies in the feedback path of integrator A and appears as a zero of the bandpass. By counts the zero lies at 0.5556. Its visible trace is a bandpass gain at DC of -21.6 dB, about 21.4 dB below the peak, instead of a null.
 
-The ring-down fit measures the zero on the transistors. On the schematic array (with estimated wire loads, and an earlier OTA) it lay at 0.5555. On the extracted array it lies at 0.5594 to 0.5616 over the corners (run 1) and at 0.5598 and 0.5609 at 85 C and 1.08 V (run 5), about 0.004 to 0.006 above the counts' value. The extracted ratios lie within 0.045 % of the schematic's and give 0.5555 themselves, so the ratios do not explain the shift. Its cause has not been found.
+The ring-down fit measures the zero on the transistors. On the schematic array (with estimated wire loads, and an earlier OTA) it lay at 0.5555. On the extracted array it lies at 0.5594 to 0.5616 over the corners (run 1) and at 0.5598 and 0.5609 at 85 C and 1.08 V (run 5), about 0.004 to 0.006 above the counts' value. The extracted ratios lie within 0.045 % of the schematic's and give 0.5555 themselves, as does the model with those ratios, so the ratios do not explain the shift. Its cause has not been found.
 
 ## Noise
 

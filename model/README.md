@@ -66,16 +66,17 @@ The command line takes the same steps:
     python3 model/run_model.py q-sigma --params FILE --samples build/model/q_sigma
     python3 model/run_model.py ota-fault --params FILE --gains GAINS
 
-Without `--simulator` every command runs in both simulators. The gains file of ota-fault is either a parameter file with gain_a and gain_b, or an ota_loop log, of which the phase 2 gains are taken because the charge moves in phase 2.
+Without `--simulator` every command runs in both simulators. The gains file of ota-fault is either a parameter file with gain_a and gain_b, or an ota_loop log, from which the phase 2 gains (the charge moves in phase 2) and the settling time constants of both phases are taken.
 
 ## Make targets
 
 | target | result |
 |---|---|
 | model | build/model/icarus/bpf_run.vvp and build/model/verilator/bpf_run |
+| model-params | build/model/params/CORNER/model.params for typical, slow and fast, from the block benches of the model_parameters bench (`signoff sim`) |
 | model-sweep | build/model/sweep_CORNER.csv, 50 to 150 kHz in 1 kHz steps, for each corner's build/model/params/CORNER/model.params |
 | model-thd | build/model/thd_CORNER.csv, 0.05 to 0.5 Vpp |
 | model-q-sigma | mean and sigma of Q over the 30 samples of a ratios run in build/model/q_sigma, with the typical parameter file |
-| model-ota-fault | ring-down figures with the gains of MODEL_GAINS=FILE and the typical parameter file |
+| model-ota-fault | ring-down figures with the gains and time constants of MODEL_GAINS=FILE and the typical parameter file |
 
 The mismatch samples come from `signoff sim signoff/sc_array.toml ratios --corner typical --samples 30 --out build/model/q_sigma`. MODEL_PARAMS_DIR, MODEL_RESULTS and MODEL_SIMULATOR (verilator by default) move the inputs, the results and the simulator.
