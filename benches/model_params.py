@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import MeasurementError, read_table  # noqa: E402
+from waveform import MeasurementError, read_figures, read_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SETTLE_TIME_S = 470e-9
@@ -94,22 +94,6 @@ def run_deck(folder, name, text):
     if done.returncode != 0 or re.search(r"^Error|aborted|timestep too small", log, re.M | re.I):
         raise ParameterError(f"ngspice failed on {name} (see {work}/run.log)")
     return log
-
-
-def read_figures(log, names):
-    found = {}
-    for name in names:
-        values = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
-        if len(values) != 1:
-            raise ParameterError(f"{name} printed {len(values)} times")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise ParameterError(f"{name} is not a number: {values[0]}") from None
-        if not math.isfinite(value):
-            raise ParameterError(f"{name} is {value}")
-        found[name] = value
-    return found
 
 
 def loop_figures(log):

@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import noise_model  # noqa: E402
+from waveform import MeasurementError, read_figures  # noqa: E402
 
 # top and bottom plate nets of each capacitor's p half, the same in the schematic and the extraction
 PLATES = {
@@ -77,8 +78,7 @@ echo "output_noise_total = $&onoise_total"
 """
 
 
-class NoiseError(Exception):
-    pass
+NoiseError = MeasurementError
 
 
 def unit_counts(netlist_text):
@@ -146,19 +146,6 @@ def write_deck(path, name, feedback, branch, load, size, vdd):
             p1=vdd if phase1 else 0, p1b=0 if phase1 else vdd, p2=0 if phase1 else vdd, p2b=vdd if phase1 else 0,
             width=width, length=length, feedback_length=f"{feedback * side:g}u",
             branch_lines=lines["branch"], load_lines=lines["load"], pad=NEXT_STAGE_F))
-
-
-def read_figures(log_text, names):
-    found = {}
-    for name in names:
-        values = re.findall(rf"^{name} = (\S+)\s*$", log_text, re.M)
-        if len(values) != 1:
-            raise NoiseError(f"{name} printed {len(values)} times")
-        value = float(values[0])
-        if not math.isfinite(value):
-            raise NoiseError(f"{name} is {value}")
-        found[name] = value
-    return found
 
 
 def simulate(folder, name, feedback, branch, load, size, vdd):

@@ -1,6 +1,8 @@
-"""Reading ngspice wrdata files and finding level crossings, shared by the post scripts."""
+"""Reading ngspice wrdata files and printed figures, and finding level crossings, shared by the post scripts."""
 
+import math
 import os
+import re
 
 import numpy as np
 
@@ -49,3 +51,20 @@ def crossings(time, value, level, rising):
         index = np.nonzero(above[:-1] & ~above[1:])[0]
     v0, v1 = value[index], value[index + 1]
     return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+
+
+def read_figures(log, names):
+    """Each named figure of a log, printed exactly once as `name = number`."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+        if len(values) != 1:
+            raise MeasurementError(f"{name} printed {len(values)} times")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise MeasurementError(f"{name} is not a number: {values[0]}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is {value}")
+        found[name] = value
+    return found

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Swept-tone response of the model at the three corners."""
 
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from plotting import CORNERS, PlotError, corner_tables, new_figure, save  # noqa: E402
+from plotting import CORNERS, PlotError, corner_main, new_figure, save  # noqa: E402
 
 HEADER = ("frequency_hz", "magnitude_db", "phase_deg")
 LOW_HZ, HIGH_HZ = 50e3, 150e3
@@ -40,16 +39,7 @@ def plot(tables, png):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="folder of sweep_CORNER.csv")
-    parser.add_argument("png")
-    args = parser.parse_args(argv)
-    try:
-        plot(corner_tables(args.folder, "sweep", HEADER), args.png)
-    except PlotError as error:
-        print(f"sweep plot: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return corner_main(argv, __doc__, "sweep", HEADER, plot)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """THD of the model against differential output amplitude at the three corners."""
 
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from plotting import CORNERS, PlotError, corner_tables, new_figure, save  # noqa: E402
+from plotting import CORNERS, PlotError, corner_main, new_figure, save  # noqa: E402
 
 HEADER = ("output_vpp", "thd_db")
 ROW_VPP, ROW_DB = 0.4, -50.0
@@ -34,16 +33,7 @@ def plot(tables, png):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="folder of thd_CORNER.csv")
-    parser.add_argument("png")
-    args = parser.parse_args(argv)
-    try:
-        plot(corner_tables(args.folder, "thd", HEADER), args.png)
-    except PlotError as error:
-        print(f"thd plot: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return corner_main(argv, __doc__, "thd", HEADER, plot)
 
 
 if __name__ == "__main__":
