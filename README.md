@@ -139,11 +139,16 @@ All four planted faults are caught in that CI run: the dead start-up branch fail
 | sc_array run beside it on one core | about 990 s |
 | one ring-down with its block benches and the model, in that run | 1579 to 1620 s wall |
 | the flow bench in that run | 55 s wall, 44 s user, 14 s system |
+| `signoff run --release` of bisphase_bandpass on the same clone, sc_array beside it | 2003 s wall, 9164 s user CPU for both, ring-downs 1923 to 1948 s |
 | CI on commit efe112f, before the earlier release and the parallel sc_array run | 1900 s wall, 8873 s user CPU |
 
-On 2 cores the CPU time means about 75 minutes. The ring-down stays over the plan's 8 minute budget. Trials of its tolerance, step and release time are in the notes on its run time.
+The same ring-downs took 21 % longer in the release run than in CI, with the same number of simulations side by side, so CI's wall time on this machine varies by about that much and its margin to the 30 minute aim is small. On 2 cores the CPU time means about 75 minutes. The ring-down stays over the plan's 8 minute budget. Trials of its tolerance, step and release time are in the notes on its run time.
 
 Listed misses: tests/test_ringdown.py keeps one test that fails and is marked as an expected failure (test_growing_record_poles_recovered). On a record that grows by 1e15 the least-squares fit loses rank before it reaches the poles, so a growing ring still prints no figure, but the fit does not recover its poles.
+
+## Release
+
+`signoff run --release` ran once on each configuration in the same clean clone of 98555e4 after its CI run (bisphase_bandpass with `-j 7`, sc_array with `-j 1` beside it). Both ended SIGNOFF PASS: bisphase_bandpass with 22 of 22 spec items and 3 of 3 faults, sc_array with DRC, LVS, extraction, 4 of 4 spec items and 1 of 1 fault. Nothing stood open in either. The stretch row on noise is missed (277 uV at fast) and gates nothing, and the items of signoff/pending below are the project's own.
 
 ## Open items
 
