@@ -50,3 +50,7 @@ With reltol 1e-4 and the 5 ns largest step kept, the release was moved to 5.27 u
 | fast | 99.9918 (-0.000011) | 7.93245 (-0.0002 %) | -0.147909 (-0.000017) | 0.561557 | 497.615 |
 
 The run has 3.3 % fewer time points (81211 against 83975 at typical). The deck now releases at 5.27 us. The three ring-downs of that trial took 2063 to 2100 s of CPU each with five to seven simulations side by side, which is no measured saving on its own because no run of the old deck shared that load.
+
+## KLU solver
+
+The ring-down used ngspice's Sparse 1.3 solver. Run side by side under the same load (`signoff sim signoff/bisphase_bandpass.toml ringdown --corner typical,slow,fast -j 3` on two copies, one with `klu` added to the deck's options, six simulations at once on 8 cores), KLU took 1710 to 1744 s a corner against 1859 to 1929 s with Sparse, 7.8 % less user CPU in all. The figures stay within the fit's noise: Q 7.91581 against 7.9158 at typical and 7.93246 against 7.93245 at fast, peak gain within 0.00002 dB, f0 and zero unchanged in their printed digits. The deck now uses KLU. The noise bench keeps Sparse, because KLU is not used with .noise.
