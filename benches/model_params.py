@@ -57,6 +57,8 @@ echo "unit_capacitance = $&unit_f"
 .end
 """
 
+STOPPED = re.compile(r"^Error|aborted|timestep too small", re.M | re.I)
+
 LOOP_LINE = re.compile(
     r"^phase ([12]): crossing a (\S+) b (\S+), cm a \S+ cm b \S+ \(MHz\), gain a (\S+) b (\S+) \(dB\)\s*$", re.M)
 
@@ -91,7 +93,7 @@ def run_deck(folder, name, text):
     log = done.stdout + done.stderr
     with open(os.path.join(work, "run.log"), "w") as handle:
         handle.write(log)
-    if done.returncode != 0 or re.search(r"^Error|aborted|timestep too small", log, re.M | re.I):
+    if done.returncode != 0 or STOPPED.search(log):
         raise ParameterError(f"ngspice failed on {name} (see {work}/run.log)")
     return log
 

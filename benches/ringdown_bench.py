@@ -2,7 +2,6 @@
 """Whole-filter ring-down of one corner, and the model of the same corner compared with it."""
 
 import os
-import re
 import subprocess
 import sys
 
@@ -35,7 +34,7 @@ def finish_ringdown(process, work, vdd):
     if process.wait() != 0:
         raise MeasurementError(f"ngspice failed on the ring-down (see {work}/run.log)")
     with open(os.path.join(work, "run.log")) as handle:
-        if re.search(r"^Error|aborted|timestep too small", handle.read(), re.M | re.I):
+        if model_params.STOPPED.search(handle.read()):
             raise MeasurementError(f"ngspice stopped in the ring-down (see {work}/run.log)")
     wave = read_wrdata(os.path.join(work, "ringdown.dat"))
     missing = WAVES - set(wave)

@@ -139,3 +139,21 @@ def test_model_figures_of_the_counts_in_both_simulators(tmp_path):
         assert results[simulator]["q"] == pytest.approx(7.8887, rel=1e-4)
         assert distortion[simulator] < -100
     assert ringdown_bench.compare(100.0954, results) < 1e-3
+
+
+class FinishedProcess:
+    def wait(self):
+        return 0
+
+
+@pytest.mark.parametrize("log", ["doAnalyses: TRAN:  Timestep too small; time = 3.5e-05\n", "Error: no such vector\n"])
+def test_ringdown_log_that_stopped_fails(tmp_path, log):
+    (tmp_path / "run.log").write_text("Circuit: ringdown\n" + log)
+    with pytest.raises(model_params.ParameterError, match="stopped"):
+        ringdown_bench.finish_ringdown(FinishedProcess(), str(tmp_path), 1.2)
+
+
+def test_ringdown_without_record_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: ringdown\nNo. of Data Rows : 81211\n")
+    with pytest.raises(model_params.ParameterError, match="no data file"):
+        ringdown_bench.finish_ringdown(FinishedProcess(), str(tmp_path), 1.2)
