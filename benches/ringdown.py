@@ -85,6 +85,18 @@ def settled_at_release(wave, instants, release):
             raise FitError(f"{label} moves {abs(start - end) * 1e3:.2f} mV after the release")
 
 
+def fit_window(drive):
+    """First and past-the-last sample of the fit: from the sample before the pulse, 100 cycles after it."""
+    pulse = np.nonzero(np.abs(drive) > 0.5 * np.max(np.abs(drive)))[0]
+    if len(pulse) == 0 or pulse[0] == 0:
+        raise FitError("no input pulse inside the record")
+    start = pulse[0] - 1
+    stop = start + RECORD_CYCLES + 2
+    if stop > len(drive):
+        raise FitError("the record ends before 100 us of ring-down")
+    return start, stop
+
+
 def ringdown(wave, vdd):
     time = wave["time"]
     rst = wave["v(xdut.rst)"]
@@ -93,13 +105,9 @@ def ringdown(wave, vdd):
         raise FitError("the integrators are never released")
     release = time[released[-1] + 1]
     instants, output, drive = sample_record(wave, vdd)
-    pulse = np.nonzero(np.abs(drive) > 0.5 * np.max(np.abs(drive)))[0]
-    if len(pulse) == 0 or instants[pulse[0]] <= release:
+    start, stop = fit_window(drive)
+    if instants[start + 1] <= release:
         raise FitError("no input pulse after the release")
-    start = pulse[0] - 1
-    stop = start + RECORD_CYCLES + 2
-    if stop > len(output):
-        raise FitError("the record ends before 100 us of ring-down")
     settled_at_release(wave, instants, release)
     result = figures(arx_fit(output[start:stop], drive[start:stop]))
     result["window"] = (start, stop)

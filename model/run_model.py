@@ -157,9 +157,7 @@ def ringdown(params, simulator, workdir):
     stimulus = np.zeros(PULSE_CYCLE + ringdown_fit.RECORD_CYCLES + 4)
     stimulus[PULSE_CYCLE] = PULSE_V
     output, _, drive = simulate(params, stimulus, simulator, workdir)
-    pulse = np.nonzero(np.abs(drive) > 0.5 * np.max(np.abs(drive)))[0]
-    start = pulse[0] - 1
-    stop = start + ringdown_fit.RECORD_CYCLES + 2
+    start, stop = ringdown_fit.fit_window(drive)
     return ringdown_fit.figures(ringdown_fit.arx_fit(output[start:stop], drive[start:stop]))
 
 

@@ -263,3 +263,13 @@ def test_time_running_backwards_fails(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+def test_fit_window_of_a_drive_record():
+    drive = np.zeros(120)
+    drive[7] = -0.6
+    assert ringdown.fit_window(drive) == (6, 6 + ringdown.RECORD_CYCLES + 2)
+    with pytest.raises(ringdown.FitError, match="ends before"):
+        ringdown.fit_window(drive[:100])
+    with pytest.raises(ringdown.FitError, match="no input pulse"):
+        ringdown.fit_window(np.zeros(120))
