@@ -142,9 +142,10 @@ All four planted faults are caught in that CI run: the dead start-up branch fail
 | `signoff run --release` of bisphase_bandpass on the same clone, sc_array beside it | 2003 s wall, 9164 s user CPU for both, ring-downs 1923 to 1948 s |
 | CI, whole, on a clean clone of commit 66aba84 (README and pending list changed against 98555e4 only), same figures | 2093 s wall, 10280 s user CPU, 67 s system, ring-downs 1897 to 1993 s |
 | CI, whole, on a clean clone of commit 11d704d (ring-down on the KLU solver), same figures within the fit's noise, SIGNOFF PASS on both configurations | 1618 s wall, 8448 s user CPU, 43 s system, ring-downs 1508 to 1517 s |
+| CI, whole, on a clean clone of commit 1229760 (two script mends, same figures), SIGNOFF PASS on both configurations | 1950 s wall, 10104 s user CPU, 50 s system |
 | CI on commit efe112f, before the earlier release and the parallel sc_array run | 1900 s wall, 8873 s user CPU |
 
-The same ring-downs took 18 to 23 % longer in the release run and in the CI run of 66aba84 than in the CI run of 98555e4, with the same simulations side by side and about 17 % more CPU time for the same work, so the speed of this machine varies by about that much. The ring-down then moved to ngspice's KLU solver, which took 7.8 % less CPU than Sparse in a side-by-side trial with the same figures (note on the ring-down's run time), and CI on 11d704d took 1618 s. A run as slow as that of 66aba84 would take about 1900 s with KLU, by estimate, so the margin to the 30 minute aim depends on the machine's speed. On 2 cores the CPU time means about 75 minutes. The ring-down stays over the plan's 8 minute budget. Trials of its tolerance, step and release time are in the notes on its run time.
+The same ring-downs took 18 to 23 % longer in the release run and in the CI run of 66aba84 than in the CI run of 98555e4, with the same simulations side by side and about 17 % more CPU time for the same work, so the speed of this machine varies by about that much. The ring-down then moved to ngspice's KLU solver, which took 7.8 % less CPU than Sparse in a side-by-side trial with the same figures (note on the ring-down's run time), and CI on 11d704d took 1618 s. CI on 1229760, with the same benches, then took 1950 s and 20 % more CPU than on 11d704d, so the 30 minute aim is met only when the machine runs at its faster speed, and it stays on the pending list. On 2 cores the CPU time means about 75 minutes. The ring-down stays over the plan's 8 minute budget. Trials of its tolerance, step and release time are in the notes on its run time.
 
 Listed misses: tests/test_ringdown.py keeps one test that fails and is marked as an expected failure (test_growing_record_poles_recovered). On a record that grows by 1e15 the least-squares fit loses rank before it reaches the poles, so a growing ring still prints no figure, but the fit does not recover its poles.
 
@@ -154,7 +155,7 @@ Listed misses: tests/test_ringdown.py keeps one test that fails and is marked as
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not finished: the noise stretch row, the OTA's swing at 85 C and 1.08 V and the ring-down's run time against the plan's budget. CI prints the list.
+signoff/pending lists every row that is not met and every part that is not finished: the noise stretch row, the OTA's swing at 85 C and 1.08 V the ring-down's run time against the plan's budget, and CI's run time against the 30 minute aim. CI prints the list.
 
 ## Usage
 
