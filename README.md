@@ -155,7 +155,7 @@ Listed misses: tests/test_ringdown.py keeps one test that fails and is marked as
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not finished: the noise stretch row, the OTA's swing at 85 C and 1.08 V the ring-down's run time against the plan's budget, and CI's run time against the 30 minute aim. CI prints the list.
+signoff/pending lists every row that is not met and every part that is not finished: the noise stretch row, the OTA's swing at 85 C and 1.08 V, the ring-down's run time against the plan's budget, and CI's run time against the 30 minute aim. CI prints the list.
 
 ## Usage
 
