@@ -1,15 +1,22 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all build test unit signoff ringdown ringdown-slow clean
+.PHONY: all build test unit signoff ringdown ringdown-slow python-packages clean
 
 all: build
 
 include $(wildcard mk/*.mk)
 
-build: bpf_ctrl layout model
+# the benches, tests and plots import these; pip runs only when one is missing
+PYTHON_PACKAGES := numpy pytest matplotlib klayout
 
-unit:
+python-packages:
+	@$(PYTHON) -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+
+build: python-packages bpf_ctrl layout model
+
+unit: python-packages
 	$(PYTHON) -m pytest -q tests
 
 # the drawn array's own run takes one core beside the whole filter's, whose ring-downs set the time
