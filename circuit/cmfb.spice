@@ -3,12 +3,19 @@
 .subckt cmfb outp outn cmc vcm vbcm p1 p1b p2 p2b vdd vss
 
 * sense capacitors, bottom plate on the driven output
+* 340 fF each against about 0.48 pF of sink gates on cmc at typical, so in phase 1 cmc takes
+* 0.57 of the output common mode. Doubling them would give 0.73 for 340 fF more on each output.
 xccp cmc outp cap_cmim w=15u l=15u
 xccn cmc outn cap_cmim w=15u l=15u
 
 * refresh capacitors
+* 152 fF, so each phase 2 shares away about 31 % of the error held on the sense capacitors
 xcsp tsp bsp cap_cmim w=10u l=10u
 xcsn tsn bsn cap_cmim w=10u l=10u
+
+* minimum switches
+* about 5 kohm at vcm (typical) gives a refresh capacitor a time constant under 1 ns, and a
+* larger channel would only put more charge on cmc
 
 * phase 1, refresh capacitors to vcm and vbcm
 xn1bp bsp p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
