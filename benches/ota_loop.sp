@@ -90,7 +90,6 @@ set pm1 = 1000
 set pm2 = 1000
 set pmcm = 1000
 set gain = 1e12
-set cmerror = 0
 set missing = 0
 
 foreach pass 1 2
@@ -105,12 +104,7 @@ foreach pass 1 2
     alter vp2eb dc = 0
   end
 
-  * output common modes at the operating point
   op
-  let cma = abs((v(oa_p) + v(oa_n))/2 - v(vcm))
-  let cmb = abs((v(ob_p) + v(ob_n))/2 - v(vcm))
-  let worst = max($cmerror, 1e3*max(cma, cmb))
-  set cmerror = $&worst
 
   * voltage injection in all four loops at once
   * the held phases couple the loops only through the shared bias and vcm, and the symmetric
@@ -203,11 +197,10 @@ foreach pass 1 2
   echo "phase $pass: crossing a $&mhz_loopa b $&mhz_loopb, cm a $&mhz_loopca cm b $&mhz_loopcb (MHz), gain a $&ga_db b $&gb_db (dB)"
 end
 
-* the gain and the common-mode error stand at any operating point, so a fault that moves
-* the outputs off vcm is still judged on its gain; margins need a unity crossing in every loop
+* the gain stands at any operating point, so a fault that moves the outputs off vcm is still
+* judged on its gain; margins need a unity crossing in every loop
 let gain_db = 20*log10($gain)
 echo "dc_gain_db = $&gain_db"
-echo "cm_error_mv = $cmerror"
 if $missing = 0
   echo "pm_phase1_deg = $pm1"
   echo "pm_phase2_deg = $pm2"

@@ -53,7 +53,13 @@ let offset = mean(vod[10000,12000])
 let cmerror = mean(vocm[10000,12000])
 let cmspread = maximum(vocm[10000,12000]) - minimum(vocm[10000,12000])
 
-* no figure unless the transient reached its end and the common-mode loop settled near vcm
+* no common-mode figure unless the transient reached its end and the loop settled
+if $finished & (cmspread < 0.02)
+  let cm_error_mv = cmerror*1000
+  echo "cm_error_mv = $&cm_error_mv"
+end
+
+* no offset unless the common mode also settled near vcm
 if $finished & (abs(cmerror) < 0.05) & (cmspread < 0.02)
   let offset_mv = offset*1000
   echo "offset_mv = $&offset_mv"
