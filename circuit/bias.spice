@@ -1,6 +1,13 @@
 * self-biased cascode beta multiplier
 
+* core and start-up are separate subcircuits, so that the start-up testbench can run the core
+* alone as its running reference
 .subckt bias vbn vbp vbcn vbcp vbcm vdd vss
+xcore vbn vbp vbcn vbcp vbcm vdd vss bias_core
+xstart vbn vbp vbcp vdd vss bias_start
+.ends bias
+
+.subckt bias_core vbn vbp vbcn vbcp vbcm vdd vss
 
 * core, 7.2 uA a branch at typical, each device a replica of its ota counterpart
 xm3 top1 vbp vdd vdd sg13_lv_pmos w=48u l=2u ng=2 as=16.3p ad=9.12p ps=97.36u pd=48.76u
@@ -33,13 +40,6 @@ xpcm top4 vbp vdd vdd sg13_lv_pmos w=48u l=2u ng=2 as=16.3p ad=9.12p ps=97.36u p
 xpcmc vbcm vbcp top4 vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xdcm vbcm vbcm vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* start-up
-* the weak pull-up keeps the injectors on until the core mirror sinks more than it sources
-xsup sense vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsdn sense vbn vss vss sg13_lv_nmos w=7.5u l=6u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
-xsip vbp sense vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsic vbcp sense vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
 * wire loads
 xcwn vbn vss cparasitic c=40f
 xcwp vbp vss cparasitic c=40f
@@ -47,4 +47,13 @@ xcwcn vbcn vss cparasitic c=40f
 xcwcp vbcp vss cparasitic c=40f
 xcwcm vbcm vss cparasitic c=40f
 
-.ends bias
+.ends bias_core
+
+* start-up
+.subckt bias_start vbn vbp vbcp vdd vss
+* the weak pull-up keeps the injectors on until the core mirror sinks more than it sources
+xsup sense vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsdn sense vbn vss vss sg13_lv_nmos w=7.5u l=6u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+xsip vbp sense vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsic vbcp sense vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends bias_start

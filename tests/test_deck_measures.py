@@ -1,0 +1,150 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def control_block(bench):
+    with open(os.path.join(ROOT, "benches", bench)) as handle:
+        text = handle.read()
+    return text[text.index(".control"):text.index(".endc") + len(".endc")]
+
+
+def run(tmp_path, bench, sources):
+    """Runs a bench's own measurement on recorded waveforms given as sources."""
+    deck = tmp_path / "deck.sp"
+    deck.write_text("recorded waveforms\n" + sources + "\n" + control_block(bench) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = dict((name, float(value)) for name, value in
+                   re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", done.stdout, re.M))
+    return figures, done.stdout + done.stderr
+
+
+# start-up: currents through the meters, as pwl current sources behind them
+
+def startup_sources(kicked, ramp_a, ramp_b, inject_a, inject_b):
+    lines = ["vmeter meter 0 0.6",
+             "vik meter k 0", f"ik k 0 pwl({kicked})",
+             "via meter a 0", f"ia a 0 pwl({ramp_a})",
+             "vib meter b 0", f"ib b 0 pwl({ramp_b})"]
+    for name, (line_p, line_c) in (("a", inject_a), ("b", inject_b)):
+        lines += [f"vinjp{name} p{name} 0 0", f"ip{name} 0 p{name} pwl({line_p})",
+                  f"vinjc{name} c{name} 0 0", f"ic{name} 0 c{name} pwl({line_c})"]
+    return "\n".join(lines)
+
+
+# the kicked core runs at 8 uA with a 12 uA kick and a slow drift
+KICKED = "0 0 1u 0 1.5u 12u 3u 8u 940u 8.02u"
+# 10 us ramp: overshoots to 8.3 uA at 12 us, back to 8 uA at 14 us, so 2 % is left at 12.87 us
+RAMP_A = "0 0 8u 0 12u 8.3u 14u 8u 49u 8.01u 940u 8.01u"
+# 1 ms ramp: settled long before 90 % of vdd
+RAMP_B = "0 0 500u 0 600u 8u 940u 8u"
+
+
+def injectors(ramp, line_p, line_c):
+    """Injector currents: 10 uA while the core starts, then what stays on."""
+    start, end = {"a": ("5u", "12u"), "b": ("500u", "600u")}[ramp]
+    return (f"0 0 {start} 6u {end} {line_p} 940u {line_p}", f"0 0 {start} 4u {end} {line_c} 940u {line_c}")
+
+
+ON_A = injectors("a", "50n", "30n")
+ON_B = injectors("b", "20n", "-20n")
+
+
+def test_startup_known_answer(tmp_path):
+    figures, _ = run(tmp_path, "startup.sp", startup_sources(KICKED, RAMP_A, RAMP_B, ON_A, ON_B))
+    assert figures["settle_us"] == pytest.approx(3.87, abs=0.03)
+    # 80 nA of injection against about 8.0008 uA of core current
+    assert figures["injector_pct"] == pytest.approx(1.0, rel=0.002)
+
+
+def test_startup_worst_injector_in_both_orders(tmp_path):
+    swapped = (injectors("a", "20n", "-20n"), injectors("b", "50n", "30n"))
+    figures, _ = run(tmp_path, "startup.sp", startup_sources(KICKED, RAMP_A, RAMP_B, *swapped))
+    assert figures["injector_pct"] == pytest.approx(1.0, rel=0.002)
+
+
+def test_startup_ramp_that_never_starts_gives_nothing(tmp_path):
+    dead = "0 0 9u 10n 940u 16n"
+    figures, _ = run(tmp_path, "startup.sp", startup_sources(KICKED, dead, RAMP_B, ON_A, ON_B))
+    assert "settle_us" not in figures
+    assert "injector_pct" not in figures
+
+
+def test_startup_ramp_off_the_running_state(tmp_path):
+    high = "0 0 8u 0 12u 8.5u 940u 8.5u"
+    figures, _ = run(tmp_path, "startup.sp", startup_sources(KICKED, RAMP_A, high, ON_A, ON_B))
+    assert "settle_us" not in figures
+    assert figures["injector_pct"] == pytest.approx(1.0, rel=0.002)
+
+
+def test_startup_missing_meter_gives_no_injector_figure(tmp_path):
+    sources = startup_sources(KICKED, RAMP_A, RAMP_B, ON_A, ON_B)
+    sources = sources.replace("vinjcb cb 0 0", "rinjcb cb 0 1")
+    figures, log = run(tmp_path, "startup.sp", sources)
+    assert "injector_pct" not in figures
+    assert "Error" in log
+
+
+def subcircuit(path, name):
+    with open(os.path.join(ROOT, path)) as handle:
+        text = handle.read()
+    body = re.search(rf"^\.subckt {name} .*?\n(.*?)^\.ends", text, re.M | re.S).group(1)
+    return [line for line in body.splitlines() if line and not line.startswith("*")]
+
+
+def test_startup_joins_the_halves_as_bias_does():
+    """The testbench builds its ramped copies from the halves with meters between, so bias must hold nothing else."""
+    assert subcircuit("circuit/bias.spice", "bias") == [
+        "xcore vbn vbp vbcn vbcp vbcm vdd vss bias_core",
+        "xstart vbn vbp vbcp vdd vss bias_start"]
+    ramped = subcircuit("benches/startup.sp", "ramped_reference")
+    assert "xcore vbn vbp vbcn vbcp vbcm vdd vss bias_core" in ramped
+    assert "xstart vbn start_p start_c vdd vss bias_start" in ramped
+
+
+# offset: output voltages as pwl and pulse sources
+
+def offset_sources(common, differential="0 0 24u 0", ripple=0.0):
+    return "\n".join([
+        "vref vcm 0 0.6",
+        f"vcommon c vcm pwl({common})",
+        f"vripple r c pulse({-ripple} {ripple} 0 1n 1n 499n 1u)",
+        f"vhalfp outp r pwl({differential})",
+        f"ehalfn outn r outp r -1"])
+
+
+def test_common_mode_known_answer_with_clock_ripple(tmp_path):
+    # starts 0.3 V low and settles, then 4.5 mV high with 3 mV of square feedthrough
+    figures, _ = run(tmp_path, "ota_offset.sp", offset_sources("0 -0.3 5u -0.3 10u 4.5m 24u 4.5m", "0 0.5m 24u 0.5m", 3e-3))
+    assert figures["cm_error_mv"] == pytest.approx(4.5, abs=0.02)
+    assert figures["offset_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_common_mode_sign(tmp_path):
+    figures, _ = run(tmp_path, "ota_offset.sp", offset_sources("0 0 10u -12m 24u -12m"))
+    assert figures["cm_error_mv"] == pytest.approx(-12.0, abs=0.02)
+
+
+def test_common_mode_far_off_still_printed(tmp_path):
+    figures, _ = run(tmp_path, "ota_offset.sp", offset_sources("0 0 10u 60m 24u 60m"))
+    assert figures["cm_error_mv"] == pytest.approx(60.0, abs=0.05)
+    assert "offset_mv" not in figures
+
+
+def test_common_mode_drifting_gives_nothing(tmp_path):
+    figures, _ = run(tmp_path, "ota_offset.sp", offset_sources("0 0 20u 0 24u 30m"))
+    assert figures == {}
+
+
+def test_common_mode_missing_reference_gives_nothing(tmp_path):
+    sources = offset_sources("0 0 10u 4m 24u 4m").replace("vcm", "reference")
+    figures, log = run(tmp_path, "ota_offset.sp", sources)
+    assert figures == {}
+    assert "Error" in log
