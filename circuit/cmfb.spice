@@ -3,8 +3,8 @@
 .subckt cmfb outp outn cmc vcm vbcm p1 p1b p2 p2b vdd vss
 
 * sense capacitors, bottom plate on the driven output
-* 340 fF each against about 0.48 pF of sink gates on cmc at typical, so in phase 1 cmc takes
-* 0.57 of the output common mode. Doubling them would give 0.73 for 340 fF more on each output.
+* 340 fF each against about 0.34 pF of sink gates on cmc at typical, so in phase 1 cmc takes
+* 0.65 of the output common mode. Doubling them would give 0.79 for 340 fF more on each output.
 xccp cmc outp cap_cmim w=15u l=15u
 xccn cmc outn cap_cmim w=15u l=15u
 

@@ -7,15 +7,18 @@
 xinp foldn inp tail vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 xinn foldp inn tail vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 
-* tail, 60 uA at typical
+* tail, 76 uA at typical
+* the tail takes two thirds of the top current, so the pair's gm grows against the noise of the
+* top sources and sinks for the same supply current. A full tail step then starves one cascode
+* while the ota slews.
 * every vbn device uses 15 um fingers because the model's current per width changes with finger width
-xtail tail vbn vss vss sg13_lv_nmos w=240u l=6u ng=16 as=50.1p ad=45.6p ps=276.7u pd=246.1u
+xtail tail vbn vss vss sg13_lv_nmos w=315u l=6u ng=21 as=62.1p ad=62.1p ps=338.3u pd=338.3u
 
 * top sources, 60 uA each, wide for a low saturation voltage at 85 C
 xtopp foldp vbp vdd vdd sg13_lv_pmos w=384u l=2u ng=16 as=80.2p ad=73p ps=438.7u pd=390.1u
 xtopn foldn vbp vdd vdd sg13_lv_pmos w=384u l=2u ng=16 as=80.2p ad=73p ps=438.7u pd=390.1u
 
-* cascodes, 30 uA each
+* cascodes, 20 uA each
 xpcp outp vbcp foldp vdd sg13_lv_pmos w=128u l=1u ng=8 as=29.1p ad=24.3p ps=163.6u pd=131u
 xpcn outn vbcp foldn vdd sg13_lv_pmos w=128u l=1u ng=8 as=29.1p ad=24.3p ps=163.6u pd=131u
 
@@ -50,15 +53,15 @@ xbdn mirrorn mirrorn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.
 xbon gaten mirrorn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xccn gaten vss cap_cmim w=5u l=5u
 
-* sinks, 15 uA on vbn and 15 uA on cmc
+* sinks, 7 uA on vbn and 13 uA on cmc
 * long vbn sinks because the lv nmos reaches only about 30 in gm/gds
-* the cmc share carries half the sink current, because every current error between the ota
+* the cmc share carries most of the sink current, because every current error between the ota
 * and the bias replicas moves the output common mode by that error over the gm of this share.
-* Its gate area is still a tenth of the sense capacitors'.
-xsbp sinkp vbn vss vss sg13_lv_nmos w=60u l=6u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
-xscp sinkp cmc vss vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xsbn sinkn vbn vss vss sg13_lv_nmos w=60u l=6u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
-xscn sinkn cmc vss vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* Its gate, 15 um x 2 um a side, puts about 0.34 pF on cmc against 0.68 pF of sense capacitors.
+xsbp sinkp vbn vss vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+xscp sinkp cmc vss vss sg13_lv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xsbn sinkn vbn vss vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+xscn sinkn cmc vss vss sg13_lv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
 * wire loads
 xcwfp foldp vss cparasitic c=20f
