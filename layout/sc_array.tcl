@@ -6,28 +6,28 @@ load sc_array
 # upper case is the p half, lower case the n half
 set map(a) {
     DDDDDDDDDDDDD
-    DFAFAFAafafaD
-    DAFAFAAfafafD
-    DFAFAFAafafaD
-    DAFAFAAfafafD
-    DFAFAiIafafaD
-    DAFAFAIiafafD
-    DFAFAFaafafaD
-    DAFAFAafafafD
-    DFAFAFaafafaD
-    DAFAFAafafafD
+    DFaafFAFAaFaD
+    DAfAafAFafFfD
+    DaFAAfAfAAfaD
+    DAfaafaFAaFfD
+    DFaAfiIfaAFAD
+    DafaAFIiFaAfD
+    DFfAafAFAAFaD
+    DAFaaFaFaafAD
+    DFfFAfaFAaFaD
+    DAfAafafFAAfD
     DDDDDDDDDDDDD
 }
 set map(b) {
     DDDDDDDDDDD
-    DSBSDBtbtDD
-    DBTBTBbsbsD
-    DSBSBBtbtbD
-    DBTBTBbsbsD
-    DSBSBbtbtbD
-    DBTBTbbsbsD
-    DSBSBbtbtbD
-    DDTBTbDsbsD
+    DsTSBBbTtTD
+    DBbtbBBstbD
+    DtbSbDbSBDD
+    DsbSBbBstbD
+    DBTSbBbsBSD
+    DDbsBDBsBTD
+    DBTSbbBTBbD
+    DtTtBbbstSD
     DDDDDDDDDDD
 }
 
@@ -42,7 +42,7 @@ set plates {
     D {vcm vss}
 }
 
-# switch row of each half, left to right for the p half and mirrored for the n half
+# switch row of each half, left to right; the n half repeats the p half further right
 # a riser is {x net kind}: T lands on the top-plate header, B on the bottom-plate
 # header, D on a driven line below the row, L on both the bottom-plate header and a driven line
 # @ stands for the half and ~ for the other half
@@ -75,6 +75,11 @@ array set finger {48 {6 8} 16 {4 4} 4 {4 1} 2 {2 1}}
 
 set bank_x(a) 0
 set bank_x(b) 300
+
+# the n-half row is the p-half row moved right, never mirrored, so that both halves meet the
+# phase bus alike; a whole number of pitches keeps the bottom-plate risers in the column gaps
+set row_shift(a) 140
+set row_shift(b) 120
 set pitch 20
 set tracks {4 8 12 16}
 set row_left -40
@@ -132,6 +137,11 @@ foreach net $phase_nets k {0 1 2 3 4 5 6 7 8 9} {
     rect m3 $row_left $y $row_right [expr {$y + 1}]
     pin $net m3 [expr {$row_left + 0.5}] [expr {$y + 0.5}]
 }
+
+# a vss line between the driven lines and the phase bus, because the last driven line (oa_n)
+# would otherwise run beside p1 over the whole row and its twin would not
+set shield_y [expr {$phase_y - 2}]
+rect m3 $row_left $shield_y $row_right [expr {$shield_y + 1}]
 
 # substrate and well ties
 box ${row_left}um ${ptap_y}um ${row_right}um [expr {$ptap_y + 0.3}]um
@@ -222,23 +232,16 @@ foreach bank {a b} {
     set rows [llength $map($bank)]
     set width [expr {$columns * $pitch}]
 
-    # switch row, p half then n half mirrored
+    # switch rows
     foreach half {p n} {
+        set start [expr {$half eq "p" ? $x0 : $x0 + $row_shift($bank)}]
         foreach item $gates($bank) {
             lassign $item xl xr size phase
-            if {$half eq "p"} {
-                set left [expr {$x0 + $xl}]
-                set right [expr {$x0 + $xr}]
-            } else {
-                set left [expr {$x0 + $width - $xr}]
-                set right [expr {$x0 + $width - $xl}]
-            }
-            gate sw_${bank}_${half}_[expr {int($xl)}] $left $right $size $phase
+            gate sw_${bank}_${half}_[expr {int($xl)}] [expr {$start + $xl}] [expr {$start + $xr}] $size $phase
         }
         foreach item $risers($bank) {
             lassign $item x token kind
-            set x [expr {$half eq "p" ? $x0 + $x : $x0 + $width - $x}]
-            riser $x [half_net $token $half] $kind $bank
+            riser [expr {$start + $x}] [half_net $token $half] $kind $bank
         }
     }
 
@@ -316,7 +319,7 @@ pin vcm m6 [expr {$row_left + 1}] [expr {$vcm_y + 1}]
 set vss_y [expr {$bottom_header_y + 2.5 * 6}]
 rect m3 $row_left $vss_y [expr {$row_right - 20}] [expr {$vss_y + 1}]
 set tie -30
-rect m4 [expr {$tie - 0.5}] [expr {$ptap_y + 0.5}] [expr {$tie + 0.5}] [expr {$vss_y + 1}]
+rect m4 [expr {$tie - 0.5}] $shield_y [expr {$tie + 0.5}] [expr {$vss_y + 1}]
 rect m1 [expr {$tie - 0.3}] $ptap_y [expr {$tie + 0.3}] [expr {$ptap_y + 1.4}]
 rect m2 [expr {$tie - 0.3}] [expr {$ptap_y + 0.6}] [expr {$tie + 0.3}] [expr {$ptap_y + 1.4}]
 rect m3 [expr {$tie - 0.3}] [expr {$ptap_y + 0.6}] [expr {$tie + 0.3}] [expr {$ptap_y + 1.4}]
@@ -324,6 +327,7 @@ via via1 $tie [expr {$ptap_y + 1.0}] 0.2
 via via2 $tie [expr {$ptap_y + 1.0}] 0.2
 via via3 $tie [expr {$ptap_y + 1.0}] 0.2
 via via3 $tie [expr {$vss_y + 0.5}] 0.2
+via via3 $tie [expr {$shield_y + 0.5}] 0.2
 
 select top cell
 set output [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "sc_array.gds"}]

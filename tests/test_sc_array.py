@@ -2,6 +2,7 @@ import collections
 import importlib.util
 import pathlib
 import re
+import tkinter
 
 import pytest
 
@@ -123,6 +124,15 @@ LAYOUT = ROOT / "layout" / "sc_array.tcl"
 # unit kind letters of the placement maps
 KINDS = {"A": "ca", "F": "c1", "I": "cin", "B": "cb", "S": "c2", "T": "c3"}
 
+PITCH_UM = 20.0
+
+# each bank's integrating capacitor and its branches
+BANKS = {"a": ("A", "FI", 13, 12), "b": ("B", "ST", 11, 10)}
+
+# Bank A holds 29 units of C_A a half, so its centroid cannot lie on the half-pitch grid of C_1 and C_in
+# (odd counts), and the column parity moves it one more column; bank B meets its centroid exactly.
+CENTROID_OFFSET_UM = {"a": 0.8, "b": 0.0}
+
 
 def placement_maps(text):
     maps = {}
@@ -134,6 +144,7 @@ def placement_maps(text):
 def check_bank(rows, columns, height):
     """Counts of each kind and half, after checking the ring and the point symmetry."""
     assert len(rows) == height and all(len(row) == columns for row in rows)
+    assert set("".join(rows)) <= set("AaFfIiBbSsTtD")
     assert set(rows[0]) == set(rows[-1]) == {"D"}
     assert all(row[0] == row[-1] == "D" for row in rows)
     for r, row in enumerate(rows):
@@ -144,6 +155,31 @@ def check_bank(rows, columns, height):
             else:
                 assert mirror == kind.swapcase(), (r, c)
     return collections.Counter("".join(rows))
+
+
+def centroids(rows):
+    """Centroid of each kind in um, from the bank's centre."""
+    height, columns = len(rows), len(rows[0])
+    places = collections.defaultdict(list)
+    for r, row in enumerate(rows):
+        for c, kind in enumerate(row):
+            places[kind].append((c - (columns - 1) / 2, (height - 1) / 2 - r))
+    return {
+        kind: (PITCH_UM * sum(x for x, _ in units) / len(units), PITCH_UM * sum(y for _, y in units) / len(units))
+        for kind, units in places.items()
+    }
+
+
+def centroid_offsets(rows, integrating, branches):
+    """Distance of each branch's centroid from its integrating capacitor's, within each half."""
+    found = centroids(rows)
+    offsets = {}
+    for half in (str.upper, str.lower):
+        base = found[half(integrating)]
+        for branch in branches:
+            x, y = found[half(branch)]
+            offsets[half(branch)] = ((x - base[0]) ** 2 + (y - base[1]) ** 2) ** 0.5
+    return offsets
 
 
 @pytest.fixture(scope="module")
@@ -173,6 +209,27 @@ def test_input_pairs_sit_on_the_centre(maps):
     assert places == [(4, 4), (5, 6)]
 
 
+@pytest.mark.parametrize("bank", ["a", "b"])
+def test_branches_share_the_integrating_centroid(maps, bank):
+    integrating, branches, _, _ = BANKS[bank]
+    offsets = centroid_offsets(maps[bank], integrating, branches)
+    assert len(offsets) == 2 * len(branches)
+    for kind, offset in offsets.items():
+        assert offset <= CENTROID_OFFSET_UM[bank] + 1e-9, (kind, offset)
+
+
+def test_bank_a_offset_is_the_least_the_counts_allow(maps):
+    offsets = centroid_offsets(maps["a"], "A", "FI")
+    least = PITCH_UM * ((1 / 29) ** 2 + (0.5 / 29) ** 2) ** 0.5
+    assert max(offsets.values()) == pytest.approx(least, abs=1e-6)
+
+
+def test_columns_fit_their_straps(maps):
+    for rows in maps.values():
+        for column in zip(*rows):
+            assert len(set(column) - {"D"}) <= 3
+
+
 def test_map_checks_catch_a_swapped_unit(maps):
     rows = list(maps["a"])
     rows[1] = rows[1][:1] + rows[1][1].swapcase() + rows[1][2:]
@@ -187,7 +244,188 @@ def test_map_checks_catch_a_broken_ring(maps):
         check_bank(rows, 11, 10)
 
 
+def test_map_checks_catch_a_short_row_and_a_stray_letter(maps):
+    rows = list(maps["a"])
+    with pytest.raises(AssertionError):
+        check_bank(rows[:5] + [rows[5][:-1]] + rows[6:], 13, 12)
+    with pytest.raises(AssertionError):
+        check_bank(rows[:5] + [rows[5].replace("I", "X")] + rows[6:], 13, 12)
+
+
+def test_centroid_check_catches_a_moved_unit(maps):
+    """Two units of one half trade places with their images kept, so the map stays point-symmetric."""
+    rows = [list(row) for row in maps["b"]]
+    height, columns = len(rows), len(rows[0])
+    b = next((r, c) for r in range(height) for c in range(columns) if rows[r][c] == "B" and c < columns // 2)
+    s = next((r, c) for r in range(height) for c in range(columns) if rows[r][c] == "S" and c > columns // 2)
+    for (r, c), kind in ((b, "S"), (s, "B")):
+        rows[r][c] = kind
+        rows[height - 1 - r][columns - 1 - c] = kind.lower()
+    rows = ["".join(row) for row in rows]
+    check_bank(rows, 11, 10)
+    offsets = centroid_offsets(rows, "B", "ST")
+    assert max(offsets.values()) > 1.0
+
+
 def test_missing_map_fails():
     assert placement_maps("set plates {}\n") == {}
     with pytest.raises(KeyError):
         placement_maps("")["a"]
+    with pytest.raises(KeyError):
+        centroid_offsets(["DDD", "DAD", "DDD"], "A", "F")
+
+
+# magic's commands, recorded instead of drawn
+MAGIC_STUBS = r"""
+namespace eval magic {}
+namespace eval sg13g2 {}
+set drawn {}
+set box {0 0 0 0}
+proc um {value} {return [string map {um {}} $value]}
+proc box {x1 y1 x2 y2} {set ::box [list [um $x1] [um $y1] [um $x2] [um $y2]]}
+proc paint {layer} {lappend ::drawn [list paint $layer {*}$::box]}
+proc magic::gencell {cell name args} {lappend ::drawn [list cell $cell $name {*}[lrange $::box 0 1] {*}$args]}
+proc sg13g2::subconn_draw {} {lappend ::drawn [list paint subconn {*}$::box]}
+foreach command {drc load label port select gds quit} {proc $command args {}}
+
+# record every call of the script's own gate and riser procedures
+rename proc tcl_proc
+tcl_proc proc {name arguments body} {
+    uplevel 1 [list tcl_proc $name $arguments $body]
+    if {$name in {gate riser}} {
+        trace add execution $name enter [list apply {{command operation} {lappend ::drawn [list call {*}$command]}}]
+    }
+}
+"""
+
+
+def draw(text):
+    """Shapes, cells and gate and riser calls of the layout script, run with magic's commands stubbed."""
+    tcl = tkinter.Tcl()
+    tcl.eval(MAGIC_STUBS)
+    tcl.eval(text)
+    drawn = [tcl.splitlist(item) for item in tcl.splitlist(tcl.eval("set drawn"))]
+
+    # from the line under the phase bus up to the headers; the driven lines below differ by net
+    window = (float(tcl.getvar("phase_y")) - 2, float(tcl.getvar("top_header_y")) - 4)
+    return drawn, window
+
+
+def switch_rows(drawn, bank):
+    """Gate and riser calls of one bank, by half, as (x, what) tuples."""
+    gates = {"p": [], "n": []}
+    for item in drawn:
+        if item[:2] == ("call", "gate"):
+            name, left, right, size, phase = item[2:]
+            _, gate_bank, half, _ = name.split("_")
+            if gate_bank == bank:
+                gates[half].append((float(left), float(right), size, phase))
+    spans = {half: (min(g[0] for g in rows), max(g[1] for g in rows)) for half, rows in gates.items()}
+    risers = {"p": [], "n": []}
+    for item in drawn:
+        if item[:2] == ("call", "riser") and item[5] == bank:
+            x, net, kind = float(item[2]), item[3], item[4]
+            half = [h for h, (low, high) in spans.items() if low <= x <= high]
+            assert len(half) == 1, (x, net)
+            risers[half[0]].append((x, net, kind))
+    return gates, risers
+
+
+def row_shapes(drawn, low, high, window):
+    """Painted shapes and placed cells between x = low and high, clipped to the window's heights."""
+    bottom, top = window
+    shapes = []
+    for item in drawn:
+        if item[0] == "paint":
+            x1, y1, x2, y2 = (float(value) for value in item[2:6])
+            y1, y2 = max(y1, bottom), min(y2, top)
+            if low <= x1 and x2 <= high and y1 < y2:
+                shapes.append((item[1], x1, y1, x2, y2))
+        elif item[0] == "cell":
+            x, y = float(item[3]), float(item[4])
+            if low <= x <= high and bottom <= y <= top:
+                shapes.append((item[1], x, y, *item[5:]))
+    return shapes
+
+
+def shifted(shapes, dx):
+    moved = []
+    for shape in shapes:
+        if shape[0] in ("sg13g2::sg13_lv_nmos", "sg13g2::sg13_lv_pmos"):
+            moved.append((shape[0], round(shape[1] + dx, 4), round(shape[2], 4), *shape[3:]))
+        else:
+            layer, x1, y1, x2, y2 = shape
+            moved.append((layer, round(x1 + dx, 4), round(y1, 4), round(x2 + dx, 4), round(y2, 4)))
+    return sorted(moved, key=str)
+
+
+def check_translated_rows(drawn, window, bank):
+    """The n-half row is the p-half row moved along x, with every net replaced by its twin."""
+    gates, risers = switch_rows(drawn, bank)
+    assert gates["p"] and len(gates["p"]) == len(gates["n"])
+    shift = gates["n"][0][0] - gates["p"][0][0]
+    assert shift > 0
+    moved = sorted((left + shift, right + shift, size, phase) for left, right, size, phase in gates["p"])
+    assert moved == sorted(gates["n"])
+    assert risers["p"] and len(risers["p"]) == len(risers["n"])
+    moved = sorted((round(x + shift, 4), mirror(net), kind) for x, net, kind in risers["p"])
+    assert moved == sorted((round(x, 4), net, kind) for x, net, kind in risers["n"])
+
+    # everything drawn in the row, below the headers
+    low = min(left for left, *_ in gates["p"]) - 1
+    high = max(right for _, right, *_ in gates["p"]) + 1
+    p_shapes = row_shapes(drawn, low, high, window)
+    n_shapes = row_shapes(drawn, low + shift, high + shift, window)
+    assert len(p_shapes) > 100
+    assert shifted(p_shapes, shift) == shifted(n_shapes, 0)
+    return shift
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return draw(LAYOUT.read_text())
+
+
+@pytest.mark.parametrize("bank", ["a", "b"])
+def test_switch_rows_are_translated(drawn, bank):
+    shift = check_translated_rows(*drawn, bank)
+    assert shift % PITCH_UM == 0
+
+
+def test_row_check_catches_a_mirrored_gate(drawn):
+    items, window = drawn
+    garbled = []
+    for item in items:
+        if item[:2] == ("call", "gate") and item[2] == "sw_b_n_10":
+            item = item[:3] + (item[4], item[3]) + item[5:]
+        garbled.append(item)
+    with pytest.raises(AssertionError):
+        check_translated_rows(garbled, window, "b")
+
+
+def test_row_check_catches_a_swapped_riser(drawn):
+    items, window = drawn
+    garbled = [
+        item[:3] + ("sa_p",) + item[4:] if item[:2] == ("call", "riser") and item[3] == "sa_n" else item
+        for item in items
+    ]
+    with pytest.raises(AssertionError):
+        check_translated_rows(garbled, window, "a")
+
+
+def test_row_check_catches_a_moved_strap(drawn):
+    items, window = drawn
+    garbled = list(items)
+    index = next(
+        k for k, item in enumerate(garbled)
+        if item[:2] == ("paint", "m2") and 160 < float(item[2]) < 250 and float(item[3]) < 40
+    )
+    layer_x1 = garbled[index]
+    garbled[index] = layer_x1[:3] + (str(float(layer_x1[3]) - 0.1),) + layer_x1[4:]
+    with pytest.raises(AssertionError):
+        check_translated_rows(garbled, window, "a")
+
+
+def test_layout_script_that_fails_is_an_error():
+    with pytest.raises(tkinter.TclError):
+        draw(LAYOUT.read_text().replace("set row_shift(a)", "set row_shift_a"))
