@@ -129,13 +129,13 @@ Raised after the first whole filter ran, against the changed plan for the layout
      - Top-plate straps of different branches can never be kept apart in bank A, and the rule guarded the wrong neighbours. What matters is coupling to a driven net (10 fF to oa adds 0.09 % to C_A).
      - Top-plate straps of one bank run side by side on TopMetal2. They stay off the driven nets and phase lines (Metal3 and Metal4), and grounded Metal5 shields them where they cross.
      - extracted ratios and alpha rows of the sc_array configuration, q on the extracted array
-     - built: the largest coupling from a top-plate net to a driven net away from a unit's own plates is 3.7 fF (sa_p to c1_p_left), and the extracted ratios lie within 0.045 % of the schematic's
+     - built: the largest coupling from a top-plate net to a driven net away from a unit's own plates is 3.6 fF (sa_p to oa_n, where the interleaved halves meet), and the extracted ratios lie within 0.083 % of the schematic's
    * - L5
      - low
      - C_in as a central 2 x 2 quad sits half a pitch off the centre of bank A's 11 x 10 field and breaks point symmetry.
      - cin_p takes the two middle units of the centre column and cin_n a diagonal pair beside them, each pair symmetric about the centre.
      - placement map of layout/sc_array.tcl and its unit tests, extracted alpha_in
-     - built: alpha_in is 0.068967 extracted against 0.068964 on the schematic
+     - built: alpha_in is 0.068976 extracted against 0.068964 on the schematic
    * - D2
      - low
      - The ring-down converges only with a 10 fF shunt on every node, which also loads the OTAs' inner nodes and the clock lines, and its effect was not bounded.

@@ -268,16 +268,29 @@ foreach bank {a b} {
         set xc [expr {$x0 + $c * $pitch}]
 
         # one track of each layer for every plate net of the column, spare tracks on vcm and vss
+        # p-half nets take the tracks from the left and n-half nets from the right, with the spare
+        # tracks between them, so that twin straps never lie side by side and each column's straps
+        # are the point image of its twin column's
+        set kinds {}
+        foreach row $map($bank) {
+            set kind [string index $row $c]
+            if {$kind ne "D" && [lsearch -exact $kinds $kind] < 0} {lappend kinds $kind}
+        }
+        set left {}
+        set right {}
+        foreach {kind nets} $plates {
+            if {[lsearch -exact $kinds $kind] < 0} continue
+            if {[string is upper $kind]} {lappend left $kind} else {set right [linsert $right 0 $kind]}
+        }
+        set spare [expr {[llength $tracks] - [llength $left] - [llength $right]}]
+        if {$spare < 1} {error "column $c of bank $bank holds too many nets"}
         set top_nets {}
         set bottom_nets {}
-        foreach row $map($bank) {
-            lassign [dict get $plates [string index $row $c]] t b
-            if {[lsearch -exact $top_nets $t] < 0} {lappend top_nets $t}
-            if {[lsearch -exact $bottom_nets $b] < 0} {lappend bottom_nets $b}
+        foreach kind [concat $left [lrepeat $spare D] $right] {
+            lassign [dict get $plates $kind] t b
+            lappend top_nets $t
+            lappend bottom_nets $b
         }
-        if {[llength $top_nets] > [llength $tracks]} {error "column $c of bank $bank holds too many nets"}
-        while {[llength $top_nets] < [llength $tracks]} {lappend top_nets vcm}
-        while {[llength $bottom_nets] < [llength $tracks]} {lappend bottom_nets vss}
 
         foreach offset $tracks t $top_nets b $bottom_nets {
             set x [expr {$xc + $offset}]

@@ -127,10 +127,10 @@ KINDS = {"A": "ca", "F": "c1", "I": "cin", "B": "cb", "S": "c2", "T": "c3"}
 PITCH_UM = 20.0
 
 # each bank's integrating capacitor and its branches
-BANKS = {"a": ("A", "FI", 13, 12), "b": ("B", "ST", 11, 10)}
+BANKS = {"a": ("A", "FI"), "b": ("B", "ST")}
 
-# Bank A holds 29 units of C_A a half, so its centroid cannot lie on the half-pitch grid of C_1 and C_in
-# (odd counts), and the column parity moves it one more column; bank B meets its centroid exactly.
+# bank A's counts allow no exact common centroid: C_A's 29 units a half leave it at least 20/29 um off
+# across and 10/29 um along the columns, 0.77 um in all; bank B meets it exactly
 CENTROID_OFFSET_UM = {"a": 0.8, "b": 0.0}
 
 
@@ -211,7 +211,7 @@ def test_input_pairs_sit_on_the_centre(maps):
 
 @pytest.mark.parametrize("bank", ["a", "b"])
 def test_branches_share_the_integrating_centroid(maps, bank):
-    integrating, branches, _, _ = BANKS[bank]
+    integrating, branches = BANKS[bank]
     offsets = centroid_offsets(maps[bank], integrating, branches)
     assert len(offsets) == 2 * len(branches)
     for kind, offset in offsets.items():
