@@ -13,28 +13,45 @@ from waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
 CLOCK_HZ = 1.0e6
 SAMPLE_BEFORE_FALL = 30e-9
 RECORD_CYCLES = 100
+PULSE_LEAD = 2
 SETTLED_BIAS_V = 2e-3
 SETTLED_CM_V = 5e-3
 
+FIGURES = ("f0_khz", "q", "peak_gain_db", "zero", "power_uw", "output_before_pulse_mv")
 
 FitError = MeasurementError
 
 
 def arx_fit(output, drive):
-    """Least squares of y(n) = -a1 y(n-1) - a2 y(n-2) + b1 u(n-1) + b2 u(n-2)."""
+    """Least squares of y(n) = -a1 y(n-1) - a2 y(n-2) + b0 u(n) + b1' u(n-1) + b2' u(n-2) + c.
+
+    Returns a1, a2, b1, b2, b0 and c, where b1 = b1' - a1 b0 and b2 = b2' - a2 b0 belong to the
+    filter alone: a direct feedthrough b0 of the input into the output sample adds b0 D(z) to the
+    fitted numerator."""
     output = np.asarray(output, dtype=float)
     drive = np.asarray(drive, dtype=float)
     if len(output) != len(drive) or len(output) < 8:
         raise FitError("too few samples for a second-order fit")
-    regressors = np.column_stack([-output[1:-1], -output[:-2], drive[1:-1], drive[:-2]])
-    coefficients, _, rank, _ = np.linalg.lstsq(regressors, output[2:], rcond=None)
-    if rank < 4:
-        raise FitError("the record does not excite all four coefficients")
-    return coefficients
+    columns = [-output[1:-1], -output[:-2], drive[1:-1], drive[:-2], np.ones(len(output) - 2), drive[2:]]
+
+    # a pulse in the first two samples has no row of its own, so no feedthrough can be told apart
+    if not np.any(drive[2:]):
+        columns.pop()
+    regressors = np.column_stack(columns)
+    scale = np.linalg.norm(regressors, axis=0)
+    if not np.all(scale > 0):
+        raise FitError("the record does not excite every coefficient")
+    solution, _, rank, _ = np.linalg.lstsq(regressors / scale, output[2:], rcond=None)
+    if rank < len(columns):
+        raise FitError("the record does not excite every coefficient")
+    a1, a2, b1, b2, constant, *feedthrough = solution / scale
+    b0 = feedthrough[0] if feedthrough else 0.0
+    return np.array([a1, a2, b1 - a1 * b0, b2 - a2 * b0, b0, constant])
 
 
 def figures(coefficients, clock_hz=CLOCK_HZ):
-    a1, a2, b1, b2 = coefficients
+    """f0, Q, peak gain and zero of the filter from a1, a2, b1 and b2 (any further terms are left out)."""
+    a1, a2, b1, b2 = coefficients[:4]
     poles = np.roots([1.0, a1, a2])
     if abs(poles[0].imag) < 1e-12 or np.max(np.abs(poles)) >= 1.0:
         raise FitError(f"no complex pole pair inside the unit circle: {poles}")
@@ -86,12 +103,13 @@ def settled_at_release(wave, instants, release):
 
 
 def fit_window(drive):
-    """First and past-the-last sample of the fit: from the sample before the pulse, 100 cycles after it."""
+    """First and past-the-last sample of the fit: from two samples before the pulse, so that the
+    pulse sample has a row of its own, to 100 cycles after the sample before the pulse."""
     pulse = np.nonzero(np.abs(drive) > 0.5 * np.max(np.abs(drive)))[0]
-    if len(pulse) == 0 or pulse[0] == 0:
+    if len(pulse) == 0 or pulse[0] < PULSE_LEAD:
         raise FitError("no input pulse inside the record")
-    start = pulse[0] - 1
-    stop = start + RECORD_CYCLES + 2
+    start = pulse[0] - PULSE_LEAD
+    stop = pulse[0] + RECORD_CYCLES + 1
     if stop > len(drive):
         raise FitError("the record ends before 100 us of ring-down")
     return start, stop
@@ -111,6 +129,7 @@ def ringdown(wave, vdd):
     settled_at_release(wave, instants, release)
     result = figures(arx_fit(output[start:stop], drive[start:stop]))
     result["window"] = (start, stop)
+    result["output_before_pulse_mv"] = output[start + PULSE_LEAD - 1] * 1e3
     window = (time >= instants[start]) & (time <= instants[stop - 1])
     current = np.trapezoid(wave["i(vdd)"][window], time[window]) / np.ptp(time[window])
     result["power_uw"] = abs(current) * vdd * 1e6
@@ -130,7 +149,7 @@ def main():
     except (FitError, KeyError, ValueError) as error:
         print(f"ringdown: {error}", file=sys.stderr)
         return 1
-    for name in ("f0_khz", "q", "peak_gain_db", "zero", "power_uw"):
+    for name in FIGURES:
         print(f"{name} = {result[name]:.6g}")
     return 0
 

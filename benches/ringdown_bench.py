@@ -14,7 +14,7 @@ from waveform import MeasurementError, read_wrdata  # noqa: E402
 
 SIMULATORS = ("icarus", "verilator")
 THD_OUTPUT_VPP = 0.4
-TRANSISTOR_FIGURES = ("f0_khz", "q", "peak_gain_db", "zero", "power_uw")
+TRANSISTOR_FIGURES = ringdown.FIGURES
 WAVES = {"time", "v(clk)", "v(in_p)", "v(in_n)", "v(bp_p)", "v(bp_n)", "v(lp_p)", "v(lp_n)",
          "v(xdut.rst)", "v(xdut.vbn)", "v(xdut.vbp)", "i(vdd)"}
 
@@ -43,11 +43,11 @@ def finish_ringdown(process, work, vdd):
     return ringdown.ringdown(wave, vdd)
 
 
-def compare(transistor_f0_khz, model_results):
-    """The larger of the simulators' f0 errors against the transistors, in percent."""
+def compare(transistor_value, model_results, figure="f0_khz"):
+    """The larger of the simulators' errors in one figure against the transistors, in percent."""
     if not model_results:
         raise MeasurementError("no model result to compare")
-    return max(abs(result["f0_khz"] / transistor_f0_khz - 1) * 100 for result in model_results.values())
+    return max(abs(result[figure] / transistor_value - 1) * 100 for result in model_results.values())
 
 
 def model_figures(params, folder):
@@ -100,11 +100,13 @@ def measure(process, work, folder, header, netlist, vdd, corner):
 
     try:
         results, distortion = model_figures(params, folder)
-        error_pct = compare(transistor["f0_khz"], results)
+        f0_error_pct = compare(transistor["f0_khz"], results)
+        q_error_pct = compare(transistor["q"], results, "q")
     except (MeasurementError, run_model.ModelError, OSError, ValueError) as error:
         print(f"ringdown: model: {error}", file=sys.stderr)
         return 1
-    print(f"model_f0_error_pct = {error_pct:.4g}")
+    print(f"model_f0_error_pct = {f0_error_pct:.4g}")
+    print(f"model_q_error_pct = {q_error_pct:.4g}")
     print(f"model_thd_db = {max(distortion.values()):.4g}")
     for simulator in SIMULATORS:
         print(f"model_f0_khz_{simulator} = {results[simulator]['f0_khz']:.6g}")

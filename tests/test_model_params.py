@@ -126,6 +126,14 @@ def test_model_error_takes_the_larger_in_either_order():
     assert ringdown_bench.compare(50.0, {"icarus": {"f0_khz": 49.0}}) == pytest.approx(2.0)
 
 
+def test_model_q_error_takes_the_larger_in_either_order():
+    results = {"icarus": {"f0_khz": 100.0, "q": 7.77}, "verilator": {"f0_khz": 100.0, "q": 7.84}}
+    assert ringdown_bench.compare(7.805, results, "q") == pytest.approx(0.035 / 7.805 * 100)
+    results = {"icarus": {"f0_khz": 100.0, "q": 7.84}, "verilator": {"f0_khz": 100.0, "q": 7.77}}
+    assert ringdown_bench.compare(7.805, results, "q") == pytest.approx(0.035 / 7.805 * 100)
+    assert ringdown_bench.compare(8.0, {"icarus": {"f0_khz": 100.0, "q": 4.0}}, "q") == pytest.approx(50.0)
+
+
 def test_model_error_without_results_fails():
     with pytest.raises(model_params.ParameterError):
         ringdown_bench.compare(100.0, {})
@@ -151,6 +159,16 @@ def test_ringdown_log_that_stopped_fails(tmp_path, log):
     (tmp_path / "run.log").write_text("Circuit: ringdown\n" + log)
     with pytest.raises(model_params.ParameterError, match="stopped"):
         ringdown_bench.finish_ringdown(FinishedProcess(), str(tmp_path), 1.2)
+
+
+def test_finished_ringdown_gives_the_output_before_the_pulse(tmp_path):
+    sys.path.insert(0, os.path.join(ROOT, "tests"))
+    from test_ringdown import write_wave
+    (tmp_path / "run.log").write_text("Circuit: ringdown\nNo. of Data Rows : 14000\n")
+    write_wave(tmp_path / "ringdown.dat", offset=-0.35e-3)
+    result = ringdown_bench.finish_ringdown(FinishedProcess(), str(tmp_path), 1.2)
+    assert result["output_before_pulse_mv"] == pytest.approx(-0.35, rel=1e-4)
+    assert set(ringdown_bench.TRANSISTOR_FIGURES) <= set(result)
 
 
 def test_ringdown_without_record_fails(tmp_path):

@@ -16,11 +16,12 @@ spec.loader.exec_module(ringdown)
 A_IN, A1, A2, A3 = 2 / 29, 24 / 29, 8 / 18, 8 / 18
 
 
-def biquad(count, drive, a_in=A_IN, a1=A1, a2=A2, a3=A3):
+def biquad(count, drive, a_in=A_IN, a1=A1, a2=A2, a3=A3, charge=0.0, charge_from=0):
+    """Bandpass samples of the difference equations, with a constant charge into A from a cycle on."""
     v_a = np.zeros(count)
     v_b = np.zeros(count)
     for n in range(1, count):
-        v_a[n] = v_a[n - 1] + a_in * drive[n - 1] - a1 * v_b[n - 1]
+        v_a[n] = v_a[n - 1] + a_in * drive[n - 1] - a1 * v_b[n - 1] + (charge if n > charge_from else 0.0)
         v_b[n] = v_b[n - 1] + a2 * v_a[n - 1] - a3 * v_b[n - 1]
     return v_a
 
@@ -31,6 +32,32 @@ def expected(a_in=A_IN, a1=A1, a2=A2, a3=A3):
     omega_d = abs(np.angle(poles[0])) * 1e6
     omega_0 = math.hypot(sigma, omega_d)
     return omega_0 / 2 / math.pi / 1e3, omega_0 / 2 / sigma
+
+
+def count_peak_gain():
+    """Largest |a_in (z - (1 - a3)) / D(z)| of the counts, refined about the grid's best point."""
+    omega = np.linspace(0.5, 0.8, 30001)
+    for _ in range(3):
+        z = np.exp(1j * omega)
+        gain = np.abs(A_IN * (z - (1 - A3)) / (z * z - (2 - A3) * z + 1 - A3 + A1 * A2))
+        best = omega[np.argmax(gain)]
+        step = omega[1] - omega[0]
+        omega = np.linspace(best - step, best + step, 30001)
+    return 20 * math.log10(gain.max())
+
+
+def assert_counts(result, rel=1e-4):
+    """f0, Q, zero and the linear peak gain of the counts within rel."""
+    f0_khz, q = expected()
+    assert result["f0_khz"] == pytest.approx(f0_khz, rel=rel)
+    assert result["q"] == pytest.approx(q, rel=rel)
+    assert result["zero"] == pytest.approx(1 - A3, rel=rel)
+    assert 10 ** (result["peak_gain_db"] / 20) == pytest.approx(10 ** (count_peak_gain() / 20), rel=rel)
+
+
+def window_fit(output, drive):
+    start, stop = ringdown.fit_window(drive)
+    return ringdown.arx_fit(output[start:stop], drive[start:stop])
 
 
 def test_known_biquad_recovered():
@@ -45,6 +72,75 @@ def test_known_biquad_recovered():
     assert result["q"] == pytest.approx(7.89, abs=0.01)
     assert result["zero"] == pytest.approx(1 - A3, abs=1e-9)
     assert result["peak_gain_db"] == pytest.approx(-0.17, abs=0.02)
+
+
+def test_counts_without_offset_or_feedthrough():
+    drive = np.zeros(140)
+    drive[30] = 0.6
+    coefficients = window_fit(biquad(140, drive), drive)
+    assert_counts(ringdown.figures(coefficients))
+    assert coefficients[4] == pytest.approx(0.0, abs=1e-12)
+    assert coefficients[5] == pytest.approx(0.0, abs=1e-12)
+
+
+# a constant charge into A from the release: the constant of the fit is a3 times it
+@pytest.mark.parametrize("charge", [-0.4e-3, 0.25e-3])
+def test_constant_drive_from_the_release(charge):
+    drive = np.zeros(140)
+    drive[30] = 0.6
+    output = biquad(140, drive, charge=charge, charge_from=20)
+    assert np.ptp(output[25:30]) > 0.1e-3
+    coefficients = window_fit(output, drive)
+    assert_counts(ringdown.figures(coefficients))
+    assert coefficients[5] == pytest.approx(A3 * charge, rel=1e-6)
+
+
+def test_constant_drive_biases_a_fit_without_it():
+    drive = np.zeros(140)
+    drive[30] = 0.6
+    output = biquad(140, drive, charge=-0.4e-3, charge_from=20)
+    start, stop = ringdown.fit_window(drive)
+    rows = np.column_stack([-output[start + 1:stop - 1], -output[start:stop - 2],
+                            drive[start + 1:stop - 1], drive[start:stop - 2]])
+    biased, _, _, _ = np.linalg.lstsq(rows, output[start + 2:stop], rcond=None)
+    assert abs(ringdown.figures(biased)["q"] / expected()[1] - 1) > 1e-3
+
+
+@pytest.mark.parametrize("feedthrough", [0.05, -0.02])
+def test_feedthrough_at_the_pulse_sample(feedthrough):
+    drive = np.zeros(140)
+    drive[30] = 0.6
+    output = biquad(140, drive) + feedthrough * drive
+    coefficients = window_fit(output, drive)
+    assert_counts(ringdown.figures(coefficients))
+    assert coefficients[4] == pytest.approx(feedthrough, rel=1e-6)
+
+
+def test_feedthrough_and_constant_drive_together():
+    drive = np.zeros(140)
+    drive[30] = -0.6
+    output = biquad(140, drive, charge=0.3e-3, charge_from=12) + 0.03 * drive
+    coefficients = window_fit(output, drive)
+    assert_counts(ringdown.figures(coefficients))
+    assert coefficients[4] == pytest.approx(0.03, rel=1e-6)
+    assert coefficients[5] == pytest.approx(A3 * 0.3e-3, rel=1e-6)
+
+
+# No constant describes an output that decays by 0.5 mV with a 50 us time constant under a
+# 41 mV ring: f0 holds to 0.01 %, the peak gain to 0.2 %, the zero to 0.5 % and Q to 1 %, and
+# the errors scale with the drift's height.
+@pytest.mark.parametrize("height", [-0.5e-3, 0.5e-3])
+def test_slow_drift(height):
+    drive = np.zeros(140)
+    drive[30] = 0.6
+    output = biquad(140, drive) + height * np.exp(-np.arange(140) / 50.0)
+    result = ringdown.figures(window_fit(output, drive))
+    f0_khz, q = expected()
+    assert result["f0_khz"] == pytest.approx(f0_khz, rel=1e-4)
+    assert 10 ** (result["peak_gain_db"] / 20) == pytest.approx(10 ** (count_peak_gain() / 20), rel=2e-3)
+    assert result["zero"] == pytest.approx(1 - A3, rel=5e-3)
+    assert result["q"] == pytest.approx(q, rel=1e-2)
+    assert result["q"] != pytest.approx(q, rel=1e-3)
 
 
 def test_natural_mapping_of_the_design_point():
@@ -108,16 +204,17 @@ def test_silent_record_gives_no_figure():
 
 
 def write_wave(path, vdd=1.2, release_us=20.5, pulse_us=30.0, sign=1.0, bias_drift=0.0,
-               spike=None, drift=None):
+               spike=None, drift=None, offset=0.0, charge=0.0):
     step = 10e-9
     time = np.arange(0, 140e-6, step)
     clock = np.where((time % 1e-6) < 0.5e-6, vdd, 0.0)
     drive = np.where((time >= pulse_us * 1e-6) & (time < (pulse_us + 1) * 1e-6), 0.6, 0.0)
     cycle = np.floor(time / 1e-6).astype(int)
     inputs = np.zeros(cycle.max() + 2)
-    inputs[int(pulse_us)] = 0.6
-    samples = biquad(len(inputs), inputs)
-    output = sign * samples[cycle]
+    if pulse_us < len(inputs):
+        inputs[int(pulse_us)] = 0.6
+    samples = biquad(len(inputs), inputs, charge=charge, charge_from=math.ceil(release_us))
+    output = sign * samples[cycle] + offset
     rst = np.where(time < release_us * 1e-6, vdd, 0.0)
     vbn = 0.5 + bias_drift * np.exp(-time / 5e-6)
 
@@ -164,13 +261,43 @@ def test_inverted_output_keeps_zero_and_gain(tmp_path):
     assert float(printed["peak_gain_db"]) == pytest.approx(-0.17, abs=0.02)
 
 
-def test_fit_window_starts_one_sample_before_the_pulse(tmp_path):
+@pytest.mark.parametrize("offset", [-0.45e-3, 0.3e-3])
+def test_output_before_pulse_of_an_offset(tmp_path, offset):
+    write_wave(tmp_path / "ringdown.dat", offset=offset)
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["output_before_pulse_mv"]) == pytest.approx(offset * 1e3, rel=1e-4)
+    assert_counts({name: float(printed[name]) for name in ("f0_khz", "q", "zero", "peak_gain_db")})
+
+
+def test_output_before_pulse_of_a_charge_from_the_release(tmp_path):
+    # released at 16.5 us: the charge of each cycle from 17 us on, 13 cycles before the pulse
+    write_wave(tmp_path / "ringdown.dat", release_us=16.5, charge=-0.4e-3)
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    before = biquad(30, np.zeros(30), charge=-0.4e-3, charge_from=17)[29]
+    assert abs(before) > 0.1e-3
+    assert float(printed["output_before_pulse_mv"]) == pytest.approx(before * 1e3, rel=1e-4)
+    assert_counts({name: float(printed[name]) for name in ("f0_khz", "q", "zero", "peak_gain_db")})
+
+
+def test_record_without_a_pulse_fails(tmp_path):
+    write_wave(tmp_path / "ringdown.dat", pulse_us=200.0)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "no input pulse" in done.stderr
+
+
+def test_fit_window_starts_two_samples_before_the_pulse(tmp_path):
     write_wave(tmp_path / "ringdown.dat", pulse_us=31.0)
     wave = ringdown.read_wrdata(str(tmp_path / "ringdown.dat"))
     instants, _, drive = ringdown.sample_record(wave, 1.2)
     start, stop = ringdown.ringdown(wave, 1.2)["window"]
-    assert stop - start == ringdown.RECORD_CYCLES + 2
-    assert abs(drive[start]) < 1e-9 and drive[start + 1] == pytest.approx(0.6)
+    assert stop - start == ringdown.RECORD_CYCLES + 3
+    assert np.all(np.abs(drive[start:start + 2]) < 1e-9) and drive[start + 2] == pytest.approx(0.6)
 
 
 def test_record_shorter_than_the_ring_gives_no_figure(tmp_path):
@@ -268,7 +395,7 @@ def test_time_running_backwards_fails(tmp_path):
 def test_fit_window_of_a_drive_record():
     drive = np.zeros(120)
     drive[7] = -0.6
-    assert ringdown.fit_window(drive) == (6, 6 + ringdown.RECORD_CYCLES + 2)
+    assert ringdown.fit_window(drive) == (5, 8 + ringdown.RECORD_CYCLES)
     with pytest.raises(ringdown.FitError, match="ends before"):
         ringdown.fit_window(drive[:100])
     with pytest.raises(ringdown.FitError, match="no input pulse"):

@@ -20,14 +20,18 @@ _spec.loader.exec_module(bench)
 
 
 def fitted_response(coefficients, drive, first, second):
-    """The fitted difference equation run on the record's own drive from its first two samples."""
-    a1, a2, b1, b2 = coefficients
+    """The fitted difference equation run on the record's own drive from its first two samples.
+
+    The filter part carries b1, b2 and the constant, and the feedthrough b0 u(n) is added to it."""
+    a1, a2, b1, b2, *rest = coefficients
+    feedthrough, constant = rest if rest else (0.0, 0.0)
     response = np.empty(len(drive))
-    response[0], response[1] = first, second
+    response[0] = first - feedthrough * drive[0]
+    response[1] = second - feedthrough * drive[1]
     for n in range(2, len(drive)):
         response[n] = (-a1 * response[n - 1] - a2 * response[n - 2]
-                       + b1 * drive[n - 1] + b2 * drive[n - 2])
-    return response
+                       + b1 * drive[n - 1] + b2 * drive[n - 2] + constant)
+    return response + feedthrough * np.asarray(drive)
 
 
 def plot(wave, vdd, png):
