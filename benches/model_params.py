@@ -19,6 +19,9 @@ TRANSFER_POINTS = 81
 # output loads of the settling budget in unit capacitors (plan's slow-corner loads over 1.1 and 386 fF)
 LOAD_UNITS = {"a_phase1": 12.0, "a_phase2": 18.1, "b_phase1": 35.8, "b_phase2": 12.2}
 
+# the next stage's sampling capacitors on each output in phase 1 (C_2 on A, C_1 and C_3 on B)
+SAMPLING_UNITS = {"a": 8, "b": 32}
+
 ParameterError = MeasurementError
 
 CURRENT_DECK = """ota output current limit and unit capacitance
@@ -160,6 +163,10 @@ def parameters(alphas, loops, current_limit, unit_f):
     for key, units in LOAD_UNITS.items():
         values[f"slew_{key}"] = 2 * current_limit / (units * unit_f)
     values["settle_time"] = SETTLE_TIME_S
+
+    # the emptied sampling capacitors share charge with the rest of the output's load
+    for ota, units in SAMPLING_UNITS.items():
+        values[f"pull_{ota}"] = units / LOAD_UNITS[f"{ota}_phase1"]
     return values
 
 

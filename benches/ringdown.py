@@ -16,6 +16,7 @@ RECORD_CYCLES = 100
 PULSE_LEAD = 2
 SETTLED_BIAS_V = 2e-3
 SETTLED_CM_V = 5e-3
+FIT_RESIDUAL = 1e-3
 
 FIGURES = ("f0_khz", "q", "peak_gain_db", "zero", "power_uw", "output_before_pulse_mv")
 
@@ -44,7 +45,13 @@ def arx_fit(output, drive):
     solution, _, rank, _ = np.linalg.lstsq(regressors / scale, output[2:], rcond=None)
     if rank < len(columns):
         raise FitError("the record does not excite every coefficient")
-    a1, a2, b1, b2, constant, *feedthrough = solution / scale
+    solution /= scale
+
+    # a record that no second-order equation describes, such as a clipped one, gives no figure
+    residual = np.sqrt(np.mean((output[2:] - regressors @ solution) ** 2) / np.mean(output[2:] ** 2))
+    if residual > FIT_RESIDUAL:
+        raise FitError(f"the fit leaves {residual * 100:.3g} % rms of the record unexplained")
+    a1, a2, b1, b2, constant, *feedthrough = solution
     b0 = feedthrough[0] if feedthrough else 0.0
     return np.array([a1, a2, b1 - a1 * b0, b2 - a2 * b0, b0, constant])
 

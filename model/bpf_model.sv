@@ -8,7 +8,7 @@ module bpf_model (
   output real  lp_diff
 );
 
-  localparam int NAMES = 16;
+  localparam int NAMES = 18;
   localparam int MAX_POINTS = 4096;
   localparam int SOLVER_STEPS = 40;
 
@@ -26,10 +26,14 @@ module bpf_model (
   real tau_a_phase1, tau_a_phase2, tau_b_phase1, tau_b_phase2;
   real slew_a_phase1, slew_a_phase2, slew_b_phase1, slew_b_phase2;
   real settle_time;
+  real pull_a, pull_b;
+  real load_a, load_b;
   real centre_in, centre_slope;
 
-  // integrator state
+  // integrator state: the output that each integrating capacitor's charge holds, the output at
+  // the end of phase 2 and the output that the branches sample at the end of phase 1
   real held_a, held_b;
+  real out_a, out_b;
   real sample_a, sample_b;
 
   function automatic bit is_space(byte character);
@@ -91,6 +95,7 @@ module bpf_model (
     names[10] = "slew_a_phase1"; names[11] = "slew_a_phase2";
     names[12] = "slew_b_phase1"; names[13] = "slew_b_phase2";
     names[14] = "settle_time";   names[15] = "transfer_points";
+    names[16] = "pull_a";        names[17] = "pull_b";
 
     if (!$value$plusargs("params=%s", file))
       $fatal(1, "bpf_model: no parameter file given (+params=FILE)");
@@ -156,10 +161,16 @@ module bpf_model (
     slew_a_phase1 = values[10]; slew_a_phase2 = values[11];
     slew_b_phase1 = values[12]; slew_b_phase2 = values[13];
     settle_time = values[14];
+    pull_a = values[16];       pull_b = values[17];
+    load_a = (alpha_in < 0.0 ? -alpha_in : alpha_in) + (alpha1 < 0.0 ? -alpha1 : alpha1);
+    load_b = (alpha2 < 0.0 ? -alpha2 : alpha2) + (alpha3 < 0.0 ? -alpha3 : alpha3);
 
     for (index = 4; index < 15; index++)
       if (!(values[index] > 0.0))
         $fatal(1, "bpf_model: %s must be positive, reads %g", names[index], values[index]);
+    for (index = 16; index < NAMES; index++)
+      if (!(values[index] >= 0.0 && values[index] < 1.0))
+        $fatal(1, "bpf_model: %s must lie in [0, 1), reads %g", names[index], values[index]);
     if (values[15] != rows)
       $fatal(1, "bpf_model: transfer_points is %g but %0d transfer rows follow", values[15], rows);
     if (rows < 2)
@@ -248,6 +259,8 @@ module bpf_model (
     ready = 0;
     held_a = 0.0;
     held_b = 0.0;
+    out_a = 0.0;
+    out_b = 0.0;
     sample_a = 0.0;
     sample_b = 0.0;
     read_parameters();
@@ -261,31 +274,36 @@ module bpf_model (
     if (!rst_n || !ready) begin
       held_a = 0.0;
       held_b = 0.0;
+      out_a = 0.0;
+      out_b = 0.0;
       sample_a = 0.0;
       sample_b = 0.0;
       bp_diff <= 0.0;
       lp_diff <= 0.0;
     end else if (clk) begin
-      // phase 1: integrators hold, outputs recover from the emptied sampling capacitors
-      sample_a = settle(0.0, held_a, tau_a_phase1, slew_a_phase1);
-      sample_b = settle(0.0, held_b, tau_b_phase1, slew_b_phase1);
+      // phase 1: integrators hold, outputs recover from the pull of the emptied sampling capacitors
+      sample_a = settle((1.0 - pull_a) * out_a, held_a, tau_a_phase1, slew_a_phase1);
+      sample_b = settle((1.0 - pull_b) * out_b, held_b, tau_b_phase1, slew_b_phase1);
       bp_diff <= sample_a;
       lp_diff <= sample_b;
     end else begin
       // phase 2: every branch transfers what it sampled in phase 1
-      next_a = integrate(held_a, alpha_in * in_diff - alpha1 * sample_b,
-                         (alpha_in < 0.0 ? -alpha_in : alpha_in) + (alpha1 < 0.0 ? -alpha1 : alpha1),
-                         gain_a);
-      next_b = integrate(held_b, alpha2 * sample_a - alpha3 * sample_b,
-                         (alpha2 < 0.0 ? -alpha2 : alpha2) + (alpha3 < 0.0 ? -alpha3 : alpha3),
-                         gain_b);
-      held_a = settle(held_a, next_a, tau_a_phase2, slew_a_phase2);
-      held_b = settle(held_b, next_b, tau_b_phase2, slew_b_phase2);
+      next_a = integrate(held_a, alpha_in * in_diff - alpha1 * sample_b, load_a, gain_a);
+      next_b = integrate(held_b, alpha2 * sample_a - alpha3 * sample_b, load_b, gain_b);
+      out_a = settle(sample_a, next_a, tau_a_phase2, slew_a_phase2);
+      out_b = settle(sample_b, next_b, tau_b_phase2, slew_b_phase2);
+
+      // The summing node is off virtual ground by the part of the step still to come. When the
+      // branches open, their top plates take load / (1 + load) of that part with them, and the
+      // integrating capacitor keeps the rest, which the output completes in phase 1.
+      held_a = out_a + (next_a - out_a) / (1.0 + load_a);
+      held_b = out_b + (next_b - out_b) / (1.0 + load_b);
+
       // written as a range so that no simulator folds away a test of x != x
       if (!(held_a > -1.0e300 && held_a < 1.0e300 && held_b > -1.0e300 && held_b < 1.0e300))
         $fatal(1, "bpf_model: integrator output is not a number at %t", $realtime);
-      bp_diff <= held_a;
-      lp_diff <= held_b;
+      bp_diff <= out_a;
+      lp_diff <= out_b;
     end
   end
 

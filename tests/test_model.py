@@ -81,45 +81,77 @@ def test_one_gain_alone(tmp_path):
     assert only_a["q"] != pytest.approx(only_b["q"], rel=1e-4)
 
 
-# An error e in a transfer scales that branch by 1 - e.
-@pytest.mark.parametrize("name, tau", [("tau_a_phase2", 68e-9), ("tau_b_phase1", 68e-9)])
-def test_settling(name, tau, tmp_path):
+# A phase 2 that ends with e of its step to come leaves e L / (1 + L) of it lost, where L is the
+# sum of the integrator's branch ratios, because the branch top plates leave with that share of
+# the summing node's error. A phase 1 that ends with e to come starts from the output less the pull
+# p of the sampling capacitors, so the branches sample p e short, while the integrator keeps it all.
+@pytest.mark.parametrize("simulator", run_model.SIMULATORS)
+@pytest.mark.parametrize("name", ["tau_a_phase2", "tau_b_phase2", "tau_a_phase1", "tau_b_phase1"])
+def test_settling(simulator, name, tmp_path):
+    tau = 68e-9
     error = math.exp(-SETTLE_TIME / tau)
-    result = run_model.ringdown(run_model.with_values(ideal(), **{name: tau}), "verilator", tmp_path)
+    load_a, load_b = A_IN + A1, A2 + A3
+    pull_a, pull_b = ideal()["scalars"]["pull_a"], ideal()["scalars"]["pull_b"]
+    lost = {"tau_a_phase2": error * load_a / (1 + load_a), "tau_b_phase2": error * load_b / (1 + load_b),
+            "tau_a_phase1": error * pull_a, "tau_b_phase1": error * pull_b}[name]
     if name == "tau_a_phase2":
-        matrix = [[1, -A1 * (1 - error)], [A2, 1 - A3]]
+        matrix = [[1, -A1 * (1 - lost)], [A2, 1 - A3]]
+    elif name == "tau_b_phase2":
+        matrix = [[1, -A1], [A2 * (1 - lost), 1 - A3 * (1 - lost)]]
+    elif name == "tau_a_phase1":
+        matrix = [[1, -A1], [A2 * (1 - lost), 1 - A3]]
     else:
-        matrix = [[1, -A1 * (1 - error)], [A2, 1 - A3 * (1 - error)]]
+        matrix = [[1, -A1 * (1 - lost)], [A2, 1 - A3 * (1 - lost)]]
+    result = run_model.ringdown(run_model.with_values(ideal(), **{name: tau}), simulator, tmp_path)
     f0_khz, q = natural(matrix)
-    assert result["q"] == pytest.approx(q, rel=1e-4)
-    assert result["f0_khz"] == pytest.approx(f0_khz, rel=1e-4)
+    assert result["q"] == pytest.approx(q, rel=1e-5)
+    assert result["f0_khz"] == pytest.approx(f0_khz, rel=1e-5)
     assert abs(result["f0_khz"] / 100.0954 - 1) + abs(result["q"] / 7.8887 - 1) > 1e-4
+
+
+# the whole remainder lost, as without charge conservation, gives a Q that the test above rejects
+def test_settling_keeps_part_of_the_remainder(tmp_path):
+    tau = 68e-9
+    error = math.exp(-SETTLE_TIME / tau)
+    result = run_model.ringdown(run_model.with_values(ideal(), tau_a_phase2=tau), "verilator", tmp_path)
+    whole = natural([[1, -A1 * (1 - error)], [A2, 1 - A3]])[1]
+    kept = natural([[1, -A1 * (1 - error * (A_IN + A1) / (1 + A_IN + A1))], [A2, 1 - A3]])[1]
+    assert abs(whole / kept - 1) > 2e-4
+    assert result["q"] == pytest.approx(kept, rel=1e-5)
 
 
 # The first transfer into A is a_in 0.6 = 41.4 mV, against 20 mV that the slew limit allows.
 @pytest.mark.parametrize("simulator", run_model.SIMULATORS)
 def test_slewing(simulator, tmp_path):
     step = A_IN * 0.6
+    kept = 1 / (1 + A_IN + A1)
     limited = 0.02
     slew = limited / SETTLE_TIME
     params = run_model.with_values(ideal(), slew_a_phase2=slew)
-    bandpass_samples, _, _ = run_model.simulate(params, [0.6, 0, 0], simulator, tmp_path)
-    assert bandpass_samples[1] == pytest.approx(limited, rel=1e-9)
+    bandpass_samples, lowpass_samples, _ = run_model.simulate(params, [0.6, 0, 0], simulator, tmp_path)
+    assert bandpass_samples[1] == pytest.approx(limited + (step - limited) * kept, rel=1e-8)
+    assert lowpass_samples[2] == pytest.approx(A2 * bandpass_samples[1], rel=1e-8)
 
     # slewing for one time constant, then settling (the gain of 1e9 costs 2e-9 of the step)
     tau = 60e-9
     slew = 0.5 * step / tau
-    expected = step - slew * tau * math.exp(-(SETTLE_TIME - tau) / tau)
+    remainder = slew * tau * math.exp(-(SETTLE_TIME - tau) / tau)
     params = run_model.with_values(ideal(), slew_a_phase2=slew, tau_a_phase2=tau)
     bandpass_samples, _, _ = run_model.simulate(params, [0.6, 0, 0], simulator, tmp_path)
-    assert bandpass_samples[1] == pytest.approx(expected, rel=1e-7)
-    assert bandpass_samples[1] != pytest.approx(step * (1 - math.exp(-SETTLE_TIME / tau)), rel=1e-5)
+    assert bandpass_samples[1] == pytest.approx(step - remainder * (1 - kept), rel=1e-7)
+    assert bandpass_samples[1] != pytest.approx(step - remainder, rel=1e-5)
 
-    # phase 1: the output climbs back from zero at the slew limit, and B samples that value
+    # phase 1: the output climbs back at the slew limit from what the pull leaves, and B samples that
+    pull = ideal()["scalars"]["pull_a"]
     params = run_model.with_values(ideal(), slew_a_phase1=limited / SETTLE_TIME)
     bandpass_samples, lowpass_samples, _ = run_model.simulate(params, [0.6, 0, 0], simulator, tmp_path)
-    assert bandpass_samples[1] == pytest.approx(limited, rel=1e-9)
-    assert lowpass_samples[2] == pytest.approx(A2 * limited, rel=1e-8)
+    assert bandpass_samples[1] == pytest.approx((1 - pull) * step + limited, rel=1e-9)
+    assert lowpass_samples[2] == pytest.approx(A2 * ((1 - pull) * step + limited), rel=1e-8)
+
+    # a pull that leaves the output within reach of the slew limit recovers it whole
+    params = run_model.with_values(ideal(), slew_a_phase1=limited / SETTLE_TIME, pull_a=0.25)
+    bandpass_samples, _, _ = run_model.simulate(params, [0.6, 0, 0], simulator, tmp_path)
+    assert bandpass_samples[1] == pytest.approx(step, rel=1e-8)
 
 
 @pytest.mark.parametrize("simulator", run_model.SIMULATORS)
@@ -151,6 +183,24 @@ def test_bad_parameter_file(simulator, case, message, tmp_path):
     with pytest.raises(run_model.ModelError, match=message) as error:
         run_model.simulate(os.path.join(CASES, case), [0.0] * 4, simulator, tmp_path)
     assert f"{simulator} failed (exit 1)" in str(error.value)
+
+
+@pytest.mark.parametrize("simulator", run_model.SIMULATORS)
+@pytest.mark.parametrize("values, message", [
+    ({"pull_a": 1.0}, "pull_a must lie in"),
+    ({"pull_b": -0.1}, "pull_b must lie in"),
+])
+def test_pull_outside_its_range(simulator, values, message, tmp_path):
+    with pytest.raises(run_model.ModelError, match=message):
+        run_model.simulate(run_model.with_values(ideal(), **values), [0.0] * 4, simulator, tmp_path)
+
+
+@pytest.mark.parametrize("simulator", run_model.SIMULATORS)
+def test_missing_pull(simulator, tmp_path):
+    params = ideal()
+    del params["scalars"]["pull_b"]
+    with pytest.raises(run_model.ModelError, match="lacks pull_b"):
+        run_model.simulate(params, [0.0] * 4, simulator, tmp_path)
 
 
 @pytest.mark.parametrize("simulator", run_model.SIMULATORS)

@@ -106,6 +106,8 @@ def test_parameters_known_values():
     assert values["tau_b_phase2"] == pytest.approx(39.79e-9, rel=1e-3)
     assert values["slew_a_phase2"] == pytest.approx(2 * 30e-6 / (18.1 * 0.4e-12))
     assert values["settle_time"] == pytest.approx(470e-9)
+    assert values["pull_a"] == pytest.approx(8 / 12.0)
+    assert values["pull_b"] == pytest.approx(32 / 35.8)
 
 
 def test_parameter_file_lines(tmp_path):

@@ -126,10 +126,11 @@ def test_feedthrough_and_constant_drive_together():
     assert coefficients[5] == pytest.approx(A3 * 0.3e-3, rel=1e-6)
 
 
-# No constant describes an output that decays by 0.5 mV with a 50 us time constant under a
-# 41 mV ring: f0 holds to 0.01 %, the peak gain to 0.2 %, the zero to 0.5 % and Q to 1 %, and
-# the errors scale with the drift's height.
-@pytest.mark.parametrize("height", [-0.5e-3, 0.5e-3])
+# No constant describes an output that decays by 0.1 mV with a 50 us time constant under a
+# 41 mV ring: f0 holds to 0.01 %, the peak gain and the zero to 0.1 % and Q to 0.2 %, and the
+# errors scale with the drift's height. At 0.5 mV (Q 0.7 % low) the fit leaves 0.2 % rms of the
+# record unexplained and gives no figure.
+@pytest.mark.parametrize("height", [-0.1e-3, 0.1e-3])
 def test_slow_drift(height):
     drive = np.zeros(140)
     drive[30] = 0.6
@@ -137,10 +138,27 @@ def test_slow_drift(height):
     result = ringdown.figures(window_fit(output, drive))
     f0_khz, q = expected()
     assert result["f0_khz"] == pytest.approx(f0_khz, rel=1e-4)
-    assert 10 ** (result["peak_gain_db"] / 20) == pytest.approx(10 ** (count_peak_gain() / 20), rel=2e-3)
-    assert result["zero"] == pytest.approx(1 - A3, rel=5e-3)
-    assert result["q"] == pytest.approx(q, rel=1e-2)
-    assert result["q"] != pytest.approx(q, rel=1e-3)
+    assert 10 ** (result["peak_gain_db"] / 20) == pytest.approx(10 ** (count_peak_gain() / 20), rel=1e-3)
+    assert result["zero"] == pytest.approx(1 - A3, rel=1e-3)
+    assert result["q"] == pytest.approx(q, rel=2e-3)
+    assert result["q"] != pytest.approx(q, rel=5e-4)
+
+
+@pytest.mark.parametrize("height", [-0.5e-3, 0.5e-3])
+def test_large_drift_gives_no_figure(height):
+    drive = np.zeros(140)
+    drive[30] = 0.6
+    output = biquad(140, drive) + height * np.exp(-np.arange(140) / 50.0)
+    with pytest.raises(ringdown.FitError, match="unexplained"):
+        window_fit(output, drive)
+
+
+def test_clipped_ring_gives_no_figure():
+    drive = np.zeros(140)
+    drive[30] = 0.6
+    output = np.clip(biquad(140, drive), -0.02, 0.02)
+    with pytest.raises(ringdown.FitError, match="unexplained"):
+        window_fit(output, drive)
 
 
 def test_natural_mapping_of_the_design_point():

@@ -11,7 +11,15 @@ Every branch capacitor samples its source in phase 1 (clk high) and moves its ch
 
 In phase 2 the charge at each summing node is conserved with the node at -u, where u is the OTA input that holds the output V on its DC transfer curve. The OTA's gain A therefore both leaks each integrator (by the sum of its branch ratios over A) and scales each transfer (by 1 / (1 + 1/(beta A))). The implicit equation is solved by Newton steps kept inside a bracket that always holds the root, at most 40 of them. The output then moves towards its new value by 1 - exp(-t/tau) of the step in the settling time that is left after slewing at the OTA's slew limit.
 
-In phase 1 each integrating capacitor holds its charge, while the emptied sampling capacitors of the following branches pull the OTA output towards zero. The output recovers with the OTA's phase 1 time constant and slew limit, and the branches sample the recovered value. The model takes the pull as complete, which bounds the error, because the parameter file carries no capacitor loads.
+A phase 2 that ends before its step has settled leaves the summing node off virtual ground by beta e, where e is the part of the step still to come and beta = 1 / (1 + L), with L the sum of the integrator's branch ratios. When the branch switches open, the branch top plates take their share L / (1 + L) of e with them to vcm. The integrating capacitor keeps the rest, and the output completes it in phase 1, so the integrator's charge holds the output
+
+    held = out + (next - out) / (1 + L)
+
+where next is the settled output of the transfer and out the output at the end of phase 2. The summing node's own capacitance to ground would raise the share that is kept, and the model leaves it out.
+
+In phase 1 each integrating capacitor holds its charge, while the emptied sampling capacitors of the following branches share charge with the output and pull it towards zero, to (1 - pull) times its value at the end of phase 2. The output recovers from there towards held with the OTA's phase 1 time constant and slew limit, and the branches sample the value reached. An unsettled phase 1 therefore changes what the branches sample but not the charge of the integrator, and the next phase 2 starts from the sampled value.
+
+With every step settled the model reduces to the difference equations above with the finite-gain loss, and an unsettled fraction e of a phase 2 step lowers that transfer by e L / (1 + L), not by e.
 
 A low rst_n clears both integrators at once and holds them at zero. Both outputs are valid in phase 1. In phase 2 they show the integrator outputs at the end of the transfer.
 
@@ -27,7 +35,7 @@ Real ports work in both simulators, so no bit-vector form is needed.
 
 ## Parameter file
 
-The model reads the file named by `+params=FILE` at time 0. Each line is `name value` in SI units, and a line that begins with `#` is a comment. The model stops with `$fatal`, and both simulators exit with status 1, when the file is missing, a line has the wrong number of words or a value that is not a number, a name is unknown or given twice, a needed name is missing, or the table is not ascending.
+The model reads the file named by `+params=FILE` at time 0. Each line is `name value` in SI units, and a line that begins with `#` is a comment. The model stops with `$fatal`, and both simulators exit with status 1, when the file is missing, a line has the wrong number of words or a value that is not a number, a name is unknown or given twice, a needed name is missing, a pull lies outside [0, 1), or the table is not ascending.
 
 | name | meaning |
 |---|---|
@@ -36,10 +44,11 @@ The model reads the file named by `+params=FILE` at time 0. Each line is `name v
 | tau_a_phase1, tau_a_phase2, tau_b_phase1, tau_b_phase2 | closed-loop settling time constant of each OTA in each phase (s) |
 | slew_a_phase1, slew_a_phase2, slew_b_phase1, slew_b_phase2 | differential output slew limit (V/s) |
 | settle_time | time of a phase left for settling (s) |
+| pull_a, pull_b | fraction of each output that the emptied sampling capacitors take at the start of phase 1, in [0, 1) |
 | transfer_points | number of `transfer` rows |
 | transfer VIN VOUT | one row of the OTA's DC transfer curve, differential, with both columns strictly ascending |
 
-The table serves both OTAs. Its centre is the point of zero output, so an offset in the table is ignored, and its input axis is scaled per OTA so that the slope there equals gain_a or gain_b. Beyond its ends the table is extended along its end segments. model/ideal.params holds the unit-capacitor counts with ideal amplifiers.
+The table serves both OTAs. Its centre is the point of zero output, so an offset in the table is ignored, and its input axis is scaled per OTA so that the slope there equals gain_a or gain_b. Beyond its ends the table is extended along its end segments. model/ideal.params holds the unit-capacitor counts with ideal amplifiers. benches/model_params.py takes each pull as the units of the sampling capacitors on that output (8 of C_2 on A, 24 of C_1 and 8 of C_3 on B) over the output's whole phase 1 load of the settling budget (12.0 and 35.8 units), which gives 0.667 and 0.894, and ideal.params carries the same values.
 
 ## Running the model
 
