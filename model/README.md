@@ -57,7 +57,7 @@ model/run_model.py runs the testbench in either simulator. The testbench release
 | function | result |
 |---|---|
 | `simulate(params, stimulus, simulator, workdir)` | bandpass, lowpass and input samples, one a stimulus value |
-| `ringdown(params, simulator, workdir)` | f0_khz, q, zero and peak_gain_db from the ring-down after a 0.6 V pulse one cycle long, fitted as in the ringdown bench; raises `FitError` when the fit finds no complex pole pair |
+| `ringdown(params, simulator, workdir)` | f0_khz, q, zero and peak_gain_db from the ring-down after a 0.6 V pulse one cycle long, fitted as in the ringdown bench; raises `FitError` when the fit finds no complex pole pair or leaves more than 0.1 % rms of the record unexplained |
 | `sweep(params, simulator, workdir, frequencies)` | (frequency, magnitude in dB, phase in degrees) for each tone |
 | `thd(params, simulator, workdir, output_vpp)` | THD in dB at 100 kHz |
 | `q_sigma(params, simulator, workdir, folder, count)` | mean and sigma of Q over the ratios of a mismatch run |
