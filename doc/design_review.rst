@@ -39,7 +39,7 @@ First review
      - Headroom and settling were budgeted at the easy corner. At ss, 85 C, 1.08 V the first output stack left 0.56 V against a 0.70 V peak, and slow-corner settling left out slewing.
      - Output stack sized for 0.10 V saturation at typical and at most 0.165 V at 85 C, cascode branches at half the tail, settling budgeted per phase at one slow corner.
      - OTA DC transfer at ss, 85 C, 1.08 V and ff, 85 C, 1.08 V (make ota-dc-crossings, result in the notes), and the ringdown rows at every corner
-     - gain met, swing open: the OTA with regulated NMOS cascodes and an rsil reference (see D1) gives 64.9 to 65.4 dB at the operating point at 85 C and 1.08 V and 63.8 dB with ss devices and bcs passives. Its 60 dB swing there is 0.105 to 0.149 V at three of four cases against 0.15 V (listed as pending with five recorded attempts).
+     - gain met, swing open: the OTA with regulated NMOS cascodes and an rsil reference (see D1) gives 64.9 to 65.4 dB at the operating point at 85 C and 1.08 V and 63.8 dB with ss devices and bcs passives. Its 60 dB swing there was 0.105 to 0.149 V at three of four cases against 0.15 V. With the changed current split (tail at two thirds of the top current) the gain there is 67.2 to 68.2 dB and the swing 0.110 and 0.126 V at ss and ff with bcs passives, 0.155 and 0.168 V with wcs (make ota-dc-crossings), listed as pending with five earlier and three later recorded attempts (notes on the OTA gain at 85 C and 1.08 V and on the OTA's noise and swing).
    * - R5
      - medium
      - A reference that never starts leaks picoamps and drifts slowly, so a settle time taken against its own final value passes.
@@ -51,7 +51,7 @@ First review
      - At the fast corner kT/C alone gives 160 uV and an OTA noise factor near 3 adds half again, about 240 uV against 200 uV.
      - Noise is estimated at every corner with the OTA noise taken from .noise, and the measured noise factor decides the unit (16 or 20 um) before the array is drawn.
      - noise bench at every corner (stretch row)
-     - open (stretch): 240 uV at typical, 201 uV at slow and 280 uV at fast. The OTAs' sampled noise adds about twice the kT/C power. The unit stays at 16 um because a 20 um unit would need about 606 uW.
+     - open (stretch): 224, 189 and 259 uV at typical, slow and fast with the changed current split, 240, 203 and 277 uV before it. The OTAs' sampled noise adds 1.6 times the kT/C power, most of it from the top sources (note on the OTA's noise and swing). The unit stays at 16 um because a 20 um unit would need about 606 uW.
    * - R7
      - medium
      - CI was counted as six ring-downs although benches share no results, which put it near 130 CPU-minutes.
@@ -181,7 +181,7 @@ Raised against the plan as changed by the regulated NMOS cascodes, the rsil refe
      - The common-mode row at 50 mV is looser than the swing it protects: at ss, 85 C, 1.08 V only 0.10 V of swing is left at 60 dB.
      - The row ota_common_mode now allows 25 mV. The sinks' even split halved the error, to 13.7 mV at worst (slow).
      - row ota_common_mode at every corner, and make crossings
-     - fixed: 3.7, 13.7 and 7.7 mV at typical, slow and fast
+     - fixed: 3.7, 13.7 and 7.7 mV at typical, slow and fast on the behavioural loop; the row now reads the switched CMFB (E5) and gives +2.3, +12.9 and -10.6 mV
    * - M3
      - low
      - The OTA fault must still move a figure of the model, and the changed plan named only ota_gain.
@@ -193,7 +193,7 @@ Raised against the plan as changed by the regulated NMOS cascodes, the rsil refe
      - The noise paragraph of the plan (an OTA noise factor adding 50 % in power) gives 196 uVrms and not the 240 uVrms it states. Estimated 203 uVrms at fast with the new devices.
      - None in the design: the noise testbench measures the OTA share from .noise instead of the factor.
      - noise testbench at every corner (stretch row)
-     - open (stretch): the testbench gives about twice the kT/C power from the OTAs
+     - open (stretch): the OTAs add 1.6 times the kT/C power after the change of the current split, twice before it (see O1)
    * - M5
      - low
      - The changed plan did not say what the ring-down does when its settling check fails, and a common-mode loop that settled only within each phase would look the same at both sampling instants.
@@ -212,3 +212,135 @@ Raised against the plan as changed by the regulated NMOS cascodes, the rsil refe
      - None: a collapsed amplifier would take the OTA's gain down with it, and the gain holds at every corner and crossing.
      - rows ota_gain and ota_gain_hot_low_supply, ota_loop in make crossings (67.8 dB at ss, -40 C, 1.08 V)
      - met at every corner and crossing run. A recorded operating point gives the amplifier's input device 58 to 90 mV above its saturation voltage at the corners and at 85 C, 1.08 V (note on the cascode loop); no bench in CI prints it
+
+Review of the specification as built
+------------------------------------
+
+Raised after every locked row was met, by reading the netlists, the layout script and the benches, with three runs made outside the project: one typical ring-down on the schematic array, a refit of CI's three ring-down records with a constant drive term, and an extraction of the drawn array with coupling capacitances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - high
+     - The ring-down's fit had no constant term. On the extracted array the bandpass sits -0.28 to -0.55 mV off zero before the pulse and still moves after the release, and the fit read that as Q and zero: 7.916, 7.874, 7.932 and 0.5608, 0.5594, 0.5616, where a fit with a constant term gives 7.834, 7.805, 7.840 and 0.5568, 0.5560, 0.5569 on the same records.
+     - The fit carries a constant drive term and a direct-feedthrough term, and the model's ring-down uses the same fit. A fit that leaves more than 0.1 % of the record unexplained prints nothing.
+     - unit tests of benches/ringdown.py on records of the counts' difference equations with a constant drive from the release, a feedthrough at the pulse sample, both and neither (the counts' f0, Q, zero and peak gain within 0.01 %), and with a drift; ringdown rows at every corner
+     - fixed: on the redrawn array with the changed OTA, Q is 7.831, 7.813 and 7.832 and the zero 0.5566, 0.5559 and 0.5567 at typical, slow and fast (signoff sim of the ringdown bench at the three corners, same commit as CI), against 0.5556 by counts
+   * - E2
+     - medium
+     - The p-half and n-half switch rows were mirrored, so each phase line coupled unequally into the two halves (c1_p_right to p1eb 2.02 fF against 1.42 fF, sa_p to p2eb 2.60 fF against 1.64 fF) and put 2.24 fC of differential charge into integrator A every cycle.
+     - The n-half rows are the p-half rows translated by a whole number of pitches, and a vss line runs between the driven lines and the phase bus. The ring-down prints the bandpass output at the last sample before the pulse, and a row of the project's own holds it within 0.1 mV.
+     - row output_before_pulse at every corner; `make array-coupling` (every phase line's coupling into each pair of twin nets, and the charge per cycle into each integrator from the ratios testbench with its steps held); tests of the rows in tests/test_sc_array.py
+     - fixed: the charge per cycle into integrator A fell from 2.246 fC to 0.0011 fC and no twin pair differs by more than 0.0017 fF on any phase line (make array-coupling); the output before the pulse is -0.00006, -0.034 and -0.018 mV at typical, slow and fast, against -0.55 and -0.48 mV at typical and slow on the mirrored rows
+   * - E3
+     - medium
+     - The model lost the whole unsettled part of each phase-2 step and pulled phase 1 fully to vcm, and its Q was 0.45 % below the refitted transistors' at slow with no row on Q.
+     - The model keeps the unsettled part with charge conservation between the integrating capacitor and the branch top plates, and starts phase 1 from the real pull of the emptied sampling capacitors. The ring-down prints the model's Q error, and a row of the project's own holds it within 0.5 %.
+     - row model_q_agreement at every corner; model unit tests with hand-derived settling results in both simulators
+     - built, met: the model's Q error is 0.37, 0.40 and 0.26 % at typical, slow and fast. The charge-conserving settling moves the model's Q by less than 1e-6, because every step settles long before its phase ends. The error comes instead from the ratios that the ratios testbench reads at slow, 0.17 and 0.27 % above the counts for alpha2 and alpha3 on the earlier array, while the running filter does not show that shift (note on the model's settling). Its cause is not traced, and slow has the least margin
+   * - E4
+     - medium
+     - The start-up testbench took its running reference from a copy of the same cell with its start-up branch, so an injector that never turns off shifted both alike and passed.
+     - The bias is two subcircuits, its core and its start-up. The testbench takes the running reference from a kicked core alone and prints the injector current at the end of each ramp, and a row of the project's own holds it under 1 % of the core current. A sense pull-down drawn ten times too narrow, so that the injectors never turn off, is a planted fault on that row.
+     - row startup_injector at every corner, fault startup_injector (tests/faults/startup_injector.patch)
+     - built: 0.021, 0.00006 and 0.61 % at typical, slow and fast (signoff sim of the startup testbench); with the fault 491, 585 and 401 %. When the bias is drawn, its core and start-up must be drawn as two leaf cells, because a flat extraction of the whole bias would leave the testbench simulating the schematic halves (note on the start-up testbench's running reference)
+   * - E5
+     - low
+     - The row ota_common_mode was measured on a behavioural common-mode loop, so the switched CMFB's injection and leakage were never in it.
+     - The row reads the offset testbench's common mode, which runs the OTA with its switched CMFB, the bias and the clock generator, and holds it within 25 mV of vcm on either side.
+     - row ota_common_mode at every corner
+     - built: +2.3, +12.9 and -10.6 mV at typical, slow and fast with the changed OTA (signoff sim of ota_offset without mismatch), +2.5 and -8.3 mV at ss and ff, 85 C, 1.08 V
+   * - E6
+     - low
+     - Within each half the branch capacitors' centroids sat off their integrating capacitor's (C_2 and C_3 about 20 um from C_B, C_in 52 um from C_A).
+     - The maps were redrawn with the rows. Bank B has an exact common centroid in each half, and in bank A C_A sits 0.77 um from the centroid of C_1 and C_in, because 29 units a half cannot share a centre with 24 and 2 on this grid (note on the array's layout).
+     - tests of the maps in tests/test_sc_array.py (counts, ring, point symmetry, centroid bounds)
+     - built
+
+Review of the plan for the drawn macro and power-down
+-----------------------------------------------------
+
+Raised against the plan's sections on drawn blocks, the macro, power-down and run time, which are not built yet. The fixes stand in the plan and the parts stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - high
+     - The start-up's pull-up conducts always, so with only the bias lines pulled off the injectors fight the pull-ups (275, 229 and 307 uA), and with sense merely held low the pull-up alone draws 0.65 to 1.03 uA against a 1 uA row.
+     - In power-down the pull-up's gate goes to pd and an NMOS on pd holds sense at vss.
+     - power-down current row at every corner
+     - pending (power-down)
+   * - P2
+     - medium
+     - A bias branch left on in power-down cannot be planted as a fault, because every branch hangs on vbn or vbp and a missing pull is caught nowhere.
+     - The fault is the start-up's sense not held off in power-down.
+     - that fault on the power-down current row
+     - pending (power-down)
+   * - P3
+     - high
+     - Power-down rows inside the ring-down would make their fault rerun three ring-downs, and a whole-macro ring-down would add 1,500 s of CPU.
+     - The power-down current comes from a short deck, wake-up is folded into the existing ring-down, and the macro's row is a short transient, with a CPU budget for each part.
+     - CI's CPU time against the budget
+     - pending (power-down, macro)
+   * - P4
+     - medium
+     - An OTA's DC gain does not move with capacitance and f0 moves 0.045 % per 10 fF, so rows on them cannot fail on a broken layout.
+     - The OTA's configuration holds the cascode and main loop margins on the extracted OTA, and the macro's row is the bandpass output before the pulse.
+     - those rows
+     - pending (drawn-blocks, macro); the output row on the ring-down is built (E2)
+   * - P5
+     - medium
+     - Wake-up counted from pd to the release is always 34 clock edges, and a short pd leaves every node near its running value.
+     - The ring-down starts from the state a long power-down leaves and prints the settling of the reference and both common modes after pd falls, judged against the hold, which stays at 22 cycles or more.
+     - wake-up row in the ring-down
+     - pending (power-down)
+
+Review of the changed OTA current split
+---------------------------------------
+
+Raised against the plan as changed by the OTA's current split (the tail at about two thirds of the top sources' current, cascode branches at 20 uA, sinks mostly on cmc), by a reviewer who had only the specification and the changed plan and ran decks of a comparable OTA of its own with the kit's models. Its transistor figures are estimates for that OTA, not for this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - O1
+     - medium
+     - The unit-size argument does not hold. Scaling capacitors and OTA current together leaves the OTA's share of the noise unchanged, so a 20 um unit gives about 208 uV at fast and not 190 uV, and it needs about 465 to 475 uW at typical, not the 606 uW once estimated (the reference has since lowered the currents). A 21 um unit would give about 198 uV and a 22 um unit 189 uV, at an estimated 0.5 to 0.58 mW.
+     - None in this build: the unit stays at 16 um and the noise stretch row stays pending with the route named. The unit decision is reopened for a later change of the array.
+     - noise testbench at every corner (stretch row)
+     - open (noise-stretch)
+   * - O2
+     - low
+     - The sink current is now the difference between the top current and half the tail, so errors in either reach the output common mode amplified (reviewer's OTA: +15.5 mV mean and 2.75 mV sigma at ss, 85 C, 1.08 V, against +5.4 mV before).
+     - The cmc share carries most of the sink current and was sized so that the common mode is centred between slow and fast.
+     - row ota_common_mode at every corner on the switched CMFB, and the same testbench at 85 C, 1.08 V
+     - met: +2.3, +12.9 and -10.6 mV at typical, slow and fast, +2.5 and -8.3 mV at ss and ff, 85 C, 1.08 V (signoff sim of ota_offset without mismatch); the even split gave +4.5, +15.6 and -9.5 mV
+   * - O3
+     - low
+     - The plan's settling table still assumes the old slew current. With the starved split the largest output current per side is the top current less half the tail, which the reviewer recomputed to 244, 403, 390 and 295 ns against 470 ns, and a model that took half the tail as its current limit would slew 1.8 times too fast.
+     - None in the design: the model's current limit is measured on the transistor OTA at each corner (the output-current testbench of the model's parameters), so it follows the split.
+     - model_parameters prints slew_a_phase2_v_per_us, ringdown rows at every corner
+     - met: the ring-down rows hold at every corner with the changed split (Q 7.813 at slow), and model_f0_error_pct is at most 0.028 %
