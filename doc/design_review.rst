@@ -147,13 +147,13 @@ Raised after the first whole filter ran, against the changed plan for the layout
      - The OTA gives 56.0 dB at ss, 85 C, 1.08 V and 57.7 dB at ff, 85 C, 1.08 V against 60 dB, because the constant-gm reference raises the branch currents about 1.5 times hot and the saturation voltages eat the 1.08 V stack.
      - Regulated NMOS cascodes, each driven by a small PMOS-input amplifier that holds the sink drain on a replica of the old cascode source, and a reference on rsil whose temperature coefficient keeps the branch currents within 0.75 to 1.35 times typical. The sinks are split evenly between vbn and cmc (see M2 below and the note on the ring-down's common-mode step).
      - rows ota_gain (every corner) and ota_gain_hot_low_supply (85 C, 1.08 V), make crossings, and the crossing ring-downs
-     - fixed for the gain: 67.8 to 70.6 dB at the corners and 64.9 to 65.4 dB at 85 C and 1.08 V. The ring-down at ss and ff, 85 C, 1.08 V gives f0 99.99 and 99.97 kHz and Q 7.86 and 7.85 on the extracted array. The swing stays open (R4).
+     - fixed for the gain: 67.8 to 70.6 dB at the corners and 64.9 to 65.4 dB at 85 C and 1.08 V. The ring-down at ss and ff, 85 C, 1.08 V gives f0 99.99 and 99.97 kHz and Q 7.86 and 7.85 on the extracted array with the earlier fit, and 100.05 and 100.04 kHz and Q 7.80 and 7.78 with the repaired fit, the redrawn array and the changed OTA (make crossing-ringdowns). The swing stays open (R4).
    * - D3
      - medium
      - At the slow corner the offset bench stops at its initial point for seeds 18 and 22, so two samples give no figure, and the row runs at typical only.
      - Node sets at the bench's operating point let every slow seed start. Two fast seeds stopped in mid transient on an undamped node of the clock generator, and the bench now carries the 10 fF node shunt of the ring-down and prints nothing for a transient that stopped early.
      - make offset-corners, 30 seeds at typical, slow and fast
-     - fixed: 30 of 30 seeds at each corner, 3 sigma within -2.46, -2.48 and -2.47 mV
+     - fixed: 30 of 30 seeds at each corner, 3 sigma within -2.46, -2.48 and -2.47 mV; with the changed OTA within -2.32, -2.32 and -2.36 mV
 
 Review of the changed OTA and bias
 ----------------------------------

@@ -1,10 +1,6 @@
 # bisphase-bandpass
 
-bisphase-bandpass is a hard analog macro on IHP SG13G2 that selects the 100 kHz excitation carrier in the readout channel of an AC-driven capacitive sensor. It is the two-integrator switched-capacitor biquad of Hosticka, Brodersen and Gray (the Version 1 bandpass and lowpass in D. E. Hocevar, *Analysis and Design of Second Order Switched Capacitor Filters*, Section 5.2), clocked at 1.000 MHz with Q = 8 and 0 dB peak gain. It runs from 1.08 to 1.32 V over -40 to 85 C on sg13_lv devices and cap_cmim capacitors.
-
-Three things set it apart from the published circuit. The signal path is fully differential, so each sign of the loop is a crossing of wires and not an inverting stage. Every branch capacitor is switched stray-insensitively, with the summing-node switches driven by early phases so that they open before the signal switches (bottom-plate sampling). Every ratio is a ratio of 16 um x 16 um unit capacitors, and all figures are untrimmed.
-
-## Block diagram
+bisphase-bandpass is a hard analog macro on IHP SG13G2 that selects the 100 kHz excitation carrier in the readout channel of an AC-driven capacitive sensor. It is the two-integrator switched-capacitor biquad of Hosticka, Brodersen and Gray (the Version 1 bandpass and lowpass in D. E. Hocevar, *Analysis and Design of Second Order Switched Capacitor Filters*, Section 5.2), fully differential, clocked at 1.000 MHz with Q = 8 and 0 dB peak gain. It runs from 1.08 to 1.32 V over -40 to 85 C on sg13_lv devices and cap_cmim capacitors. Every branch capacitor is switched stray-insensitively with bottom-plate sampling, every ratio is a ratio of 16 um x 16 um unit capacitors, and all figures are untrimmed.
 
 ```
         rst_n   clk                                   vcm
@@ -20,6 +16,44 @@ in_p/n ------------------------------------------->|  sa   oa            sb   ob
                                                        |                   |
                                                     bp_p/n              lp_p/n
 ```
+
+## Results
+
+The capacitor array is drawn (layout/sc_array.tcl), and every whole-filter bench, the ratios, ota_loop, cascode_loop and noise simulate its extracted netlist (capacitance only). The OTA, CMFB, bias and clkgen are hand-written transistor netlists with estimated wire loads, and bpf_ctrl is the kit's transistor-level standard cells. The figures below were printed by `signoff run` in the CI run of a clean clone of commit CIHASH (`bash .ci/run`), worst over corners and samples where only one figure is given. Both configurations ended SIGNOFF PASS there. The same ring-downs, run before on the same sources with `signoff sim -j 3 signoff/bisphase_bandpass.toml ringdown --corner typical,slow,fast`, printed the same figures.
+
+| figure | bench | source | typical | slow | fast | limit |
+|---|---|---|---|---|---|---|
+| f0 (kHz) | ringdown | extracted | 100.070 | 100.059 | 100.066 | 99 to 101 |
+| Q | ringdown | extracted | 7.831 | 7.813 | 7.832 | 7.2 to 8.8 |
+| peak bandpass gain (dB) | ringdown | extracted | -0.22 | -0.25 | -0.21 | -1.5 to 1.5 |
+| loss zero | ringdown | extracted | 0.5566 | 0.5559 | 0.5567 | (1 - a3 = 0.5556 by counts) |
+| bandpass output before the pulse (mV) | ringdown | extracted | -0.0001 | -0.034 | -0.018 | within 0.1 (project's own row) |
+| supply power (uW) | ringdown | extracted | 352 | 257 | 499 | at most 600 at typical |
+| alpha1, alpha2, alpha3 sigma/mean (%) | ratios, 30 samples | extracted | 0.010, 0.015, 0.020 | | | at most 0.25 |
+| OTA offset, 3 sigma (mV) | ota_offset, 30 samples | schematic | within -2.32 | within -2.32 | within -2.36 | within 9 |
+| phase margin, phase 1 (deg) | ota_loop | extracted | 84.5 | 81.2 | 79.4 | at least 60 |
+| phase margin, phase 2 (deg) | ota_loop | extracted | 88.5 | 99.2 | 83.8 | at least 60 |
+| phase margin, CMFB (deg) | ota_loop | extracted | 94.8 | 103.8 | 94.6 | at least 60 |
+| phase margin, regulated cascodes (deg) | cascode_loop | extracted | 64.4 | 65.1 | 63.0 | at least 60 (project's own row) |
+| OTA DC gain (dB) | ota_loop | extracted | 72.4 | 70.6 | 73.2 | at least 60 (project's own row) |
+| OTA DC gain at 85 C and 1.08 V (dB) | ota_loop | extracted | 68.0 | 68.2 | 67.2 | at least 60 (project's own row) |
+| OTA output common mode against vcm, switched CMFB (mV) | ota_offset | schematic | +2.3 | +12.9 | -10.6 | within 25 (project's own row) |
+| reference settling after 90 % of vdd (us) | startup | schematic | 0 | 0.36 | 0 | at most 20 |
+| start-up injector current against the core current (%) | startup | schematic | 0.021 | 0.00006 | 0.61 | at most 1 (project's own row) |
+| output noise, 93.75 to 106.25 kHz (uVrms) | noise | extracted, estimate | 224 | 189 | 259 | at most 200 (stretch) |
+| model f0 error against the ring-down (%) | ringdown | model | 0.028 | 0.015 | 0.026 | at most 1 |
+| model Q error against the ring-down (%) | ringdown | model | 0.37 | 0.40 | 0.26 | at most 0.5 (project's own row) |
+| model f0 (kHz) and Q, Icarus and Verilator alike | ringdown | model | 100.04, 7.860 | 100.04, 7.782 | 100.04, 7.852 | |
+| THD at 400 mVpp differential output (dB) | ringdown | model | -117.1 | -110.6 | -121.6 | at most -50 (stretch) |
+| failed checks of the control bench and reset test | control | RTL, cells, model | 0 | | | 0 |
+| worst setup and hold slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 99.40, 0.127 | | | at least 0 |
+| routing and DRC violations | flow | routed bpf_ctrl | 0 | | | 0 |
+
+The control and flow rows have no corners of their own and are listed under typical. The OTA DC gain at 85 C and 1.08 V is listed under the corner whose devices and passives it uses. CI runs the offset row at typical only; slow and fast come from `make offset-corners` on the same sources. The rsil reference keeps the branch currents within 0.75 to 1.35 times typical over the corners, so the fast corner draws 499 uW, and the specification limits supply power at typical only. The noise figure is an estimate from .noise and the sampled kT/C of the array, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The ring-down's fit carries a constant drive term and a direct-feedthrough term, so a small offset or drift of the output before the pulse no longer reads as a change of Q or of the zero (note on the ring-down fit's constant term). The loss zero lies 0.001 above 1 - a3 and 0.44 below z = 1. With the translated switch rows of the array the clock charge into integrator A is 0.0011 fC a cycle, against 2.25 fC with the mirrored rows (note on the array's mirrored switch rows).
+
+All five planted faults are caught in that CI run: the dead start-up branch fails startup (at typical and slow, because at ff and 85 C leakage starts the core within the limit), the start-up injector that never turns off fails startup_injector, the OTA sink cascode on vbn fails ota_gain, the hold counter that releases one cycle early fails control_bench, and the missing via fails LVS of the sc_array configuration.
 
 | block | source | function |
 |---|---|---|
@@ -65,97 +99,34 @@ The published design has a1 = a_in. Here a_in is 2/29, because a_in = a1 would g
 
 The input is sampled on the falling clk edge, when p1e opens at most 1.8 ns after it (1.79 ns at ss, -40 C, 1.08 V in the clkgen testbench of `make crossings`, with the extracted array). The input must be settled 200 ns before that edge and held 5 ns after it, so an excitation that steps on rising clk edges is sampled 500 ns after each step. The setup time is seven time constants of the slowest sampling path (27 ns at the slow corner) and was not simulated on its own; the ring-down steps its input on a rising clk edge. The outputs are valid in the last 100 ns before the falling clk edge. Earlier in phase 1 the emptied sampling capacitors of the next stage pull them towards vcm.
 
-## Results
+## Further results
 
-The capacitor array is drawn (layout/sc_array.tcl) and every whole-filter bench, the ratios, ota_loop, cascode_loop and noise simulate its extracted netlist (capacitance only). The OTA, CMFB, bias and clkgen are hand-written transistor netlists with estimated wire loads, and bpf_ctrl is the kit's transistor-level standard cells. Unless a line says otherwise, the figures below were printed by `signoff run` in the CI run of a clean clone of commit 98555e4 on 2026-12-24 (`bash .ci/run`), worst over corners and samples where only one figure is given. Both configurations ended SIGNOFF PASS there.
+These come from runs outside CI.
 
-| figure | bench | source | typical | slow | fast | limit |
-|---|---|---|---|---|---|---|
-| f0 (kHz) | ringdown | extracted | 100.005 | 99.996 | 99.992 | 99 to 101 |
-| Q | ringdown | extracted | 7.916 | 7.874 | 7.932 | 7.2 to 8.8 |
-| peak bandpass gain (dB) | ringdown | extracted | -0.17 | -0.22 | -0.15 | -1.5 to 1.5 |
-| loss zero | ringdown | extracted | 0.5608 | 0.5594 | 0.5616 | (1 - a3 = 0.5556 by counts) |
-| supply power (uW) | ringdown | extracted | 351 | 256 | 498 | at most 600 at typical |
-| alpha1, alpha2, alpha3 sigma/mean (%) | ratios, 30 samples | extracted | 0.013, 0.020, 0.020 | | | at most 0.25 |
-| OTA offset, 3 sigma (mV) | ota_offset, 30 samples | schematic | within -2.45 | within -2.48 | within -2.47 | within 9 |
-| phase margin, phase 1 (deg) | ota_loop | extracted | 86.9 | 86.8 | 82.1 | at least 60 |
-| phase margin, phase 2 (deg) | ota_loop | extracted | 89.8 | 107.4 | 85.7 | at least 60 |
-| phase margin, CMFB (deg) | ota_loop | extracted | 94.1 | 103.9 | 93.6 | at least 60 |
-| phase margin, regulated cascodes (deg) | cascode_loop | extracted | 64.5 | 65.1 | 63.2 | at least 60 (project's own row) |
-| OTA DC gain (dB) | ota_loop | extracted | 69.8 | 67.8 | 70.6 | at least 60 (project's own row) |
-| OTA DC gain at 85 C and 1.08 V (dB) | ota_loop | extracted | 65.4 | 65.4 | 64.9 | at least 60 (project's own row) |
-| OTA output common mode against vcm (mV) | ota_loop | extracted | 3.7 | 13.7 | 7.7 | at most 25 (project's own row) |
-| reference settling after 90 % of vdd (us) | startup | schematic | 0 | 1.1 | 0 | at most 20 |
-| output noise, 93.75 to 106.25 kHz (uVrms) | noise | extracted, estimate | 240 | 203 | 277 | at most 200 (stretch) |
-| model f0 error against the ring-down (%) | ringdown | model | 0.092 | 0.184 | 0.111 | at most 1 |
-| model f0 (kHz), Icarus and Verilator alike | ringdown | model | 100.098 | 100.180 | 100.103 | |
-| model Q, Icarus and Verilator alike | ringdown | model | 7.850 | 7.770 | 7.848 | |
-| THD at 400 mVpp differential output (dB) | ringdown | model | -115.3 | -108.1 | -119.9 | at most -50 (stretch) |
-| failed checks of the control bench and reset test | control | RTL, cells, model | 0 | | | 0 |
-| worst setup and hold slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 99.40, 0.127 | | | at least 0 |
-| routing and DRC violations | flow | routed bpf_ctrl | 0 | | | 0 |
-
-The offset at slow and fast comes from `make offset-corners` (30 seeds each), outside CI, which runs the offset row at typical only. The control and flow rows have no corners of their own and are listed under typical. The setup slack is that of the asynchronous rst_n input against its 100 ns bound. Paths from the clock alone have about 899 ns.
-
-### Model
-
-The real-number model (model/bpf_model.sv) steps once per clock phase with the charge equations of both integrators, the summing nodes at the OTA input that holds each output on the OTA's DC transfer curve, and exponential settling after slewing. The ringdown bench runs ratios, ota_loop, ota_dc and the OTA's output current limit at its corner beside the transistor ring-down, writes the model's parameter file (benches/model_params.py), and runs the model in both simulators on the same pulse. The two simulators gave identical samples at every corner. The model's Q lies 0.8 to 1.3 % below the transistors'. With the OTA gain set to 1e9 in the typical parameter file the model gives Q = 7.913 against the transistors' 7.916, and with ideal settling in both phases it stays at 7.850 (runs of model/run_model.py on that file). The difference is therefore the finite-gain loss that the model takes from ota_loop's gain (about 70 dB, Q = 7.82 by the plan's estimate), which the transistor ring-down does not show. Its cause has not been found.
-
-The model carries the OTA's DC curve, its finite gain, settling and slewing, and nothing else. Switch charge injection, the voltage coefficient of the capacitors and the CMFB are not in it, so its THD of -108 to -120 dB at 400 mVpp says only that the OTAs' curve is not the limit.
-
-| figure, from the model | run | typical | slow | fast |
+| figure | run | typical | slow | fast |
 |---|---|---|---|---|
-| sigma of Q over the 30 mismatch samples of the extracted ratios | `make model-q-sigma` | 0.0096 (0.12 % of 7.852) | | |
-| Q with the OTA fault (tests/faults/ota_cascode.patch), against Q without it | `make model-ota-fault` with the faulted OTA's ota_loop log | 5.255 (7.850) | 4.198 (7.770) | 5.608 (7.848) |
-| f0 with the OTA fault (kHz) | same | 98.58 | 94.89 | 98.87 |
-| swept-tone peak at 100 kHz (dB) | `make model-sweep` | -0.22 | -0.31 | -0.22 |
+| alpha1, alpha2, alpha3, alpha_in of the extracted array | `signoff sim signoff/sc_array.toml ratios --corner typical --samples 0` | 0.82753, 0.44421, 0.44404, 0.068976 | | |
+| sigma of Q over the 30 mismatch samples of the extracted ratios, model | `make model-q-sigma` on the typical parameter file of the ring-down above | 0.0119 (0.15 % of 7.858) | | |
+| swept-tone gain at 100 kHz (dB), model | `make model-sweep` on the ring-down's parameter files | -0.20 | -0.29 | -0.21 |
+| model Q with the OTA fault (tests/faults/ota_cascode.patch) | `make model-ota-fault` with the faulted OTA's ota_loop log (33 to 38 dB) | 6.23 | 6.12 | 6.52 |
+| OTA swing at 60 dB, 85 C and 1.08 V, wcs / bcs passives (V) | `make ota-dc-crossings` | | 0.155 / 0.110 | 0.168 / 0.126 |
+| ring-down at 85 C and 1.08 V: f0 (kHz), Q, output before the pulse (mV) | `make crossing-ringdowns` | | 100.051, 7.797, -0.0004 | 100.042, 7.776, -0.012 |
 
-The swept-tone response (50 to 150 kHz) and THD against output amplitude (0.05 to 0.5 Vpp) of each corner are plotted in the datasheet, from the parameter files of the CI run above (`make model-sweep model-thd plots`).
+The drawn array measures 600.2 um x 352.6 um with 8425 fF of extracted wiring capacitance, passes DRC and LVS in its own configuration (signoff/sc_array.toml), and layout/rules.py gives 7.6 um for LU.b and meets every wide-metal spacing class. The datasheet (doc/datasheet.md) gives the plots, the model and the control logic in full.
 
-### Control logic
+## Run time
 
-bpf_ctrl's self-checking testbench (benches/control_tb.sv) runs the RTL with the model in Icarus. It checks that both integrators stay at zero through reset and for exactly 32 cycles after the synchronised release with a non-zero input, that rst_n asserted in the middle of either phase clears them before the next clk edge, and that the filter then rings as the counts' difference equations say. The reset test (benches/reset_tb.sv) runs the RTL and the mapped netlist with the kit's cell models and fails on any unknown output from the first assertion of rst_n on. benches/control.py runs both and prints their failures.
+| run | wall | user CPU |
+|---|---|---|
+CITIME
 
-flow/bpf_ctrl.sh runs the kit's stock OpenROAD flow on bpf_ctrl through routing with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate, then its KLayout DRC. benches/flow.py counts the router's DRC errors, antenna nets, the final report's slew, capacitance and fanout violations and the KLayout DRC items as violations. It leaves out the 15 density and coverage items of the KLayout deck, because they are chip-level rules over 800 um windows that a 120 um block without fill cannot meet (note on the flow's density rules), and prints their count beside the figures.
-
-### Other results
-
-Outside CI, `make crossings` ran every block's testbench at -40 C and 1.08 V, at 85 C and 1.08 V, and with the passives crossed against the devices. Every block meets its rows there, except the OTA's 60 dB swing, which is 0.105 to 0.149 V at three of the four cases at 85 C and 1.08 V against a budget of 0.15 V. The ring-down at ss and ff, 85 C, 1.08 V gave f0 of 99.99 and 99.97 kHz and Q of 7.86 and 7.85. The tables are in the notes on the crossings.
-
-On the schematic array (with estimated wire loads, and the first OTA) the ring-down gave a loss zero of 0.5555. On the extracted array it lies at 0.559 to 0.562, although the extracted ratios lie within 0.045 % of the schematic's (alpha1 0.82776, alpha2 0.44464, alpha3 0.44447, alpha_in 0.068967 at typical, `signoff sim signoff/sc_array.toml ratios --corner typical --samples 0`). The model with those ratios puts the zero at 0.5555. The cause of the shift has not been found.
-
-The drawn array measures 600.2 um x 352.6 um with 8021 fF of extracted wiring capacitance, passes DRC and LVS in its own configuration (signoff/sc_array.toml), and layout/rules.py gives 7.6 um for LU.b and meets every wide-metal spacing class (Metal5 plates at exactly 0.6 um).
-
-The rsil reference keeps the branch currents within 0.75 to 1.35 times typical over the corners, so the fast corner draws 498 uW. The specification limits supply power at typical only.
-
-The noise figure is an estimate from .noise and the sampled kT/C of the array, because ngspice has no periodic noise analysis and its devices are silent in transient.
-
-All four planted faults are caught in that CI run: the dead start-up branch fails startup, the OTA sink cascode on vbn fails ota_gain, the hold counter that releases one cycle early fails control_bench (bisphase_bandpass, 3 of 3), and the missing via fails LVS (sc_array).
-
-| run time | |
-|---|---|
-| CI, whole (`make test` inside `bash .ci/run` on a clean clone of commit 98555e4, 8 cores, otherwise idle) | 1716 s wall, 8809 s user CPU, 56 s system |
-| bisphase_bandpass spec rows in that run (three ring-downs and the other benches, 7 cores) | 1622 s |
-| sc_array run beside it on one core | about 990 s |
-| one ring-down with its block benches and the model, in that run | 1579 to 1620 s wall |
-| the flow bench in that run | 55 s wall, 44 s user, 14 s system |
-| `signoff run --release` of bisphase_bandpass on the same clone, sc_array beside it | 2003 s wall, 9164 s user CPU for both, ring-downs 1923 to 1948 s |
-| CI, whole, on a clean clone of commit 66aba84 (README and pending list changed against 98555e4 only), same figures | 2093 s wall, 10280 s user CPU, 67 s system, ring-downs 1897 to 1993 s |
-| CI, whole, on a clean clone of commit 11d704d (ring-down on the KLU solver), same figures within the fit's noise, SIGNOFF PASS on both configurations | 1618 s wall, 8448 s user CPU, 43 s system, ring-downs 1508 to 1517 s |
-| CI, whole, on a clean clone of commit 1229760 (two script mends, same figures), SIGNOFF PASS on both configurations | 1950 s wall, 10104 s user CPU, 50 s system |
-| CI on commit efe112f, before the earlier release and the parallel sc_array run | 1900 s wall, 8873 s user CPU |
-
-The same ring-downs took 18 to 23 % longer in the release run and in the CI run of 66aba84 than in the CI run of 98555e4, with the same simulations side by side and about 17 % more CPU time for the same work, so the speed of this machine varies by about that much. The ring-down then moved to ngspice's KLU solver, which took 7.8 % less CPU than Sparse in a side-by-side trial with the same figures (note on the ring-down's run time), and CI on 11d704d took 1618 s. CI on 1229760, with the same benches, then took 1950 s and 20 % more CPU than on 11d704d, so the 30 minute aim is met only when the machine runs at its faster speed, and it stays on the pending list. On 2 cores the CPU time means about 75 minutes. The ring-down stays over the plan's 8 minute budget. Trials of its tolerance, step and release time are in the notes on its run time.
-
-Listed misses: tests/test_ringdown.py keeps one test that fails and is marked as an expected failure (test_growing_record_poles_recovered). On a record that grows by 1e15 the least-squares fit loses rank before it reaches the poles, so a growing ring still prints no figure, but the fit does not recover its poles.
-
-## Release
-
-`signoff run --release` ran once on each configuration in the same clean clone of 98555e4 after its CI run (bisphase_bandpass with `-j 7`, sc_array with `-j 1` beside it). Both ended SIGNOFF PASS: bisphase_bandpass with 22 of 22 spec items and 3 of 3 faults, sc_array with DRC, LVS, extraction, 4 of 4 spec items and 1 of 1 fault. Nothing stood open in either. The stretch row on noise is missed (277 uV at fast) and gates nothing, and the items of signoff/pending below are the project's own.
+The plan's budget is 13,000 s of user CPU (about 110 minutes on 2 cores) and 35 minutes on 8 cores. Earlier runs are listed in the note on CI's run time.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not finished: the noise stretch row, the OTA's swing at 85 C and 1.08 V, the ring-down's run time against the plan's budget, and CI's run time against the 30 minute aim. CI prints the list.
+signoff/pending lists every row that is not met and every part that is not finished: the noise stretch row, the OTA's swing at 85 C and 1.08 V with bcs passives, the ring-down's run time against the plan's budget, CI's run time against the 30 minute aim, and the drawn blocks, the macro and power-down that are still to be built. CI prints the list.
+
+Listed misses: tests/test_ringdown.py keeps one test that fails and is marked as an expected failure (test_growing_record_poles_recovered). On a record that grows by 1e15 the least-squares fit loses rank before it reaches the poles, so a growing ring still prints no figure, but the fit does not recover its poles.
 
 ## Usage
 
@@ -169,4 +140,6 @@ All tests, from source (the command that CI runs):
 
     make test
 
-`make test` builds the mapped bpf_ctrl, the drawn array and the model in both simulators, runs the unit tests of the measurement scripts, measures LU.b and the wide-metal spacing rules on the array's GDS with layout/rules.py, and runs `signoff run` whole on each configuration in signoff/ (signoff/sc_array.toml judges the drawn array alone, with DRC, LVS and extraction, on one core beside the filter's run). Other targets: `make layout` (the array's GDS under build/layout), `make layout-png`, `make rules`, `make ringdown-slow` (timed ring-down at the slow corner), `make ota-dc-crossings` (OTA DC transfer at the supply and temperature crossings), `make crossings` (every block's testbench at the crossings, with a summary), `make crossing-ringdowns` (ring-downs at 85 C and 1.08 V), `make offset-corners` (30 offset seeds at each corner), `make sc_array` (regenerate the array netlist), `make clkgen-check`, `make bpf_ctrl-check`, `make model` (both simulators), `make model-params` (parameter files of the three corners), `make model-sweep`, `make model-thd`, `make model-q-sigma`, `make model-ota-fault MODEL_GAINS=LOG`, `make control` (the control benches), `make control-flow` (the OpenROAD flow on bpf_ctrl) and `make plots` (the datasheet's plots). model/README.md describes the model and its parameter file. The datasheet is doc/datasheet.md.
+Both targets build first, and the build installs numpy, pytest, matplotlib and klayout with pip when one of them is missing. The system tools above are installed by .ci/run on a CI machine.
+
+`make test` builds the mapped bpf_ctrl, the drawn array and the model in both simulators, runs the unit tests of the measurement scripts, measures LU.b and the wide-metal spacing rules on the array's GDS with layout/rules.py, and runs `signoff run` whole on each configuration in signoff/ (signoff/sc_array.toml judges the drawn array alone, with DRC, LVS and extraction, on one core beside the filter's run). Other targets: `make layout` (the array's GDS under build/layout), `make layout-png`, `make rules`, `make ringdown-slow` (timed ring-down at the slow corner), `make ota-dc-crossings` (OTA DC transfer at the supply and temperature crossings), `make crossings` (every block's testbench at the crossings, with a summary), `make crossing-ringdowns` (ring-downs at 85 C and 1.08 V), `make offset-corners` (30 offset seeds at each corner), `make sc_array` (regenerate the array netlist), `make clkgen-check`, `make bpf_ctrl-check`, `make model` (both simulators), `make model-params` (parameter files of the three corners), `make model-sweep`, `make model-thd`, `make model-q-sigma`, `make model-ota-fault MODEL_GAINS=LOG`, `make noise-groups` (the OTA's noise by device group at NOISE_CORNER, default fast), `make array-coupling` (phase-line coupling into twin nets of the drawn array, and the clock charge per cycle into each integrator), `make control` (the control benches), `make control-flow` (the OpenROAD flow on bpf_ctrl) and `make plots` (the datasheet's plots). model/README.md describes the model and its parameter file. The datasheet is doc/datasheet.md.

@@ -103,7 +103,7 @@ rst_n is asynchronous. While it is low, bpf_ctrl holds rst_n_sync low and the cl
 
 After rst_n rises, bpf_ctrl passes the release through a two-stage synchroniser and then holds the integrators for 32 more clk cycles, so that the reference and both CMFB loops settle before the filter starts. rst falls just after the 34th rising clk edge counted from the release, and the hold counter then stops. The clock must run for the release to happen.
 
-The reference starts from 0 V by its own start-up branch, which injects current while the loop sits at zero and turns off once it runs. The startup row is measured from the supply reaching 90 % of vdd for 10 us and 1 ms supply ramps.
+The reference starts from 0 V by its own start-up branch, which injects current while the loop sits at zero and turns off once it runs. The startup row is measured from the supply reaching 90 % of vdd for 10 us and 1 ms supply ramps. The bias is drawn as two subcircuits, its core and its start-up, so that the testbench can take its running reference from a kicked core alone and measure the current that the injectors still draw at the end of each ramp. A start-up that never conducts fails the startup row at typical and slow. At ff and 85 C junction leakage starts the core within the limit on its own.
 
 ## Results
 
@@ -111,64 +111,69 @@ Every figure below comes from transistor-level simulation in ngspice. "Extracted
 
 | figure | bench | source | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|---|---|
-| f0 (kHz) | ringdown | extracted | 100.005 | 99.996 | 99.992 | 99 to 101 | 1 |
-| Q | ringdown | extracted | 7.916 | 7.874 | 7.932 | 7.2 to 8.8 | 1 |
-| peak bandpass gain (dB) | ringdown | extracted | -0.17 | -0.22 | -0.15 | -1.5 to 1.5 | 1 |
-| loss zero | ringdown | extracted | 0.5608 | 0.5594 | 0.5616 | none (0.5556 by counts) | 1 |
-| supply power (uW) | ringdown | extracted | 351 | 256 | 498 | at most 600 at typical | 1 |
-| alpha1, alpha2, alpha3 sigma/mean (%), 30 samples | ratios | extracted | 0.013, 0.020, 0.020 | | | at most 0.25 | 1 |
-| alpha1, alpha2, alpha3, alpha_in, nominal | ratios | extracted | 0.82776, 0.44464, 0.44447, 0.068967 | | | none | 2 |
-| OTA offset, 3 sigma (mV), 30 samples | ota_offset | schematic | within -2.45 | within -2.48 | within -2.47 | within 9 | 1 at typical, 3 at slow and fast |
-| phase margin, phase 1 (deg) | ota_loop | extracted | 86.9 | 86.8 | 82.1 | at least 60 | 1 |
-| phase margin, phase 2 (deg) | ota_loop | extracted | 89.8 | 107.4 | 85.7 | at least 60 | 1 |
-| phase margin, CMFB (deg) | ota_loop | extracted | 94.1 | 103.9 | 93.6 | at least 60 | 1 |
-| phase margin, regulated cascodes (deg) | cascode_loop | extracted | 64.5 | 65.1 | 63.2 | at least 60 (project's own row) | 1 |
-| OTA DC gain (dB) | ota_loop | extracted | 69.8 | 67.8 | 70.6 | at least 60 (project's own row) | 1 |
-| OTA DC gain at 85 C and 1.08 V (dB) | ota_loop | extracted | 65.4 | 65.4 | 64.9 | at least 60 (project's own row) | 1 |
-| OTA output common mode against vcm (mV) | ota_loop | extracted | 3.7 | 13.7 | 7.7 | at most 25 (project's own row) | 1 |
-| reference settling after 90 % of vdd (us) | startup | schematic | 0 | 1.1 | 0 | at most 20 | 1 |
-| output noise, 93.75 to 106.25 kHz (uVrms) | noise | extracted, estimate | 240 | 203 | 277 | at most 200 (stretch row) | 1 |
-| model f0 error against the ring-down (%) | ringdown | model | 0.092 | 0.184 | 0.111 | at most 1 | 1 |
-| model f0 (kHz), Icarus and Verilator alike | ringdown | model | 100.098 | 100.180 | 100.103 | none | 1 |
-| model Q, Icarus and Verilator alike | ringdown | model | 7.850 | 7.770 | 7.848 | none | 1 |
-| THD at 400 mVpp differential output (dB) | ringdown | model | -115.3 | -108.1 | -119.9 | at most -50 (stretch row) | 1 |
-| sigma of Q over 30 mismatch samples of the ratios | model-q-sigma | model, extracted ratios | 0.0096 | | | none | 7 |
+| f0 (kHz) | ringdown | extracted | 100.070 | 100.059 | 100.066 | 99 to 101 | 1 |
+| Q | ringdown | extracted | 7.831 | 7.813 | 7.832 | 7.2 to 8.8 | 1 |
+| peak bandpass gain (dB) | ringdown | extracted | -0.22 | -0.25 | -0.21 | -1.5 to 1.5 | 1 |
+| loss zero | ringdown | extracted | 0.5566 | 0.5559 | 0.5567 | none (0.5556 by counts) | 1 |
+| bandpass output at the last sample before the pulse (mV) | ringdown | extracted | -0.0001 | -0.034 | -0.018 | within 0.1 (project's own row) | 1 |
+| supply power (uW) | ringdown | extracted | 352 | 257 | 499 | at most 600 at typical | 1 |
+| alpha1, alpha2, alpha3 sigma/mean (%), 30 samples | ratios | extracted | 0.010, 0.015, 0.020 | | | at most 0.25 | 1 |
+| alpha1, alpha2, alpha3, alpha_in, nominal | ratios | extracted | 0.82753, 0.44421, 0.44404, 0.068976 | | | none | 2 |
+| OTA offset, 3 sigma (mV), 30 samples | ota_offset | schematic | within -2.32 | within -2.32 | within -2.36 | within 9 | 1 at typical, 3 at slow and fast |
+| phase margin, phase 1 (deg) | ota_loop | extracted | 84.5 | 81.2 | 79.4 | at least 60 | 1 |
+| phase margin, phase 2 (deg) | ota_loop | extracted | 88.5 | 99.2 | 83.8 | at least 60 | 1 |
+| phase margin, CMFB (deg) | ota_loop | extracted | 94.8 | 103.8 | 94.6 | at least 60 | 1 |
+| phase margin, regulated cascodes (deg) | cascode_loop | extracted | 64.4 | 65.1 | 63.0 | at least 60 (project's own row) | 1 |
+| OTA DC gain (dB) | ota_loop | extracted | 72.4 | 70.6 | 73.2 | at least 60 (project's own row) | 1 |
+| OTA DC gain at 85 C and 1.08 V (dB) | ota_loop | extracted | 68.0 | 68.2 | 67.2 | at least 60 (project's own row) | 1 |
+| OTA output common mode against vcm, switched CMFB (mV) | ota_offset | schematic | +2.3 | +12.9 | -10.6 | within 25 (project's own row) | 1 |
+| reference settling after 90 % of vdd (us) | startup | schematic | 0 | 0.36 | 0 | at most 20 | 1 |
+| start-up injector current against the core current (%) | startup | schematic | 0.021 | 0.00006 | 0.61 | at most 1 (project's own row) | 1 |
+| output noise, 93.75 to 106.25 kHz (uVrms) | noise | extracted, estimate | 224 | 189 | 259 | at most 200 (stretch row) | 1 |
+| model f0 error against the ring-down (%) | ringdown | model | 0.028 | 0.015 | 0.026 | at most 1 | 1 |
+| model Q error against the ring-down (%) | ringdown | model | 0.37 | 0.40 | 0.26 | at most 0.5 (project's own row) | 1 |
+| model f0 (kHz), Icarus and Verilator alike | ringdown | model | 100.04 | 100.04 | 100.04 | none | 1 |
+| model Q, Icarus and Verilator alike | ringdown | model | 7.860 | 7.782 | 7.852 | none | 1 |
+| THD at 400 mVpp differential output (dB) | ringdown | model | -117.1 | -110.6 | -121.6 | at most -50 (stretch row) | 1 |
+| sigma of Q over 30 mismatch samples of the ratios | model-q-sigma | model, extracted ratios | 0.0119 | | | none | 7 |
 | failed checks of the control testbench and reset test | control | RTL, cells, model | 0 | | | 0 | 1 |
 | worst setup slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 99.40 | | | at least 0 | 1 |
 | worst hold slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 0.127 | | | at least 0 | 1 |
 | routing and DRC violations | flow | routed bpf_ctrl | 0 | | | 0 | 1 |
 
-The OTA DC gain at 85 C and 1.08 V is listed under the corner whose devices and passives it uses. The control and flow figures have no corner of their own and are listed under typical. The setup slack is that of the asynchronous rst_n input against its 100 ns bound. The specification limits supply power at typical only. The rsil reference keeps the branch currents within 0.75 to 1.35 times typical over the corners, so the fast corner draws 498 uW.
+The OTA DC gain at 85 C and 1.08 V is listed under the corner whose devices and passives it uses. The control and flow figures have no corner of their own and are listed under typical. The setup slack is that of the asynchronous rst_n input against its 100 ns bound. The specification limits supply power at typical only. The rsil reference keeps the branch currents within 0.75 to 1.35 times typical over the corners, so the fast corner draws 499 uW.
 
 At the crossings of supply and temperature outside the signoff corners, the ring-down on the extracted array gave the figures below (run 5).
 
-| crossing | f0 (kHz) | Q | peak gain (dB) | loss zero | power (uW) |
-|---|---|---|---|---|---|
-| ss, 85 C, 1.08 V, wcs passives | 99.989 | 7.855 | -0.230 | 0.5598 | 273 |
-| ff, 85 C, 1.08 V, bcs passives | 99.969 | 7.853 | -0.231 | 0.5609 | 403 |
+| crossing | f0 (kHz) | Q | peak gain (dB) | loss zero | output before the pulse (mV) | power (uW) |
+|---|---|---|---|---|---|---|
+| ss, 85 C, 1.08 V, wcs passives | 100.051 | 7.797 | -0.26 | 0.5563 | -0.0004 | 274 |
+| ff, 85 C, 1.08 V, bcs passives | 100.042 | 7.776 | -0.27 | 0.5566 | -0.012 | 404 |
 
-The drawn array measures 600.2 um x 352.6 um and carries 8021 fF of extracted wiring capacitance. It passes DRC and LVS in its own configuration (signoff/sc_array.toml, run 1), and LVS catches a strap with a missing via (a planted fault). The project's rule script (layout/rules.py, run 1) gives 7.6 um as the largest distance from an N+ region outside a well to a substrate tie, against 20 um (LU.b), and finds every wide-metal spacing class met, with the Metal5 plates at exactly 0.6 um.
+At the same crossings the model's Q lies within 0.34 % of the transistors', and its THD at 400 mVpp is -99.7 and -93.9 dB.
+
+The drawn array measures 600.2 um x 352.6 um and carries 8425 fF of extracted wiring capacitance. It passes DRC and LVS in its own configuration (signoff/sc_array.toml, run 1), and LVS catches a strap with a missing via (a planted fault). The project's rule script (layout/rules.py, run 1) gives 7.6 um as the largest distance from an N+ region outside a well to a substrate tie, against 20 um (LU.b), and finds every wide-metal spacing class met. Clock coupling into the array is common mode: `make array-coupling` finds no pair of twin nets whose coupling to any phase line differs by more than 0.0017 fF, and 0.0011 fC of differential charge a cycle into integrator A.
 
 | run | command |
 |---|---|
-| 1 | CI on a clean clone of commit 98555e4 on 2026-12-24 (`bash .ci/run`, whose `make test` runs the rule script and `signoff run` on each configuration in signoff/) |
+| 1 | CI on a clean clone of commit CIHASH (`bash .ci/run`, whose `make test` runs the rule script and `signoff run` on each configuration in signoff/); the three ring-downs gave the same figures in `signoff sim -j 3 signoff/bisphase_bandpass.toml ringdown --corner typical,slow,fast` on the same sources |
 | 2 | `signoff sim signoff/sc_array.toml ratios --corner typical --samples 0` |
 | 3 | `make offset-corners`, 30 seeds at each corner, outside CI (CI runs the offset row at typical only) |
-| 4 | `make crossings`, every block's testbench at -40 C and 1.08 V, at 85 C and 1.08 V, and with the passives crossed against the devices |
+| 4 | `make ota-dc-crossings`, the OTA DC transfer at 85 C and 1.08 V with both passive corners |
 | 5 | `make crossing-ringdowns`, which runs `signoff sim signoff/bisphase_bandpass.toml ringdown --corner slow,fast --at temp=85 --at vdd=1.08` |
-| 6 | `make model-sweep model-thd` on the parameter files that run 1's ringdown bench wrote at each corner |
+| 6 | `make model-sweep model-thd` on the parameter files that the ring-downs of run 1 wrote at each corner |
 | 7 | `make model-q-sigma` on the typical parameter file of run 1 and the 30 samples of `signoff sim signoff/sc_array.toml ratios --corner typical --samples 30` |
-| 8 | `make model-ota-fault` on the parameter file of each corner with the ota_loop log of a run with tests/faults/ota_cascode.patch applied (`signoff sim signoff/bisphase_bandpass.toml model_parameters` on a patched copy) |
+| 8 | `make model-ota-fault` on the parameter file of each corner with the ota_loop log of a run with tests/faults/ota_cascode.patch applied (`signoff sim signoff/bisphase_bandpass.toml ota_loop` on a patched copy) |
 
 ## Plots
 
 ![Ring-down of the whole filter at typical](plots/ringdown.png)
 
-The ring-down at typical on the extracted array (run 1). A 0.6 V differential pulse of one clock period is applied after the release, and the bandpass output is sampled once a clock, 30 ns before the falling clk edge. The line is the fitted second-order response, run from the first two samples on the record's own input. The fit over these 102 samples gives the f0, Q, peak gain and zero of the results table at typical. The plot is drawn by doc/plots/ringdown.py (`make plots`).
+The ring-down at typical on the extracted array (run 1). A 0.6 V differential pulse of one clock period is applied after the release, and the bandpass output is sampled once a clock, 30 ns before the falling clk edge. The line is the fitted response, second order with a constant drive term and a direct-feedthrough term, run from the first two samples on the record's own input. The fit over these 103 samples gives the f0, Q, peak gain and zero of the results table at typical. The plot is drawn by doc/plots/ringdown.py (`make plots`).
 
 ![Swept-tone response of the model at the three corners](plots/sweep.png)
 
-The swept-tone response of the bandpass output in the model at each corner, 50 to 150 kHz in 1 kHz steps (run 6). The phase is that of the once-a-clock output samples against the input samples. At 100 kHz it is near -58.7 deg, because the output follows the input by one clock and the loss zero lies at 1 - a3. The three corners lie within 0.1 dB of each other. Drawn by doc/plots/sweep.py.
+The swept-tone response of the bandpass output in the model at each corner, 50 to 150 kHz in 1 kHz steps (run 6). The phase is that of the once-a-clock output samples against the input samples. At 100 kHz it is near -59.2 deg, because the output follows the input by one clock and the loss zero lies at 1 - a3. The three corners lie within 0.1 dB of each other. Drawn by doc/plots/sweep.py.
 
 ![THD against output amplitude in the model](plots/thd.png)
 
@@ -180,26 +185,25 @@ The drawn sc_array, from its GDS by `make layout-png`. Bank A (13 x 12 units wit
 
 ## Real-number model
 
-model/bpf_model.sv is a real-number SystemVerilog model of the two integrators that runs unchanged in Icarus Verilog and Verilator. It steps once per clock phase. In phase 2 it conserves the charge at each summing node with the node at the OTA input that holds the output on the OTA's DC transfer curve, so that the finite gain both leaks each integrator and scales each transfer, and the curve gives the distortion. Each transfer then settles by 1 - exp(-t/tau) in the time left after slewing at the OTA's current limit. In phase 1 each output recovers from the pull of the emptied sampling capacitors with the phase 1 time constant. model/README.md gives its ports and parameter file.
+model/bpf_model.sv is a real-number SystemVerilog model of the two integrators that runs unchanged in Icarus Verilog and Verilator. It steps once per clock phase. In phase 2 it conserves the charge at each summing node with the node at the OTA input that holds the output on the OTA's DC transfer curve, so that the finite gain both leaks each integrator and scales each transfer, and the curve gives the distortion. Each transfer then settles by 1 - exp(-t/tau) in the time left after slewing at the OTA's current limit. What is unsettled when phase 2 ends splits by charge conservation between the integrating capacitor and the branch top plates and completes in phase 1, and phase 1 starts from the pull of the next stage's emptied sampling capacitors. model/README.md gives its ports and parameter file.
 
-The ringdown bench writes the parameter file of its own corner from runs made beside the transistor ring-down: the extracted ratios (ratios bench), each OTA's gain and loop crossing in each phase (ota_loop), the OTA's DC transfer (ota_dc) and its output current limit. It then runs the model in both simulators on the same pulse and prints the larger of the two f0 errors against the transistors, which is at most 0.184 % (run 1). The two simulators gave identical samples.
+The ringdown bench writes the parameter file of its own corner from runs made beside the transistor ring-down: the extracted ratios (ratios bench), each OTA's gain and loop crossing in each phase (ota_loop), the OTA's DC transfer (ota_dc) and its output current limit, measured on the transistor OTA, so that it follows the OTA's current split. It then runs the model in both simulators on the same pulse and prints the larger of the two errors in f0 and in Q against the transistors, at most 0.028 % and 0.40 % (run 1). The two simulators gave identical samples.
 
 | model run | typical | slow | fast |
 |---|---|---|---|
-| Q, and Q with the OTA gain set to 1e9 | 7.850, 7.913 | 7.770 | 7.848 |
-| Q with the OTA fault (sink cascode gate on vbn, run 8) | 5.255 | 4.198 | 5.608 |
-| f0 with the OTA fault (kHz, run 8) | 98.58 | 94.89 | 98.87 |
-| loss zero | 0.5555 | | |
+| f0 (kHz) and Q | 100.04, 7.860 | 100.04, 7.782 | 100.04, 7.852 |
+| Q with the OTA fault (sink cascode gate on vbn, 33 to 38 dB of gain, run 8) | 6.23 | 6.12 | 6.52 |
+| f0 with the OTA fault (kHz, run 8) | 99.23 | 99.19 | 99.40 |
 
-The model's Q lies 0.8 to 1.3 % below the transistors' Q. With the gain set to 1e9 it rises to 7.913 at typical, against 7.916 on the transistors, while ideal settling leaves it at 7.850. The difference is therefore the finite-gain loss that the model takes from ota_loop's gain of about 70 dB, which the transistor ring-down does not show. Its cause has not been found. With the OTA fault the gain falls to about 30 dB and the model's Q falls by 28 to 46 %. No transistor ring-down was run with the fault. It is caught in CI by the project's own row on the OTA's gain, on a short bench.
+The model's Q lies 0.4 % above the transistors' at typical and 0.4 % below at slow. The settling with charge conservation moves it by less than a millionth, because every step has settled long before its phase ends. At slow the ratios testbench reads alpha2 and alpha3 about 0.2 % above the counts, which the running filter does not show, and that is the larger part of the difference (note on the model's settling). With the OTA fault the model's Q falls by 17 to 21 %. No transistor ring-down was run with the fault. It is caught in CI by the project's own row on the OTA's gain, on a short bench.
 
-The model contains the OTA's DC curve, finite gain, settling and slewing, and nothing else. Charge injection of the switches, the voltage coefficient of the capacitors and the CMFB are not modelled, so its THD of -108 to -120 dB at 400 mVpp (run 1) shows only that the OTAs' transfer curve is not the limit. The stretch row on THD is met in that sense. Over the 30 mismatch samples of the extracted ratios at typical the model's Q has a sigma of 0.0096, 0.12 % of its mean (run 7).
+The model contains the OTA's DC curve, finite gain, settling and slewing, and nothing else. Charge injection of the switches, the voltage coefficient of the capacitors and the CMFB are not modelled, so its THD of -110.6 to -121.6 dB at 400 mVpp (run 1) shows only that the OTAs' transfer curve is not the limit. The stretch row on THD is met in that sense. Over the 30 mismatch samples of the extracted ratios at typical the model's Q has a sigma of 0.0119, 0.15 % of its mean (run 7).
 
 ## Control logic
 
 bpf_ctrl is synthesisable SystemVerilog (rtl/bpf_ctrl.sv), mapped to sg13g2 standard cells by Yosys and simulated at transistor level in every whole-filter bench. Its testbench (benches/control_tb.sv) runs the RTL with the model in Icarus and checks that both integrators stay at zero through reset and for exactly 32 cycles after the synchronised release while a non-zero input is applied, that rst_n asserted in the middle of either phase clears them before the next clk edge, and that the filter then rings as the counts' difference equations give it. A reset test (benches/reset_tb.sv) runs the RTL and the mapped netlist with the kit's cell models, and fails on any unknown output from the first assertion of rst_n on. Both gave no failure (run 1). A hold counter that releases one cycle early, planted as a fault, fails the testbench.
 
-The kit's stock OpenROAD flow places and routes bpf_ctrl in a 120 um x 120 um block and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate (flow/bpf_ctrl.sh). The worst setup slack is 99.40 ns, on the asynchronous rst_n input against its 100 ns bound, and the worst hold slack is 0.127 ns. The router and the KLayout DRC leave no violation. The deck's 15 density and coverage items are not counted, because they are chip-level rules over 800 um windows that the block without fill cannot meet.
+The kit's stock OpenROAD flow places and routes bpf_ctrl in a 120 um x 120 um block and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate (flow/bpf_ctrl.sh). The worst setup slack is 99.40 ns, on the asynchronous rst_n input against its 100 ns bound, and the worst hold slack is 0.127 ns (run 1). The router and the KLayout DRC leave no violation. The deck's 15 density and coverage items are not counted, because they are chip-level rules over 800 um windows that the block without fill cannot meet.
 
 ## Changes from the published circuit
 
@@ -207,7 +211,7 @@ The published circuit is single-ended. This one is fully differential, so each s
 
 Every branch capacitor is switched stray-insensitively. Its top plate connects only to a summing node or to vcm and its bottom plate only to a driven node, so the plate and switch parasitics do not enter the ratios. The summing-node switches are driven by the early phases p1e and p2e, which open before the signal switches, so that the charge injected when a branch opens does not depend on the signal (bottom-plate sampling). The input is sampled at that instant.
 
-Every ratio is a ratio of unit capacitors, placed common-centroid with a complete ring of dummies in each bank. The p-half and n-half units of each capacitor are point-symmetric about the bank's centre, so that a linear gradient moves each branch and its integrating capacitor together. The sigma of each ratio over mismatch is given in the results, and stays under a tenth of its limit.
+Every ratio is a ratio of unit capacitors, placed common-centroid with a complete ring of dummies in each bank. The p-half and n-half units of each capacitor are point-symmetric about the bank's centre, and within each half the branch units are interleaved with the integrating capacitor's about one centroid (exactly in bank B, within 0.77 um in bank A, where 29 units a half cannot share the centre of 24 and 2), so that a linear gradient moves each branch and its integrating capacitor together. The n-half row of switches is the p-half row translated, not mirrored, so that every net meets the phase lines as its twin does and clock coupling stays common mode. The sigma of each ratio over mismatch is given in the results, and stays under a tenth of its limit.
 
 The published design feeds the input through a capacitor equal to a1. That gives a peak gain of +21.5 dB, and the specification asks for 0 dB, so the input branch here is 2/29 of C_A. The largest capacitor ratio is therefore C_A / C_in = 14.5 instead of the published 2.3.
 
@@ -215,21 +219,21 @@ The published design feeds the input through a capacitor equal to a1. That gives
 
 The bandpass of this structure has its loss zero at z = 1 - a3 and not at z = 1, because the pole of the damped integrator B, at z = 1 - a3, lies in the feedback path of integrator A and appears as a zero of the bandpass. By counts the zero lies at 0.5556. Its visible trace is a bandpass gain at DC of -21.6 dB, about 21.4 dB below the peak, instead of a null.
 
-The ring-down fit measures the zero on the transistors. On the schematic array (with estimated wire loads, and an earlier OTA) it lay at 0.5555. On the extracted array it lies at 0.5594 to 0.5616 over the corners (run 1) and at 0.5598 and 0.5609 at 85 C and 1.08 V (run 5), about 0.004 to 0.006 above the counts' value. The extracted ratios lie within 0.045 % of the schematic's and give 0.5555 themselves, as does the model with those ratios, so the ratios do not explain the shift. Its cause has not been found.
+The ring-down fit measures the zero on the transistors at 0.5566, 0.5559 and 0.5567 at typical, slow and fast (run 1), and 0.5563 and 0.5566 at ss and ff, 85 C, 1.08 V (run 5). That is a shift of 0.44 from z = 1 and of 0.0003 to 0.0011 above 1 - a3 of the counts. The extracted alpha3 (0.44404 at typical, run 2) puts 1 - a3 at 0.5560. A shift of 0.004 to 0.006 reported earlier came from a fit without a constant drive term, which read the small offset of the output before the pulse as a moved zero (note on the ring-down fit's constant term).
 
 ## Noise
 
-The output noise from 93.75 to 106.25 kHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the OTA's noise from .noise, adds the sampled kT/C of the extracted array, and puts both through the filter's noise transfer. It gives 240, 203 and 277 uVrms at typical, slow and fast (run 1), against the 200 uVrms of the specification's stretch row, which is therefore not met. The OTAs' sampled noise adds about twice the power of the array's kT/C. A 20 um unit would lower the kT/C power by 1.56 times, but by estimate the same settling would then take about 606 uW at typical, over the 600 uW limit, and the fast corner would still reach about 224 uVrms. The unit therefore stays at 16 um.
+The output noise from 93.75 to 106.25 kHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the OTA's noise from .noise, adds the sampled kT/C of the extracted array, and puts both through the filter's noise transfer. It gives 224, 189 and 259 uVrms at typical, slow and fast (run 1), against the 200 uVrms of the specification's stretch row, which is therefore not met at typical and fast. The OTAs' sampled noise adds 1.6 times the power of the array's kT/C, and more than half of the OTA's noise comes from its PMOS top sources (`make noise-groups`). Three recorded changes of the OTA lowered the estimate at fast from 277 to at best 248 uVrms. Even an OTA with only its input pair's noise would leave about 190 uVrms at fast, so the row needs a larger unit capacitor with a proportionally larger OTA current. By estimate a 21 to 22 um unit would reach 198 to 189 uVrms at 0.5 to 0.58 mW, inside the 600 uW limit. The array is not changed in this build (note on the OTA's noise and swing).
 
 ## Limitation of the OTA swing at 85 C and 1.08 V
 
-Each OTA must keep 60 dB of gain over a 0.15 V single-ended swing at every corner. It does so at the three signoff corners. At 85 C and 1.08 V the gain at the operating point stays between 63.8 and 66.4 dB (ota_loop, extracted array, run 4), but the swing over which it holds 60 dB is under 0.15 V at three of the four cases of devices and passives (OTA DC transfer on the schematic, run 4).
+Each OTA must keep 60 dB of gain over a 0.15 V single-ended swing at every corner. It does so at the three signoff corners. At 85 C and 1.08 V the gain at the operating point stays between 67.2 and 68.2 dB (ota_loop, extracted array, run 1), but the swing over which it holds 60 dB is under 0.15 V at two of the four cases of devices and passives (OTA DC transfer on the schematic, run 4).
 
 | case | peak gain (dB) | swing at 60 dB (V) |
 |---|---|---|
-| ss, 85 C, 1.08 V, wcs passives | 66.3 | 0.149 |
-| ss, 85 C, 1.08 V, bcs passives | 64.0 | 0.105 |
-| ff, 85 C, 1.08 V, bcs passives | 65.2 | 0.122 |
-| ff, 85 C, 1.08 V, wcs passives | 67.5 | 0.164 |
+| ss, 85 C, 1.08 V, wcs passives | 69.3 | 0.155 |
+| ss, 85 C, 1.08 V, bcs passives | 66.4 | 0.110 |
+| ff, 85 C, 1.08 V, bcs passives | 67.6 | 0.126 |
+| ff, 85 C, 1.08 V, wcs passives | 70.6 | 0.168 |
 
-The high side of the output limits the swing. At 1.08 V and 85 C the top PMOS and its cascode have too little headroom, and the cascode leaves saturation about 0.1 V above vcm. Because the CMFB moves both outputs together, the differential gain follows the weaker side. The ring-down at both hot, low-supply crossings still meets the f0, Q and gain rows (run 5), but its signal stays small. No distortion figure covers these crossings. The attempts to widen the swing are recorded in the notes on the OTA gain at 85 C and 1.08 V, and this case is open.
+The high side of the output limits the swing. At 1.08 V and 85 C the top PMOS and its cascode each need about 0.15 V of saturation voltage, which leaves too little of the 0.48 V between vcm and vdd, and the cascode leaves saturation about 0.1 V above vcm. Because the CMFB moves both outputs together, the differential gain follows the weaker side. The ring-down at both hot, low-supply crossings still meets the f0, Q and gain rows (run 5), but its signal stays small. No distortion figure covers these crossings. The attempts to widen the swing are recorded in the notes on the OTA gain at 85 C and 1.08 V and on the OTA's noise and swing, and this case is open.

@@ -39,3 +39,5 @@ Before the split of the sinks the same cases gave 70.9, 68.3, 72.2, 66.3, 64.0, 
 The gain at the operating point now holds 60 dB everywhere, but the 0.15 V swing is still missed at 85 C and 1.08 V. The output high point is the limit. At 0.75 V only 0.33 V is left for the top PMOS and its cascode, whose saturation voltages are 0.159 V and 0.152 V there, so the cascode leaves saturation about 0.1 V above vcm. The CMFB forces both outputs to move together, so the differential gain follows the weaker side and not the mean of both.
 
 Four further attempts moved the swing only a little. A wider PMOS cascode (192 um or 256 um) raised the peak gain by 2 to 5 dB but not the swing. A longer input pair (160 um x 2 um) gained 1 dB and 0.01 V. A wider PMOS cascode reference diode shifted the headroom from the top source to the cascode and lost as much as it gained. Lowering the reference current by a further 15 % reached 0.128 V at ss and 0.156 V at ff, but it takes the slow corner below the current that its settling budget needs. A regulated PMOS cascode would need a folded amplifier of its own, because its source sits 0.2 V below vdd and its gate 0.5 V below that.
+
+The current split of the OTA was changed later for its noise, with the tail at two thirds of the top current, which widened the swing at these cases by 4 to 6 mV. The note on the OTA's noise and swing gives those three attempts and their figures.
