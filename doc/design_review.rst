@@ -117,7 +117,7 @@ Raised after the first whole filter ran, against the changed plan for the layout
      - CI's CPU time was not budgeted. The slow ring-down alone took 1156 s of one core and set the critical path on 8 cores, and three ring-downs with faults aimed at row q would have taken 29 to 64 minutes on 2 cores.
      - One whole-filter transient a corner, faults aimed at short benches, and the ring-down's tolerance and largest step relaxed where the figures do not move.
      - ring-down trials in the notes on its run time, CI's wall and CPU time in the README
-     - open: reltol 5e-4 and a 20 ns largest step moved Q by 0.005 % and halved the slow ring-down on the schematic array, but stalled at typical and slow on the extracted array, so the deck keeps reltol 1e-4 and 5 ns. The release now comes at 5.27 us (3.3 % fewer time points, no figure moved) and the sc_array configuration runs on one core beside the filter's. CI on a clean clone of 98555e4 took 1716 s wall and 8809 s of CPU on 8 cores, and on 66aba84, with the same benches, 2093 s and 10280 s on a slower spell of the machine. With the ring-down on the KLU solver CI on 11d704d took 1618 s wall and 8448 s of CPU, and on 1229760 1950 s and 10104 s, so the 30 minute aim is met only on the machine's faster spells and stays pending (ci-time). One ring-down with its block benches and the model takes 1508 to 1517 s there against the 8 minute budget, listed as pending (ringdown-time).
+     - open: reltol 5e-4 and a 20 ns largest step moved Q by 0.005 % and halved the slow ring-down on the schematic array, but stalled at typical and slow on the extracted array, so the deck keeps reltol 1e-4 and 5 ns. The release now comes at 5.27 us (3.3 % fewer time points, no figure moved) and the sc_array configuration runs on one core beside the filter's. CI on a clean clone of 98555e4 took 1716 s wall and 8809 s of CPU on 8 cores, and on 66aba84, with the same benches, 2093 s and 10280 s on a slower spell of the machine. With the ring-down on the KLU solver CI on 11d704d took 1618 s wall and 8448 s of CPU, and on 1229760 1950 s and 10104 s, so the 30 minute aim is met only on the machine's faster spells and stays pending (ci-time). One ring-down with its block benches and the model takes 1508 to 1517 s there against the 8 minute budget, listed as pending (ringdown-time). CI on 0755631, with the repaired benches, took 1664 s wall and 8683 s of CPU, ring-down transients 1498 to 1546 s.
    * - L3
      - high
      - The OTA fault had no row that could fail. At 46 dB of gain f0 moves 0.5 % in the transistors and the model alike, and a fault on row q would rerun the ring-down at every corner.

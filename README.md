@@ -19,7 +19,7 @@ in_p/n ------------------------------------------->|  sa   oa            sb   ob
 
 ## Results
 
-The capacitor array is drawn (layout/sc_array.tcl), and every whole-filter bench, the ratios, ota_loop, cascode_loop and noise simulate its extracted netlist (capacitance only). The OTA, CMFB, bias and clkgen are hand-written transistor netlists with estimated wire loads, and bpf_ctrl is the kit's transistor-level standard cells. The figures below were printed by `signoff run` in the CI run of a clean clone of commit CIHASH (`bash .ci/run`), worst over corners and samples where only one figure is given. Both configurations ended SIGNOFF PASS there. The same ring-downs, run before on the same sources with `signoff sim -j 3 signoff/bisphase_bandpass.toml ringdown --corner typical,slow,fast`, printed the same figures.
+The capacitor array is drawn (layout/sc_array.tcl), and every whole-filter bench, the ratios, ota_loop, cascode_loop and noise simulate its extracted netlist (capacitance only). The OTA, CMFB, bias and clkgen are hand-written transistor netlists with estimated wire loads, and bpf_ctrl is the kit's transistor-level standard cells. The figures below were printed by `signoff run` in the CI run of a clean clone of commit 0755631 on 2026-12-25 (`bash .ci/run` with an empty HOME), worst over corners and samples where only one figure is given. Both configurations ended SIGNOFF PASS there. The same ring-downs, run before on the same sources with `signoff sim -j 3 signoff/bisphase_bandpass.toml ringdown --corner typical,slow,fast`, printed the same figures.
 
 | figure | bench | source | typical | slow | fast | limit |
 |---|---|---|---|---|---|---|
@@ -118,9 +118,12 @@ The drawn array measures 600.2 um x 352.6 um with 8425 fF of extracted wiring ca
 
 | run | wall | user CPU |
 |---|---|---|
-CITIME
+| CI, whole (`make test` inside `bash .ci/run` on a clean clone of commit 0755631, 8 cores, otherwise idle) | 1664 s | 8683 s (43 s system) |
+| bisphase_bandpass spec rows in that run (7 cores) | 1554 s | |
+| sc_array configuration beside it on one core | about 1050 s | |
+| one whole-filter ring-down transient in that run | 1498 to 1546 s | |
 
-The plan's budget is 13,000 s of user CPU (about 110 minutes on 2 cores) and 35 minutes on 8 cores. Earlier runs are listed in the note on CI's run time.
+The plan's budget is 13,000 s of user CPU (about 110 minutes on 2 cores) and 35 minutes on 8 cores, so that run used 67 % of the CPU budget and 28 of the 35 minutes. The 30 minute aim of the specification is met in that run but not on the machine's slower spells, and stays on the pending list. Earlier runs are listed in the note on CI's run time.
 
 ## Open items
 

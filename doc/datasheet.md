@@ -156,7 +156,7 @@ The drawn array measures 600.2 um x 352.6 um and carries 8425 fF of extracted wi
 
 | run | command |
 |---|---|
-| 1 | CI on a clean clone of commit CIHASH (`bash .ci/run`, whose `make test` runs the rule script and `signoff run` on each configuration in signoff/); the three ring-downs gave the same figures in `signoff sim -j 3 signoff/bisphase_bandpass.toml ringdown --corner typical,slow,fast` on the same sources |
+| 1 | CI on a clean clone of commit 0755631 on 2026-12-25 (`bash .ci/run`, whose `make test` runs the rule script and `signoff run` on each configuration in signoff/); the three ring-downs gave the same figures in `signoff sim -j 3 signoff/bisphase_bandpass.toml ringdown --corner typical,slow,fast` on the same sources |
 | 2 | `signoff sim signoff/sc_array.toml ratios --corner typical --samples 0` |
 | 3 | `make offset-corners`, 30 seeds at each corner, outside CI (CI runs the offset row at typical only) |
 | 4 | `make ota-dc-crossings`, the OTA DC transfer at 85 C and 1.08 V with both passive corners |

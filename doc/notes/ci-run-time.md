@@ -13,6 +13,7 @@ CI runs `make test` inside `bash .ci/run`. Its cost is set by the three whole-fi
 | CI, whole, on a clean clone of commit 66aba84 (README and pending list changed against 98555e4 only), same figures | 2093 s wall, 10280 s user CPU, 67 s system, ring-downs 1897 to 1993 s |
 | CI, whole, on a clean clone of commit 11d704d (ring-down on the KLU solver), same figures within the fit's noise, SIGNOFF PASS on both configurations | 1618 s wall, 8448 s user CPU, 43 s system, ring-downs 1508 to 1517 s |
 | CI, whole, on a clean clone of commit 1229760 (two script mends, same figures), SIGNOFF PASS on both configurations | 1950 s wall, 10104 s user CPU, 50 s system |
+| CI, whole, on a clean clone of commit 0755631 (repaired fit, redrawn array, changed OTA, injector row), SIGNOFF PASS on both configurations | 1664 s wall, 8683 s user CPU, 43 s system, ring-down transients 1498 to 1546 s |
 | CI, whole, on a clean clone of commit a3abd07 (README and pending list against 1229760), SIGNOFF PASS on both configurations | 1925 s wall, 9101 s user CPU |
 | CI on commit efe112f, before the earlier release and the parallel sc_array run | 1900 s wall, 8873 s user CPU |
 
