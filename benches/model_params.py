@@ -31,7 +31,8 @@ CURRENT_DECK = """ota output current limit and unit capacitance
 
 vsupply vdd 0 {{vdd}}
 vref vcm 0 {{vcm}}
-xbias vbn vbp vbcn vbcp vbcm vdd 0 bias
+xbias_core vbn vbp vbcn vbcp vbcm vdd 0 bias_core
+xbias_start vbn vbp vbcp vdd 0 bias_start
 
 vdiff inp_source vcm 0
 rinp inp_source inp 1k

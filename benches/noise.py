@@ -39,7 +39,8 @@ rp1b p1bs p1b 100
 rp2 p2s p2 100
 rp2b p2bs p2b 100
 
-xbias vbn vbp vbcn vbcp vbcm vdd 0 bias
+xbias_core vbn vbp vbcn vbcp vbcm vdd 0 bias_core
+xbias_start vbn vbp vbcp vdd 0 bias_start
 xota sum_n sum_p outp outn cmc vbn vbp vbcn vbcp vdd 0 ota
 xcmfb outp outn cmc_refresh vcm vbcm p1 p1b p2 p2b vdd 0 cmfb
 vcmc cmc cmc_refresh 0

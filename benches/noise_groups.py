@@ -24,7 +24,7 @@ GROUPS = (
     ("cascode amplifiers", r"^xota\.x(bt|bi|br|bd|bo)[pn]$"),
     ("tail and sink reference", r"^xota\.x(tail|sfol|ssnk)$"),
     ("cmfb", r"^xcmfb\."),
-    ("bias", r"^xbias\."),
+    ("bias", r"^xbias_(core|start)\."),
 )
 OTHER = "other"
 

@@ -2,7 +2,8 @@ ota dc transfer with cmfb and bias
 
 .include ../circuit/ota.spice
 .include ../circuit/cmfb.spice
-.include ../circuit/bias.spice
+.include ../circuit/bias_core.spice
+.include ../circuit/bias_start.spice
 .options num_threads=1 method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
@@ -14,7 +15,8 @@ vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
-xbias vbn vbp vbcn vbcp vbcm vdd 0 bias
+xbias_core vbn vbp vbcn vbcp vbcm vdd 0 bias_core
+xbias_start vbn vbp vbcp vdd 0 bias_start
 
 * differential input on inp through 1 kohm, inn held at vcm
 vdiff inp_source vcm 0

@@ -2,7 +2,8 @@ ota loop gains with the capacitor array held in each phase
 
 .include ../circuit/ota.spice
 .include ../circuit/cmfb.spice
-.include ../circuit/bias.spice
+.include ../circuit/bias_core.spice
+.include ../circuit/bias_start.spice
 .include ../circuit/sc_array.spice
 .options num_threads=1 method=gear reltol=1e-4
 .csparam vdd_level = {vdd}
@@ -37,7 +38,8 @@ rrstb rstbs rstb 100
 rinp vcm in_p 1k
 rinn vcm in_n 1k
 
-xbias vbn vbp vbcn vbcp vbcm vdd 0 bias
+xbias_core vbn vbp vbcn vbcp vbcm vdd 0 bias_core
+xbias_start vbn vbp vbcp vdd 0 bias_start
 xarray in_p in_n sa_p sa_n oa_p oa_n sb_p sb_n ob_p ob_n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd 0 sc_array
 
 * ota a, probes between the summing nodes and the gates

@@ -2,7 +2,8 @@ ota offset in unity feedback with cmfb, bias and clock generator
 
 .include ../circuit/ota.spice
 .include ../circuit/cmfb.spice
-.include ../circuit/bias.spice
+.include ../circuit/bias_core.spice
+.include ../circuit/bias_start.spice
 .include ../circuit/clkgen.spice
 * the stack and delay nodes of the clock generator carry no wire load, and Newton fails on
 * them at some phase releases at ff and 85 C. cshunt gives every node 10 fF, as in the ring-down.
@@ -19,7 +20,8 @@ rclk clk_source clk 100
 vrst rst_n 0 {vdd}
 xclock clk rst_n p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd 0 clkgen
 
-xbias vbn vbp vbcn vbcp vbcm vdd 0 bias
+xbias_core vbn vbp vbcn vbcp vbcm vdd 0 bias_core
+xbias_start vbn vbp vbcp vdd 0 bias_start
 
 * outputs tied back to the opposite inputs
 xdut outn outp outp outn cmc vbn vbp vbcn vbcp vdd 0 ota

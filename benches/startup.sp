@@ -1,7 +1,8 @@
 reference start-up from 0 V with both otas as load
 
 .include ../circuit/ota.spice
-.include ../circuit/bias.spice
+.include ../circuit/bias_core.spice
+.include ../circuit/bias_start.spice
 .options num_threads=1 method=gear reltol=1e-4
 
 * three copies: supply stepped with a kick into the running state, 10 us ramp, 1 ms ramp
@@ -32,7 +33,7 @@ xcore vbn vbp vbcn vbcp vbcm vdd vss bias_core
 xloads vbn vbp vbcn vbcp vbcm vdd vss meter loads
 .ends core_reference
 
-* ramped references, the two halves of bias joined as in bias, through the injector meters
+* ramped references, the two halves joined as in the filter, through the injector meters
 .subckt ramped_reference vdd vss meter vbp vbcp start_p start_c
 xcore vbn vbp vbcn vbcp vbcm vdd vss bias_core
 xstart vbn start_p start_c vdd vss bias_start

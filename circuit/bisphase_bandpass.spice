@@ -5,7 +5,8 @@ xctrl clk rst_n rst_n_sync vdd vss bpf_ctrl
 xclock clk rst_n_sync p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss clkgen
 
 * reference
-xbias vbn vbp vbcn vbcp vbcm vdd vss bias
+xbias_core vbn vbp vbcn vbcp vbcm vdd vss bias_core
+xbias_start vbn vbp vbcp vdd vss bias_start
 
 * capacitor array and switches
 xarray in_p in_n sa_p sa_n bp_p bp_n sb_p sb_n lp_p lp_n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss sc_array

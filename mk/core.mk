@@ -9,7 +9,7 @@ OTA_DC_CROSSINGS := typical:tt:typ:27:1.2 slow:ss:wcs:-40:1.08 fast:ff:bcs:85:1.
   ss_85c_1v08:ss:wcs:85:1.08 ss_bcs_85c_1v08:ss:bcs:85:1.08 \
   ff_85c_1v08:ff:bcs:85:1.08 ff_wcs_85c_1v08:ff:wcs:85:1.08
 
-ota-dc-crossings: benches/ota_dc.sp circuit/ota.spice circuit/cmfb.spice circuit/bias.spice
+ota-dc-crossings: benches/ota_dc.sp circuit/ota.spice circuit/cmfb.spice circuit/bias_core.spice circuit/bias_start.spice
 	@mkdir -p $(OTA_DC_DIR)
 	@rm -f $(OTA_DC_DIR)/summary.txt
 	@failed=""; \
@@ -24,7 +24,7 @@ ota-dc-crossings: benches/ota_dc.sp circuit/ota.spice circuit/cmfb.spice circuit
 	    echo ".temp $$4"; \
 	    echo ".param vdd=$$5"; \
 	    echo ".param vcm=0.6"; \
-	    for cell in ota cmfb bias; do echo ".include $(CURDIR)/circuit/$$cell.spice"; done; \
+	    for cell in ota cmfb bias_core bias_start; do echo ".include $(CURDIR)/circuit/$$cell.spice"; done; \
 	    tail -n +2 benches/ota_dc.sp | grep -v "^\.include \.\./circuit/"; \
 	  } > $$dir/run.sp; \
 	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \

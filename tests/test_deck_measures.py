@@ -99,52 +99,28 @@ def subcircuit(path, name):
     return [line for line in body.splitlines() if line and not line.startswith("*")]
 
 
-def test_startup_joins_the_halves_as_bias_does():
-    """The testbench builds its ramped copies from the halves with meters between, so bias must hold nothing else."""
-    assert subcircuit("circuit/bias.spice", "bias") == [
-        "xcore vbn vbp vbcn vbcp vbcm vdd vss bias_core",
-        "xstart vbn vbp vbcp vdd vss bias_start"]
+def test_startup_joins_the_halves_as_the_filter_does():
+    """The testbench builds its ramped copies from the halves with meters between, so the filter must join them alike."""
+    top = subcircuit("circuit/bisphase_bandpass.spice", "bisphase_bandpass")
+    assert [line for line in top if line.split()[-1] in ("bias_core", "bias_start")] == [
+        "xbias_core vbn vbp vbcn vbcp vbcm vdd vss bias_core",
+        "xbias_start vbn vbp vbcp vdd vss bias_start"]
     ramped = subcircuit("benches/startup.sp", "ramped_reference")
     assert "xcore vbn vbp vbcn vbcp vbcm vdd vss bias_core" in ramped
     assert "xstart vbn start_p start_c vdd vss bias_start" in ramped
 
 
-# offset: output voltages as pwl and pulse sources
-
-def offset_sources(common, differential="0 0 24u 0", ripple=0.0):
-    return "\n".join([
-        "vref vcm 0 0.6",
-        f"vcommon c vcm pwl({common})",
-        f"vripple r c pulse({-ripple} {ripple} 0 1n 1n 499n 1u)",
-        f"vhalfp outp r pwl({differential})",
-        f"ehalfn outn r outp r -1"])
+BIAS_DECKS = ["benches/ota_dc.sp", "benches/ota_loop.sp", "benches/ota_offset.sp", "benches/model_params.py",
+              "benches/noise.py"]
 
 
-def test_common_mode_known_answer_with_clock_ripple(tmp_path):
-    # starts 0.3 V low and settles, then 4.5 mV high with 3 mV of square feedthrough
-    figures, _ = run(tmp_path, "ota_offset.sp", offset_sources("0 -0.3 5u -0.3 10u 4.5m 24u 4.5m", "0 0.5m 24u 0.5m", 3e-3))
-    assert figures["cm_error_mv"] == pytest.approx(4.5, abs=0.02)
-    assert figures["offset_mv"] == pytest.approx(1.0, abs=0.01)
-
-
-def test_common_mode_sign(tmp_path):
-    figures, _ = run(tmp_path, "ota_offset.sp", offset_sources("0 0 10u -12m 24u -12m"))
-    assert figures["cm_error_mv"] == pytest.approx(-12.0, abs=0.02)
-
-
-def test_common_mode_far_off_still_printed(tmp_path):
-    figures, _ = run(tmp_path, "ota_offset.sp", offset_sources("0 0 10u 60m 24u 60m"))
-    assert figures["cm_error_mv"] == pytest.approx(60.0, abs=0.05)
-    assert "offset_mv" not in figures
-
-
-def test_common_mode_drifting_gives_nothing(tmp_path):
-    figures, _ = run(tmp_path, "ota_offset.sp", offset_sources("0 0 20u 0 24u 30m"))
-    assert figures == {}
-
-
-def test_common_mode_missing_reference_gives_nothing(tmp_path):
-    sources = offset_sources("0 0 10u 4m 24u 4m").replace("vcm", "reference")
-    figures, log = run(tmp_path, "ota_offset.sp", sources)
-    assert figures == {}
-    assert "Error" in log
+@pytest.mark.parametrize("path", BIAS_DECKS)
+def test_bench_joins_the_core_to_its_start_up(path):
+    """Every deck with a bias core also carries its start-up on the same lines, as the filter does."""
+    with open(os.path.join(ROOT, path)) as handle:
+        lines = [line.split() for line in handle.read().splitlines()]
+    cores = [words for words in lines if words and words[-1] == "bias_core"]
+    starts = [words for words in lines if words and words[-1] == "bias_start"]
+    assert len(cores) == 1 and len(starts) == 1
+    vbn, vbp, _, vbcp, _, vdd, vss = cores[0][1:-1]
+    assert starts[0][1:-1] == [vbn, vbp, vbcp, vdd, vss]

@@ -38,7 +38,7 @@ def log(devices, resistors=(), total=None, wrong_sums=True):
 DEVICES = {
     "xota.xtopp": {"idid": 4e-5, "igig": 3e-5},
     "xota.xinp": {"idid": 3e-5, "flicker": 4e-5},
-    "xbias.xm3": {"idid": 1e-9},
+    "xbias_core.xm3": {"idid": 1e-9},
 }
 
 

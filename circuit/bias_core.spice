@@ -1,11 +1,4 @@
-* self-biased cascode beta multiplier
-
-* core and start-up are separate subcircuits, so that the start-up testbench can run the core
-* alone as its running reference
-.subckt bias vbn vbp vbcn vbcp vbcm vdd vss
-xcore vbn vbp vbcn vbcp vbcm vdd vss bias_core
-xstart vbn vbp vbcp vdd vss bias_start
-.ends bias
+* self-biased cascode beta multiplier, core
 
 .subckt bias_core vbn vbp vbcn vbcp vbcm vdd vss
 
@@ -21,6 +14,7 @@ xm2a deg vbn src vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=
 xm2b deg vbn src vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
 xm2d deg vbn src vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
 xm2e deg vbn src vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+
 * silicided poly, because its +3100 ppm/K offsets the weak-inversion law of the core. The
 * branch currents then stay within 0.75 to 1.35 times typical over the corners instead of 0.6
 * to 1.55 times, which keeps the 85 C saturation voltages inside a 1.08 V output stack.
@@ -48,12 +42,3 @@ xcwcp vbcp vss cparasitic c=40f
 xcwcm vbcm vss cparasitic c=40f
 
 .ends bias_core
-
-* start-up
-.subckt bias_start vbn vbp vbcp vdd vss
-* the weak pull-up keeps the injectors on until the core mirror sinks more than it sources
-xsup sense vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsdn sense vbn vss vss sg13_lv_nmos w=7.5u l=6u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
-xsip vbp sense vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsic vbcp sense vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends bias_start

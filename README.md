@@ -59,7 +59,7 @@ All five planted faults are caught in that CI run: the dead start-up branch fail
 |---|---|---|
 | ota | circuit/ota.spice | fully differential folded cascode, NMOS input pair, regulated NMOS cascodes, one for each integrator |
 | cmfb | circuit/cmfb.spice | switched-capacitor common-mode feedback of one OTA |
-| bias | circuit/bias.spice | self-biased cascode beta multiplier on rsil, with start-up |
+| bias | circuit/bias_core.spice, circuit/bias_start.spice | self-biased cascode beta multiplier on rsil, with start-up |
 | clkgen | circuit/clkgen.spice | non-overlapping phases, early phases, complements, integrator reset |
 | sc_array | circuit/sc_array.spice, layout/sc_array.tcl | unit capacitors of both halves, dummy ring, transmission gates (netlist written by circuit/sc_array.py, layout drawn by Magic from layout/sc_array.tcl) |
 | bpf_ctrl | rtl/bpf_ctrl.sv | reset release synchronised to clk, 32-cycle integrator hold (mapped to sg13g2 cells by `make bpf_ctrl`) |
