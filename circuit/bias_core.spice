@@ -19,7 +19,18 @@ xm2e deg vbn src vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=
 * branch currents then stay within 0.75 to 1.35 times typical over the corners instead of 0.6
 * to 1.55 times, which keeps the 85 C saturation voltages inside a 1.08 V output stack.
 * 8.3 kohm keeps the slow corner's current where the settling budget puts it
-xr src vss vss rsil w=0.5u l=60u b=9
+* drawn as ten straight 59.46 um segments in series, which match one 60 um resistor with nine
+* bends within 0.01 % at typical and 0.25 % at the slow corner's passives
+xr1 src res1 vss rsil w=0.5u l=59.46u b=0
+xr2 res1 res2 vss rsil w=0.5u l=59.46u b=0
+xr3 res2 res3 vss rsil w=0.5u l=59.46u b=0
+xr4 res3 res4 vss rsil w=0.5u l=59.46u b=0
+xr5 res4 res5 vss rsil w=0.5u l=59.46u b=0
+xr6 res5 res6 vss rsil w=0.5u l=59.46u b=0
+xr7 res6 res7 vss rsil w=0.5u l=59.46u b=0
+xr8 res7 res8 vss rsil w=0.5u l=59.46u b=0
+xr9 res8 res9 vss rsil w=0.5u l=59.46u b=0
+xr10 res9 vss vss rsil w=0.5u l=59.46u b=0
 
 * cascode gate references, 3.6 uA each
 xpbn top3 vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
@@ -33,12 +44,5 @@ xnbp vbcp vbn vss vss sg13_lv_nmos w=15u l=6u ng=1 as=5.1p ad=5.1p ps=30.68u pd=
 xpcm top4 vbp vdd vdd sg13_lv_pmos w=48u l=2u ng=2 as=16.3p ad=9.12p ps=97.36u pd=48.76u
 xpcmc vbcm vbcp top4 vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xdcm vbcm vbcm vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* wire loads
-xcwn vbn vss cparasitic c=40f
-xcwp vbp vss cparasitic c=40f
-xcwcn vbcn vss cparasitic c=40f
-xcwcp vbcp vss cparasitic c=40f
-xcwcm vbcm vss cparasitic c=40f
 
 .ends bias_core
