@@ -204,18 +204,19 @@ proc reference_lines {nets x1 x2} {
     }
 }
 
-# columns of a matched row: one letter a finger, D a dummy
+# columns of a matched row: one letter a finger, D a dummy; a letter's entry may carry its own
+# finger width
 proc columns {map pitch offset spec} {
     set fingers {}
     set count [dict create]
     set k 0
     foreach letter [split $map ""] {
         set x [expr {$offset + $k * $pitch}]
-        lassign [dict get $spec $letter] names gate source drain
+        lassign [dict get $spec $letter] names gate source drain width
         dict incr count $letter
         set n [dict get $count $letter]
         set name [lindex $names [expr {($n - 1) % [llength $names]}]]_$n
-        lappend fingers [list $name $x $gate $source $drain]
+        lappend fingers [list $name $x $gate $source $drain $width]
         incr k
     }
     return $fingers
@@ -224,8 +225,9 @@ proc columns {map pitch offset spec} {
 proc sized {fingers type w l} {
     set out {}
     foreach finger $fingers {
-        lassign $finger name x gate source drain
-        lappend out [list $name $type $w $l $x $gate $source $drain]
+        lassign $finger name x gate source drain width
+        if {$width eq ""} {set width $w}
+        lappend out [list $name $type $width $l $x $gate $source $drain]
     }
     return $out
 }
@@ -250,21 +252,21 @@ if {$cell eq "bias_core"} {
     }]
     set mirror_right [expr {13 * 7.68 - 1.0}]
 
-    # vbp mirror and its cascodes share the column map: xm3 (A), xm4 (B), xpcm (C), xpbn (P)
-    set map DABCPCBAD
-    set tops [columns $map 3.68 0 {
+    # vbp mirror, xm3 (A), xm4 (B), xpcm (C) and xpbn (P), and under it their cascodes, centred
+    # on the same axis; each cascode keeps the single finger of its ota counterpart
+    set tops [columns DABCPCBAD 3.68 0 {
         D {xdp vdd vdd vdd}
         A {xm3 vbp vdd top1}
         B {xm4 vbp vdd top2}
         C {xpcm vbp vdd top4}
         P {xpbn vbp vdd top3}
     }]
-    set cascodes [columns $map 3.68 0.5 {
+    set cascodes [columns DABPCD 3.68 6.02 {
         D {xdc vdd vdd vdd}
         A {xm3c vbcp top1 vbn}
         B {xm4c vbcp top2 vbp}
+        P {xpbnc vbcp top3 vbcn 8}
         C {xpcmc vbcp top4 vbcm}
-        P {xpbnc vbcp top3 vbcn}
     }]
     set pmos_right [expr {9 * 3.68 + 6.0}]
 
@@ -283,10 +285,9 @@ if {$cell eq "bias_core"} {
 
     set n2_y [expr {$y + 1.0}]
     set y [row $n2_y [list \
-        {xm2c_1 nmos 15 3 0 vbcn deg vbp} \
-        {xm2c_2 nmos 15 3 4.68 vbcn deg vbp} \
-        {xdbcn nmos 3 6 9.36 vbcn vss vbcn} \
-        {xdcm nmos 10 2 18.04 vbcm vss vbcm}] {vbp deg vbcn vbcm} vss]
+        {xm2c nmos 30 3 0 vbcn deg vbp} \
+        {xdbcn nmos 3 6 4.68 vbcn vss vbcn} \
+        {xdcm nmos 10 2 13.36 vbcm vss vbcm}] {vbp deg vbcn vbcm} vss]
     ptap_rail $y -1.0 [expr {$resistor_x - 1.5}]
 
     # one n-well over both pmos rows, with a tie rail below, between and above them
@@ -294,8 +295,8 @@ if {$cell eq "bias_core"} {
     set y [expr {$well_bottom + 1.0}]
     ntap_rail $y 0 [expr {$pmos_right - 1.0}]
     set p2_y [expr {$y + 1.0}]
-    set y [row $p2_y [concat [sized $cascodes pmos 8 1] \
-        [list [list xdbcp pmos 3 2 [expr {9 * 3.68 + 1.0}] vbcp vdd vbcp]]] \
+    set y [row $p2_y [concat [sized $cascodes pmos 16 1] \
+        [list [list xdbcp pmos 3 2 [expr {6.02 + 6 * 3.68 + 1.0}] vbcp vdd vbcp]]] \
         {top1 top2 top3 top4 vbn vbp vbcn vbcm vbcp} vdd]
     ntap_rail $y 0 [expr {$pmos_right - 1.0}]
     set p1_y [expr {$y + 1.0}]
