@@ -3,11 +3,7 @@ units microns
 set cell $env(LAYOUT_CELL)
 load $cell
 
-# every device is a single finger from the kit's generator, gate contact at the bottom, and
-# each row is followed by its channel: a Metal2 line for every net that the row's sources and
-# drains reach, then a tap rail; Metal3 risers join the lines of one net, and the five
-# reference lines leave on Metal4 along the bottom edge so that both neighbours can take them
-
+# reference lines on Metal4, bottom up
 set port_lines {vbn vbp vbcn vbcp vbcm}
 set line_pitch 1.0
 
@@ -53,9 +49,8 @@ proc finger_shape {type w l x y} {
         left $active_x right [expr {$active_x + $l + 0.68}]]
 }
 
-# one row of fingers {name type w l x gate source drain} at height y; the channel above holds
-# a line for each net of buses, bottom up, and then the rail of rail_net, whose strips run
-# straight into it; returns the rail's height
+# one row of fingers {name type w l x gate source drain}, then its channel: a Metal2 line for
+# each net of buses, bottom up, and the rail of rail_net, into which its strips run straight
 proc row {y fingers buses rail_net} {
     global riser channels
 
