@@ -56,6 +56,8 @@ The filter's benches before and after bias_core and bias_start got their layout 
 
 The core current is the running current of the kicked core that the startup testbench prints in its log. The drawn core carries the schematic's current within 0.01 % at every corner, and ota_loop prints the same dc_gain_db at typical on both, 72.392 dB (67.953 dB at 85 C and 1.08 V). The wiring capacitance slows the settling at slow from 0.22 to 0.5 us. At slow the injectors are off and draw 4 to 15 pA, against 4 pA on the schematic.
 
+The other benches that hold the bias also ran at typical on the extracted cells, without a schematic run beside them: cascode_loop (cascode_pm_deg 64.49), noise (output_uvrms 224.4), ota_offset without mismatch (cm_error_mv 2.2668) and model_parameters (gain_a_db 73.39, gain_b_db 73.59).
+
 ## Start-up faults on the drawn start-up
 
 Each start-up fault patches circuit/bias_start.spice and layout/bias.tcl alike, so the faulted layout still matches its schematic (LVS and DRC pass on both faulted copies of bias_start). Both were run on a patched copy of the project under build/scratch/ with `signoff sim signoff/bisphase_bandpass.toml startup --corner typical,slow,fast`, on the extracted bias:
