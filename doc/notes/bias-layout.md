@@ -29,7 +29,7 @@ D is a dummy finger with every terminal on its rail. Both mirror rows are symmet
 
 ## Results
 
-From `/usr/bin/time -v signoff run -j 1 signoff/bias.toml` (SIGNOFF PASS, 110.7 s wall, 109.3 s user CPU):
+From `/usr/bin/time -v signoff run -j 1 signoff/bias.toml`, which ended SIGNOFF PASS in two runs on the same drawing (commits 39b2c4d and da577b9), in 110.7 and 129.3 s wall and 109.3 and 127.6 s of user CPU:
 
 | check | result |
 |---|---|
