@@ -37,8 +37,4 @@ xp2bn bsn p2b outn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xn2tn tsn p2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp2tn tsn p2b cmc vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire loads
-xcwc cmc vss cparasitic c=10f
-xcwv vbcm vss cparasitic c=10f
-
 .ends cmfb
