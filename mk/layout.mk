@@ -14,5 +14,12 @@ $(LAYOUT_DIR)/sc_array.gds: layout/sc_array.tcl
 	cd $(LAYOUT_DIR)/work && LAYOUT_GDS=$(CURDIR)/$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sc_array.tcl > ../sc_array.log 2>&1
 	test -s $@
 
-layout-png: $(LAYOUT_DIR)/sc_array.gds
-	$(KLAYOUT_PYTHON) layout/plot.py $< doc/sc_array_layout.png
+# each block's picture, from the GDS that its script draws
+LAYOUT_PNGS := sc_array:sc_array ota:ota cmfb:cmfb bias_core:bias bias_start:bias clkgen:clkgen
+
+layout-png: layout
+	@for item in $(LAYOUT_PNGS); do \
+	  cell=$${item%%:*}; script=$${item##*:}; \
+	  echo "$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_DIR)/$$cell.gds doc/$${cell}_layout.png layout/$$script.tcl"; \
+	  $(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_DIR)/$$cell.gds doc/$${cell}_layout.png layout/$$script.tcl || exit 1; \
+	done
