@@ -19,22 +19,30 @@ build: python-packages bpf_ctrl layout model
 unit: python-packages
 	$(PYTHON) -m pytest -q tests
 
-# the drawn array's own run takes one core beside the whole filter's, whose ring-downs set the time
+# the drawn blocks' own runs take two cores beside the whole filter's, whose ring-downs set the time:
+# the array on one, the other blocks one after another on the second
 CORES ?= $(shell nproc)
-FILTER_CORES := $(shell n=$(CORES); [ $$n -gt 2 ] && echo $$((n - 1)) || echo 2)
+FILTER_CORES := $(shell n=$(CORES); [ $$n -gt 3 ] && echo $$((n - 2)) || echo 2)
+CONFIGS := bisphase_bandpass bias clkgen cmfb ota sc_array
+BLOCK_CONFIGS := ota cmfb bias clkgen
 
 signoff: build
-	@configs=$$(ls signoff/*.toml | grep -v "limits.toml$$" | paste -sd " "); \
-	[ "$$configs" = "signoff/bisphase_bandpass.toml signoff/sc_array.toml" ] || \
+	@configs=$$(ls signoff/*.toml | grep -v "limits.toml$$" | sed 's|signoff/||; s|\.toml$$||' | paste -sd " "); \
+	[ "$$configs" = "$(CONFIGS)" ] || \
 	  { echo "signoff: the configurations are now $$configs; run each of them here"; exit 1; }; \
 	mkdir -p build/logs; \
 	$(SIGNOFF) run -j 1 signoff/sc_array.toml > build/logs/signoff-sc_array.log 2>&1 & array=$$!; \
+	( status=0; for config in $(BLOCK_CONFIGS); do \
+	    $(SIGNOFF) run -j 1 signoff/$$config.toml > build/logs/signoff-$$config.log 2>&1 || status=1; \
+	  done; exit $$status ) & blocks=$$!; \
 	echo "== $(SIGNOFF) run -j $(FILTER_CORES) signoff/bisphase_bandpass.toml"; \
 	$(SIGNOFF) run -j $(FILTER_CORES) signoff/bisphase_bandpass.toml; filter=$$?; \
-	wait $$array; array=$$?; \
-	echo "== $(SIGNOFF) run -j 1 signoff/sc_array.toml"; cat build/logs/signoff-sc_array.log; \
+	wait $$array; array=$$?; wait $$blocks; blocks=$$?; \
+	for config in sc_array $(BLOCK_CONFIGS); do \
+	  echo "== $(SIGNOFF) run -j 1 signoff/$$config.toml"; cat build/logs/signoff-$$config.log; \
+	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
-	[ $$filter -eq 0 ] && [ $$array -eq 0 ]
+	[ $$filter -eq 0 ] && [ $$array -eq 0 ] && [ $$blocks -eq 0 ]
 
 test: build unit rules signoff
 
