@@ -10,11 +10,11 @@ The running state was taken from the circuit under test, start-up included, so n
 
 ## Fix
 
-The bias cell is split into two subcircuits, bias_core and bias_start, and bias holds nothing but one of each. The kicked copy is bias_core alone, so its running state owes nothing to the start-up, and the product carries no switch or test mode for it. The ramped copies join the two halves as bias does, with a zero-volt meter in each of the start-up's lines to vbp and vbcp.
+The bias cell is split into two subcircuits, bias_core and bias_start. The kicked copy is bias_core alone, so its running state owes nothing to the start-up, and the product carries no switch or test mode for it. The ramped copies join the two halves as bias does, with a zero-volt meter in each of the start-up's lines to vbp and vbcp.
 
-The testbench prints injector_pct, the current of both injector lines of the worse ramp, as a percentage of the kicked core's branch current. It is taken over the 200 ns in which each ramp's final current is taken (48.8 to 49 us and 939.8 to 940 us). It is printed only when the transient reached its end and both ramps ended above half the running current, because a copy that never started says nothing about the running state. A row of the project's own holds it under 1 % at every corner. settle_us keeps its rule and now also needs the transient to have reached its end. A unit test checks that bias holds only the two halves, because the testbench joins them itself and would miss anything added beside them.
+The testbench prints injector_pct, the current of both injector lines of the worse ramp, as a percentage of the kicked core's branch current. It is taken over the 200 ns in which each ramp's final current is taken (48.8 to 49 us and 939.8 to 940 us). It is printed only when the transient reached its end and both ramps ended above half the running current, because a copy that never started says nothing about the running state. A row of the project's own holds it under 1 % at every corner. settle_us keeps its rule and now also needs the transient to have reached its end. 
 
-The testbench instantiates the halves and not bias, so signoff lists only the OTA as a cell of this bench and takes the halves from the testbench's own include of circuit/bias.spice, after dropping the bias subcircuit of that file. Every other testbench that instantiates bias receives the whole file, halves included. An extracted bias will be one flat subcircuit with no halves in it, and the startup testbench would then go on simulating the schematic halves without a warning. When the bias is drawn, the core and the start-up are therefore drawn and listed as two leaf cells, with bias as a level above that decks include, as the whole filter is.
+While the bias was a schematic, the testbench took the halves from its own include of the bias file. A flat extraction of one bias cell would have left it no core alone, so the drawn bias is two leaf cells, bias_core and bias_start (circuit/bias_core.spice and circuit/bias_start.spice, both drawn by layout/bias.tcl), and the filter and every testbench instantiate the pair. The unit test now checks that every testbench joins the core to its start-up on the same nets.
 
 ## Results
 
