@@ -29,6 +29,19 @@ xcrst rst_n 0 cparasitic c=50f
 xctrl clk rst_n rst_n_sync vdd 0 bpf_ctrl
 xclk clk rst_n_sync p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd 0 clkgen
 
+* phase lines along the array
+* the macro's wiring from clkgen along the array is not drawn yet, and these loads stand for it
+xwire_p1 p1 0 cparasitic c=100f
+xwire_p1b p1b 0 cparasitic c=100f
+xwire_p1e p1e 0 cparasitic c=100f
+xwire_p1eb p1eb 0 cparasitic c=100f
+xwire_p2 p2 0 cparasitic c=100f
+xwire_p2b p2b 0 cparasitic c=100f
+xwire_p2e p2e 0 cparasitic c=100f
+xwire_p2eb p2eb 0 cparasitic c=100f
+xwire_rst rst 0 cparasitic c=20f
+xwire_rstb rstb 0 cparasitic c=20f
+
 xl1 p1 vcm 0 gate_load_n
 xl2 p1e vcm 0 gate_load_n
 xl3 p2 vcm 0 gate_load_n

@@ -19,6 +19,19 @@ rclk clk_source clk 100
 vrst rst_n 0 {vdd}
 xclock clk rst_n p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd 0 clkgen
 
+* phase lines along the array
+* the macro's wiring from clkgen along the array is not drawn yet, and these loads stand for it
+xwire_p1 p1 0 cparasitic c=100f
+xwire_p1b p1b 0 cparasitic c=100f
+xwire_p1e p1e 0 cparasitic c=100f
+xwire_p1eb p1eb 0 cparasitic c=100f
+xwire_p2 p2 0 cparasitic c=100f
+xwire_p2b p2b 0 cparasitic c=100f
+xwire_p2e p2e 0 cparasitic c=100f
+xwire_p2eb p2eb 0 cparasitic c=100f
+xwire_rst rst 0 cparasitic c=20f
+xwire_rstb rstb 0 cparasitic c=20f
+
 xbias vbn vbp vbcn vbcp vbcm vdd 0 bias
 
 * outputs tied back to the opposite inputs

@@ -35,4 +35,17 @@ xw_vbcm vbcm vss cparasitic c=30f
 xw_sync rst_n_sync vss cparasitic c=10f
 xw_clk clk vss cparasitic c=20f
 xw_rst_n rst_n vss cparasitic c=20f
+
+* phase lines along the array
+* the macro's wiring from clkgen along the array is not drawn yet, and these loads stand for it
+xw_p1 p1 vss cparasitic c=100f
+xw_p1b p1b vss cparasitic c=100f
+xw_p1e p1e vss cparasitic c=100f
+xw_p1eb p1eb vss cparasitic c=100f
+xw_p2 p2 vss cparasitic c=100f
+xw_p2b p2b vss cparasitic c=100f
+xw_p2e p2e vss cparasitic c=100f
+xw_p2eb p2eb vss cparasitic c=100f
+xw_rst rst vss cparasitic c=20f
+xw_rstb rstb vss cparasitic c=20f
 .ends bisphase_bandpass

@@ -66,15 +66,4 @@ xr3 rn1 rn2 vdd vss clkgen_inv wn=0.5u wp=1u
 xr2 rn2 rst vdd vss clkgen_inv wn=1u wp=2u             $ four reset gates of 4 um
 xr4 rn1 rstb vdd vss clkgen_inv wn=1u wp=2u
 
-* routing
-xc1 p1 vss cparasitic c=100f
-xc2 p1b vss cparasitic c=100f
-xc3 p1e vss cparasitic c=100f
-xc4 p1eb vss cparasitic c=100f
-xc5 p2 vss cparasitic c=100f
-xc6 p2b vss cparasitic c=100f
-xc7 p2e vss cparasitic c=100f
-xc8 p2eb vss cparasitic c=100f
-xc9 rst vss cparasitic c=20f
-xc10 rstb vss cparasitic c=20f
 .ends clkgen
