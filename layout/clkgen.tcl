@@ -312,7 +312,11 @@ lassign [assign_tracks $global_spans] global_tracks global_count
 set track_y0 [expr {$nmos_top + 0.55}]
 set track_count [expr {1 + $phase_count + $global_count}]
 set pmos_bottom [expr {$track_y0 + ($track_count - 1) * $track_pitch + 0.55}]
-set ntap_y [expr {$pmos_bottom + 4.68 + $ntap_gap}]
+set widest 0
+foreach {name kind ports wn wp length} [concat $input_cells $phase_cells] {
+    set widest [expr {max($widest, $wp / ([string match inv2 $kind] ? 2.0 : 1.0))}]
+}
+set ntap_y [expr {$pmos_bottom + $widest + 0.68 + $ntap_gap}]
 
 proc track_y {track} {
     global track_y0 track_pitch
@@ -356,7 +360,7 @@ proc draw_block {placed shift rename} {
     set ends {}
     foreach item $placed {
         lassign $item name xc plan pair
-        lassign $pair pname gate nets_n nets_p wn wp length nf
+        lassign [lrange $pair 1 end] gate nets_n nets_p wn wp length nf
         lassign $plan n p lanes gate_lane
         set xc [expr {$xc + $shift}]
         set prefix [expr {[dict exists $rename prefix] ? [dict get $rename prefix] : ""}]
