@@ -31,7 +31,7 @@ p1, p1b, p2 and p2b each have a second drop to the phase-off gates of the other 
 
 ## Checks
 
-`/usr/bin/time -v signoff run -j 1 signoff/clkgen.toml` ended SIGNOFF PASS in 213 s wall and 210 s of user CPU (an earlier run of the same configuration took 223 s). The extraction gives 264 fF of wiring capacitance (clkgen.wiring_fF). DRC has zero errors, LVS matches, and the fault clkgen_via (one Via3 left out between the p1e driver and its bus line) fails LVS. `python3 layout/rules.py build/layout/clkgen.gds` gives 2.06 um as the largest distance from N+ outside a well to a substrate tie (20 um allowed), and every space beside a wide line is within its rule (the closest wide Metal3 lines are the bus lines, 1 um apart).
+`/usr/bin/time -v signoff run -j 1 signoff/clkgen.toml` ended SIGNOFF PASS in 196 s wall and 195 s of user CPU. Two earlier runs of the same layout took 210 and 223 s of user CPU on the same machine, which was shared with other runs. The extraction gives 264 fF of wiring capacitance (clkgen.wiring_fF). DRC has zero errors, LVS matches, and the fault clkgen_via (one Via3 left out between the p1e driver and its bus line) fails LVS. `python3 layout/rules.py build/layout/clkgen.gds` gives 2.06 um as the largest distance from N+ outside a well to a substrate tie (20 um allowed), and every space beside a wide line is within its rule (the closest wide Metal3 lines are the bus lines, 1 um apart).
 
 The configuration's rows run the clkgen testbench on the extracted clock generator with the schematic array and the ten phase-line loads:
 
