@@ -15,8 +15,9 @@ from waveform import MeasurementError, read_table  # noqa: E402
 
 LOOP_DECK = os.path.join(HERE, "ota_loop.sp")
 PROBED = "ota_probed"
-CASCODE = "xncp"
 GATE = "gatep"
+OUTPUT = "outp"
+NMOS = ("sg13_lv_nmos",)
 BREAK = "gatep_cascode"
 INSTANCES = ("xota_a", "xota_b")
 PHASES = (1, 2)
@@ -74,30 +75,52 @@ def subcircuit(netlist_text, name):
     return ports.strip(), [line for line in body if line.strip() and not line.lstrip().startswith("*")]
 
 
+def cascode_fingers(body):
+    """Indices of the outp-side sink cascode's devices: every nmos with its gate on gatep and its
+    drain or source on outp, which is one line in the schematic and one line a finger when extracted."""
+    found = []
+    for index, line in enumerate(body):
+        words = line.split()
+        if len(words) < 6 or words[5].lower() not in NMOS:
+            continue
+        drain, gate, source = (word.lower() for word in words[1:4])
+        if gate == GATE and OUTPUT in (drain, source):
+            found.append(index)
+    return found
+
+
 def probed_ota(netlist_text):
     """A copy of the ota, renamed, with its outp cascode's gate broken for injection."""
     ports, body = subcircuit(netlist_text, "ota")
-    cascodes = [index for index, line in enumerate(body) if line.split()[0].lower() == CASCODE]
-    if len(cascodes) != 1:
-        raise LoopError(f"ota has {len(cascodes)} lines of {CASCODE}, needs exactly one")
-    words = body[cascodes[0]].split()
-    nodes = [word.lower() for word in words[1:5]]
-    if len(words) < 6 or nodes.count(GATE) != 1 or nodes[1] != GATE:
-        raise LoopError(f"{CASCODE} has no gate on {GATE} exactly once: {body[cascodes[0]]}")
+    fingers = cascode_fingers(body)
+    if not fingers:
+        raise LoopError(f"ota has no nmos with its gate on {GATE} and its drain or source on {OUTPUT}")
+    names = [body[index].split()[0].lower() for index in fingers]
+    if len(set(names)) != len(names):
+        raise LoopError(f"the cascode's devices repeat an instance name: {' '.join(names)}")
     if not any(GATE in (word.lower() for word in line.split()[1:]) for index, line in enumerate(body)
-               if index != cascodes[0]):
-        raise LoopError(f"nothing but {CASCODE} is on {GATE}, so there is no loop to break")
+               if index not in fingers):
+        raise LoopError(f"nothing but the cascode is on {GATE}, so there is no loop to break")
     if any(BREAK in (word.lower() for word in line.split()) for line in body):
         raise LoopError(f"ota already has a node {BREAK}")
 
-    words[2] = BREAK
-    body[cascodes[0]] = " ".join(words)
-    body[cascodes[0] + 1:cascodes[0] + 1] = [f"vprobe {BREAK} {GATE} dc 0 ac 0", f"iprobe 0 {GATE} dc 0 ac 0"]
+    for index in fingers:
+        words = body[index].split()
+        words[2] = BREAK
+        body[index] = " ".join(words)
+    body[fingers[-1] + 1:fingers[-1] + 1] = [f"vprobe {BREAK} {GATE} dc 0 ac 0", f"iprobe 0 {GATE} dc 0 ac 0"]
     return "\n".join([f".subckt {PROBED} {ports}", *body, f".ends {PROBED}"]) + "\n"
 
 
-def loop_circuit(deck_text):
-    """The circuit of the main-loop testbench, with the probed ota in both integrators."""
+def subcircuit_names(netlist_text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+
+
+def loop_circuit(deck_text, defined):
+    """The circuit of the main-loop testbench, with the probed ota in both integrators.
+
+    An include that defines a cell of the netlist is dropped, so that the netlist's cells (extracted
+    where there is a layout) stand in for the schematics, and any other include is kept."""
     lines = deck_text.split("\n")
     starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     if len(starts) != 1:
@@ -107,6 +130,14 @@ def loop_circuit(deck_text):
     for line in lines[1:starts[0]]:
         words = line.split()
         if words and words[0].lower() == ".include":
+            path = os.path.normpath(os.path.join(HERE, words[1].strip("'\"")))
+            try:
+                with open(path) as handle:
+                    cells = subcircuit_names(handle.read())
+            except OSError:
+                raise LoopError(f"the loop testbench includes {words[1]}, which cannot be read") from None
+            if not cells & set(defined):
+                circuit.append(f".include {path}")
             continue
         if words and words[0].lower().startswith("x") and words[-1].lower() == "ota":
             replaced.append(words[0].lower())
@@ -246,9 +277,10 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         with open(netlist) as handle:
-            probed_text = probed_ota(handle.read())
+            netlist_text = handle.read()
+        probed_text = probed_ota(netlist_text)
         with open(LOOP_DECK) as handle:
-            circuit = loop_circuit(handle.read())
+            circuit = loop_circuit(handle.read(), subcircuit_names(netlist_text))
         probed = os.path.join(folder, f"{PROBED}.spice")
         with open(probed, "w") as handle:
             handle.write(probed_text)

@@ -63,15 +63,4 @@ xscp sinkp cmc vss vss sg13_lv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd
 xsbn sinkn vbn vss vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
 xscn sinkn cmc vss vss sg13_lv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
-* wire loads
-xcwfp foldp vss cparasitic c=20f
-xcwfn foldn vss cparasitic c=20f
-xcwop outp vss cparasitic c=30f
-xcwon outn vss cparasitic c=30f
-xcwt tail vss cparasitic c=10f
-xcwc cmc vss cparasitic c=15f
-xcwgp gatep vss cparasitic c=10f
-xcwgn gaten vss cparasitic c=10f
-xcwr sinkref vss cparasitic c=10f
-
 .ends ota

@@ -258,15 +258,92 @@ def test_ota_without_a_single_regulated_cascode_fails():
             cascode_loop.probed_ota(text)
 
 
+def test_split_cascode_is_broken_at_every_finger():
+    product = ota_text()
+    line = next(line for line in product.split("\n") if line.startswith("xncp "))
+    fingers = ["xncp_0 outp gatep sinkp vss sg13_lv_nmos w=10u l=0.5u ng=1",
+               "xncp_1 sinkp gatep outp vss sg13_lv_nmos w=10u l=0.5u ng=1",
+               "xncp_2 sinkp gatep outp vss sg13_lv_nmos w=10u l=0.5u ng=1",
+               "xncp_3 outp gatep sinkp vss sg13_lv_nmos w=10u l=0.5u ng=1"]
+    probed = cascode_loop.probed_ota(product.replace(line, "\n".join(fingers)))
+    assert "xncp_0 outp gatep_cascode sinkp vss" in probed
+    assert "xncp_1 sinkp gatep_cascode outp vss" in probed
+    assert "xncp_2 sinkp gatep_cascode outp vss" in probed
+    assert "xncp_3 outp gatep_cascode sinkp vss" in probed
+    assert probed.count("gatep_cascode") == 5
+    assert probed.count("vprobe ") == 1 and probed.count("iprobe ") == 1
+    assert "xncn outn gaten sinkn vss sg13_lv_nmos" in probed
+
+
+EXTRACTED = """* ota, extracted by Magic
+.subckt ota inp inn outp outn cmc vbn vbp vbcn vbcp vdd vss
+Cw11 boostp gatep 5.701e-16
+Cw70 gatep outp 1.0261e-15
+X9 outn gaten sinkn vss sg13_lv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=0.5u pre_layout=0
+X15 sinkp gatep outp vss sg13_lv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=0.5u pre_layout=0
+X63 vss mirrorp gatep vss sg13_lv_nmos ad=1.36p pd=8.68u as=1.36p ps=8.68u w=4u l=2u pre_layout=0
+X64 boostp sinkp gatep vdd sg13_lv_pmos ad=2.72p pd=16.68u as=2.72p ps=16.68u w=8u l=1u pre_layout=0
+X70 outp gatep sinkp vss sg13_lv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=0.5u pre_layout=0
+X89 outp gatep sinkp vss sg13_lv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=0.5u pre_layout=0
+X125 gatep vss cap_cmim l=5u w=5u
+X134 sinkp gatep outp vss sg13_lv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=0.5u pre_layout=0
+X140 outp vbcp foldp vdd sg13_lv_pmos ad=5.44p pd=32.68u as=5.44p ps=32.68u w=16u l=1u pre_layout=0
+.ends
+"""
+
+
+def test_extracted_cascode_is_broken_at_every_finger():
+    probed = cascode_loop.probed_ota(EXTRACTED)
+    lines = probed.split("\n")
+    broken = [line.split()[0] for line in lines if line.split()[2:3] == ["gatep_cascode"]]
+    assert broken == ["X15", "X70", "X89", "X134"]
+    assert "X63 vss mirrorp gatep vss sg13_lv_nmos" in probed
+    assert "X64 boostp sinkp gatep vdd sg13_lv_pmos" in probed
+    assert "X125 gatep vss cap_cmim" in probed and "Cw70 gatep outp" in probed
+    assert "X9 outn gaten sinkn vss" in probed
+    assert lines.index("vprobe gatep_cascode gatep dc 0 ac 0") == lines.index(next(
+        line for line in lines if line.startswith("X134 "))) + 1
+    assert probed.startswith(".subckt ota_probed inp inn outp outn cmc vbn vbp vbcn vbcp vdd vss\n")
+
+
+def test_extracted_ota_without_its_loop_fails():
+    cases = {
+        "gates on vbn": EXTRACTED.replace("gatep outp vss sg13_lv_nmos", "vbn outp vss sg13_lv_nmos")
+                                 .replace("outp gatep sinkp vss sg13_lv_nmos", "outp vbn sinkp vss sg13_lv_nmos"),
+        "only the fingers on gatep": "\n".join(line for line in EXTRACTED.split("\n")
+                                               if " gatep " not in line + " " or " outp " in line + " "
+                                               and "nmos" in line),
+        "a repeated finger": EXTRACTED.replace("X89 ", "X70 "),
+    }
+    for name, text in cases.items():
+        assert text != EXTRACTED, name
+        with pytest.raises(cascode_loop.LoopError):
+            cascode_loop.probed_ota(text)
+
+
+FILTER_CELLS = {"ota", "cmfb", "bias", "sc_array"}
+
+
 def test_loop_circuit_takes_the_main_loop_testbench():
     with open(cascode_loop.LOOP_DECK) as handle:
         deck = handle.read()
-    circuit = cascode_loop.loop_circuit(deck)
+    circuit = cascode_loop.loop_circuit(deck, FILTER_CELLS)
     assert ".control" not in circuit and ".include" not in circuit
     assert "xota_a gan gap oa_p oa_n cmca vbn vbp vbcn vbcp vdd 0 ota_probed" in circuit
     assert "xota_b gbn gbp ob_p ob_n cmcb vbn vbp vbcn vbcp vdd 0 ota_probed" in circuit
     assert "xarray in_p in_n" in circuit and "xloadap oa_p 0 cap_cmim" in circuit
     assert not any(line.split()[-1] == "ota" for line in circuit.split("\n") if line.strip())
+
+
+def test_loop_circuit_keeps_the_cells_that_the_netlist_lacks():
+    with open(cascode_loop.LOOP_DECK) as handle:
+        deck = handle.read()
+    circuit = cascode_loop.loop_circuit(deck, {"ota"})
+    includes = [line.split()[1] for line in circuit.split("\n") if line.startswith(".include")]
+    assert includes == [os.path.join(ROOT, "circuit", name + ".spice") for name in ("cmfb", "bias", "sc_array")]
+    assert cascode_loop.loop_circuit(deck, FILTER_CELLS | {"clkgen"}) == cascode_loop.loop_circuit(deck, FILTER_CELLS)
+    with pytest.raises(cascode_loop.LoopError):
+        cascode_loop.loop_circuit(deck.replace("../circuit/bias.spice", "../circuit/no_such_cell.spice"), {"ota"})
 
 
 def test_garbled_loop_testbench_fails():
@@ -277,7 +354,7 @@ def test_garbled_loop_testbench_fails():
                  deck.replace("xota_b ", "xota_c ")):
         assert text != deck
         with pytest.raises(cascode_loop.LoopError):
-            cascode_loop.loop_circuit(text)
+            cascode_loop.loop_circuit(text, FILTER_CELLS)
 
 
 def test_script_without_a_run_fails(tmp_path):
