@@ -25,3 +25,13 @@ At typical and fast the common-mode error stays inside 50 mV, so only the gain c
 With the earlier sinks (8 of 30 uA on cmc) the fault gave 30.4, 24.8 and 32.9 dB and common-mode errors of 82, 99 and 58 mV.
 
 A variant with the sinkref follower's gate on vbn gave 59.4 dB at typical, too close to the row to serve as a planted fault.
+
+## With the drawn OTA
+
+The filter's configuration simulates the extracted OTA, so the patch makes the same slip in circuit/ota.spice and in layout/ota.tcl, where the four fingers of the outp-side cascode get their gates from a vbn track that the western vbn strap feeds. The faulted layout still matches its faulted schematic, and the fault's entry rebuilds the layout (`make layout`) before the rows run. `signoff sim signoff/bisphase_bandpass.toml ota_loop --corner typical,slow,fast` on a copy of the checkout with the patch applied (extracted OTA and array, schematic CMFB and bias) gave:
+
+| corner | dc_gain_db | dc_gain_db at 85 C, 1.08 V |
+|---|---|---|
+| typical | 34.7 | 35.2 |
+| slow | 32.7 | 33.4 |
+| fast | 37.5 | 37.0 |
