@@ -98,8 +98,9 @@ def probed_ota(netlist_text):
     names = [body[index].split()[0].lower() for index in fingers]
     if len(set(names)) != len(names):
         raise LoopError(f"the cascode's devices repeat an instance name: {' '.join(names)}")
+    # the extraction's coupling capacitors touch every net, so they make no loop
     if not any(GATE in (word.lower() for word in line.split()[1:]) for index, line in enumerate(body)
-               if index not in fingers):
+               if index not in fingers and not line.lstrip().lower().startswith("c")):
         raise LoopError(f"nothing but the cascode is on {GATE}, so there is no loop to break")
     if any(BREAK in (word.lower() for word in line.split()) for line in body):
         raise LoopError(f"ota already has a node {BREAK}")

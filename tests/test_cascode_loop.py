@@ -314,6 +314,9 @@ def test_extracted_ota_without_its_loop_fails():
                                                if " gatep " not in line + " " or " outp " in line + " "
                                                and "nmos" in line),
         "a repeated finger": EXTRACTED.replace("X89 ", "X70 "),
+        "only couplings beside the fingers": "\n".join(line for line in EXTRACTED.split("\n")
+                                                      if " gatep " not in line + " " or line.startswith("Cw")
+                                                      or " outp " in line and "nmos" in line),
     }
     for name, text in cases.items():
         assert text != EXTRACTED, name
