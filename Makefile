@@ -23,11 +23,11 @@ unit: python-packages
 # the array on one, the other blocks one after another on the second
 CORES ?= $(shell nproc)
 FILTER_CORES := $(shell n=$(CORES); [ $$n -gt 3 ] && echo $$((n - 2)) || echo 2)
-CONFIGS := bisphase_bandpass bias clkgen cmfb ota sc_array
+CONFIGS := bias bisphase_bandpass clkgen cmfb ota sc_array
 BLOCK_CONFIGS := ota cmfb bias clkgen
 
 signoff: build
-	@configs=$$(ls signoff/*.toml | grep -v "limits.toml$$" | sed 's|signoff/||; s|\.toml$$||' | paste -sd " "); \
+	@configs=$$(LC_ALL=C ls signoff/*.toml | grep -v "limits.toml$$" | sed 's|signoff/||; s|\.toml$$||' | paste -sd " "); \
 	[ "$$configs" = "$(CONFIGS)" ] || \
 	  { echo "signoff: the configurations are now $$configs; run each of them here"; exit 1; }; \
 	mkdir -p build/logs; \

@@ -324,7 +324,7 @@ def test_extracted_ota_without_its_loop_fails():
             cascode_loop.probed_ota(text)
 
 
-FILTER_CELLS = {"ota", "cmfb", "bias", "sc_array"}
+FILTER_CELLS = {"ota", "cmfb", "bias_core", "bias_start", "sc_array"}
 
 
 def test_loop_circuit_takes_the_main_loop_testbench():
@@ -343,10 +343,10 @@ def test_loop_circuit_keeps_the_cells_that_the_netlist_lacks():
         deck = handle.read()
     circuit = cascode_loop.loop_circuit(deck, {"ota"})
     includes = [line.split()[1] for line in circuit.split("\n") if line.startswith(".include")]
-    assert includes == [os.path.join(ROOT, "circuit", name + ".spice") for name in ("cmfb", "bias", "sc_array")]
+    assert includes == [os.path.join(ROOT, "circuit", name + ".spice") for name in ("cmfb", "bias_core", "bias_start", "sc_array")]
     assert cascode_loop.loop_circuit(deck, FILTER_CELLS | {"clkgen"}) == cascode_loop.loop_circuit(deck, FILTER_CELLS)
     with pytest.raises(cascode_loop.LoopError):
-        cascode_loop.loop_circuit(deck.replace("../circuit/bias.spice", "../circuit/no_such_cell.spice"), {"ota"})
+        cascode_loop.loop_circuit(deck.replace("../circuit/bias_core.spice", "../circuit/no_such_cell.spice"), {"ota"})
 
 
 def test_garbled_loop_testbench_fails():
