@@ -303,7 +303,7 @@ Raised against the plan's sections on drawn blocks, the macro, power-down and ru
      - An OTA's DC gain does not move with capacitance and f0 moves 0.045 % per 10 fF, so rows on them cannot fail on a broken layout.
      - The OTA's configuration holds the cascode and main loop margins on the extracted OTA, and the macro's row is the bandpass output before the pulse.
      - those rows
-     - pending (drawn-blocks, macro); the output row on the ring-down is built (E2)
+     - built for the OTA: signoff/ota.toml holds the phase-1 and phase-2 margins and the regulated cascode loops' margin on the extracted OTA alone at every corner (81.6, 63.6 and 73.0 deg in phase 1 at typical, slow and fast, against the schematic OTA's 84.2, 65.2 and 75.2 deg in the same configuration). Each drawn block has a configuration with a row that its layout can fail and a missing-via fault on LVS (note on the drawn blocks). The output row on the ring-down is built (E2). The macro's row stays pending (macro).
    * - P5
      - medium
      - Wake-up counted from pd to the release is always 34 clock edges, and a short pd leaves every node near its running value.
