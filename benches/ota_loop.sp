@@ -5,7 +5,10 @@ ota loop gains with the capacitor array held in each phase
 .include ../circuit/bias_core.spice
 .include ../circuit/bias_start.spice
 .include ../circuit/sc_array.spice
-.options num_threads=1 method=gear reltol=1e-4
+* with every block extracted the operating point at fast, and at slow devices at 85 C and 1.08 V,
+* found no solution (trouble with node vcm). 1 Tohm from each node to ground lets it converge and
+* moves the gain by 0.001 dB and the margins by 0.002 deg where both converge.
+.options num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 .csparam vdd_level = {vdd}
 
 vsupply vdd 0 {vdd}
