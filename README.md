@@ -19,7 +19,7 @@ in_p/n ------------------------------------------->|  sa   oa            sb   ob
 
 ## Results
 
-The capacitor array is drawn (layout/sc_array.tcl), and every whole-filter bench, the ratios, ota_loop, cascode_loop and noise simulate its extracted netlist (capacitance only). The OTA, CMFB, bias and clkgen are hand-written transistor netlists with estimated wire loads, and bpf_ctrl is the kit's transistor-level standard cells. The figures below were printed by `signoff run` in the CI run of a clean clone of commit 0755631 on 2026-12-25 (`bash .ci/run` with an empty HOME), worst over corners and samples where only one figure is given. Both configurations ended SIGNOFF PASS there. The same ring-downs, run before on the same sources with `signoff sim -j 3 signoff/bisphase_bandpass.toml ringdown --corner typical,slow,fast`, printed the same figures.
+Every analog block is drawn: the capacitor array, the OTA, the CMFB, the bias (as its core and its start-up) and clkgen, each by a Magic Tcl script of its own under layout/, and every bench simulates their extracted netlists (capacitance only). bpf_ctrl is the kit's transistor-level standard cells, and the wiring between the blocks stays an estimate in circuit/bisphase_bandpass.spice until the macro is drawn. The figures below were printed by `signoff run` in the CI run of a clean clone of commit CI_COMMIT on 2026-12-25 (`bash .ci/run` with an empty HOME), worst over corners and samples where only one figure is given. All six configurations ended SIGNOFF PASS there.
 
 | figure | bench | source | typical | slow | fast | limit |
 |---|---|---|---|---|---|---|
@@ -57,10 +57,10 @@ All five planted faults are caught in that CI run: the dead start-up branch fail
 
 | block | source | function |
 |---|---|---|
-| ota | circuit/ota.spice | fully differential folded cascode, NMOS input pair, regulated NMOS cascodes, one for each integrator |
-| cmfb | circuit/cmfb.spice | switched-capacitor common-mode feedback of one OTA |
-| bias | circuit/bias_core.spice, circuit/bias_start.spice | self-biased cascode beta multiplier on rsil, with start-up |
-| clkgen | circuit/clkgen.spice | non-overlapping phases, early phases, complements, integrator reset |
+| ota | circuit/ota.spice, layout/ota.tcl | fully differential folded cascode, NMOS input pair, regulated NMOS cascodes, one for each integrator |
+| cmfb | circuit/cmfb.spice, layout/cmfb.tcl | switched-capacitor common-mode feedback of one OTA |
+| bias | circuit/bias_core.spice, circuit/bias_start.spice, layout/bias.tcl | self-biased cascode beta multiplier on rsil, with start-up, drawn as two cells |
+| clkgen | circuit/clkgen.spice, layout/clkgen.tcl | non-overlapping phases, early phases, complements, integrator reset |
 | sc_array | circuit/sc_array.spice, layout/sc_array.tcl | unit capacitors of both halves, dummy ring, transmission gates (netlist written by circuit/sc_array.py, layout drawn by Magic from layout/sc_array.tcl) |
 | bpf_ctrl | rtl/bpf_ctrl.sv | reset release synchronised to clk, 32-cycle integrator hold (mapped to sg13g2 cells by `make bpf_ctrl`) |
 | top | circuit/bisphase_bandpass.spice | the macro |
@@ -97,7 +97,7 @@ The published design has a1 = a_in. Here a_in is 2/29, because a_in = a1 would g
 | bp_p, bp_n | output | bandpass, for a load of 1 pF each |
 | lp_p, lp_n | output | lowpass, for a load of 1 pF each |
 
-The input is sampled on the falling clk edge, when p1e opens at most 1.8 ns after it (1.79 ns at ss, -40 C, 1.08 V in the clkgen testbench of `make crossings`, with the extracted array). The input must be settled 200 ns before that edge and held 5 ns after it, so an excitation that steps on rising clk edges is sampled 500 ns after each step. The setup time is seven time constants of the slowest sampling path (27 ns at the slow corner) and was not simulated on its own; the ring-down steps its input on a rising clk edge. The outputs are valid in the last 100 ns before the falling clk edge. Earlier in phase 1 the emptied sampling capacitors of the next stage pull them towards vcm.
+The input is sampled on the falling clk edge, when p1e opens at most 2.3 ns after it (2.25 ns at the slow corner in the clkgen testbench, with the drawn clock generator and array; `make crossings` was last run before the blocks were drawn, when it gave 1.79 ns at ss, -40 C, 1.08 V). The input must be settled 200 ns before that edge and held 5 ns after it, so an excitation that steps on rising clk edges is sampled 500 ns after each step. The setup time is seven time constants of the slowest sampling path (27 ns at the slow corner) and was not simulated on its own; the ring-down steps its input on a rising clk edge. The outputs are valid in the last 100 ns before the falling clk edge. Earlier in phase 1 the emptied sampling capacitors of the next stage pull them towards vcm.
 
 ## Further results
 
@@ -112,7 +112,15 @@ These come from runs outside CI.
 | OTA swing at 60 dB, 85 C and 1.08 V, wcs / bcs passives (V) | `make ota-dc-crossings` | | 0.155 / 0.110 | 0.168 / 0.126 |
 | ring-down at 85 C and 1.08 V: f0 (kHz), Q, output before the pulse (mV) | `make crossing-ringdowns` | | 100.051, 7.797, -0.0004 | 100.042, 7.776, -0.012 |
 
-The drawn array measures 600.2 um x 352.6 um with 8425 fF of extracted wiring capacitance, passes DRC and LVS in its own configuration (signoff/sc_array.toml), and layout/rules.py gives 7.6 um for LU.b and meets every wide-metal spacing class. The datasheet (doc/datasheet.md) gives the plots, the model and the control logic in full.
+| drawn block | cells | size (um) | extracted wiring (fF) | LU.b (um) | own row, worst corner |
+|---|---|---|---|---|---|
+| sc_array | sc_array | 600.2 x 352.6 | 8425 | 7.6 | alpha sigma/mean, 30 samples at typical: 0.020 % |
+| ota | ota | 155.4 x 185.2 | 1127 | 15.8 | phase-1 margin, OTA alone: OTA_PM1 deg at slow |
+| cmfb | cmfb | 98.0 x 54.2 | 191 | 2.0 | output common mode against vcm: CMFB_CM mV at slow |
+| bias | bias_core, bias_start | 128.3 x 125.4, 33.5 x 26.1 | 535, 34 | 18.0, 6.2 | reference settling: BIAS_SETTLE us at slow |
+| clkgen | clkgen | 110.3 x 37.3 | 264 | 2.1 | non-overlap, early lead: CLK_NONOVERLAP, CLK_EARLY ns |
+
+Each block passes DRC and LVS in its own configuration, and layout/rules.py meets every wide-metal spacing class on each GDS. The notes on each drawn block and the note on what the drawing of the blocks moved give the floorplans and the figures before and after. The datasheet gives the plots, the layouts, the model and the control logic in full.
 
 ## Run time
 
@@ -127,7 +135,7 @@ The plan's budget is 13,000 s of user CPU (about 110 minutes on 2 cores) and 35 
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not finished: the noise stretch row, the OTA's swing at 85 C and 1.08 V with bcs passives, the ring-down's run time against the plan's budget, CI's run time against the 30 minute aim, and the drawn blocks, the macro and power-down that are still to be built. CI prints the list.
+signoff/pending lists every row that is not met and every part that is not finished: the noise stretch row, the OTA's swing at 85 C and 1.08 V with bcs passives, the ring-down's run time against the plan's budget, CI's run time against the 30 minute aim, and the macro and power-down that are still to be built. CI prints the list.
 
 Listed misses: tests/test_ringdown.py keeps one test that fails and is marked as an expected failure (test_growing_record_poles_recovered). On a record that grows by 1e15 the least-squares fit loses rank before it reaches the poles, so a growing ring still prints no figure, but the fit does not recover its poles.
 
@@ -145,4 +153,4 @@ All tests, from source (the command that CI runs):
 
 Both targets build first, and the build installs numpy, pytest, matplotlib and klayout with pip when one of them is missing. The system tools above are installed by .ci/run on a CI machine.
 
-`make test` builds the mapped bpf_ctrl, the drawn array and the model in both simulators, runs the unit tests of the measurement scripts, measures LU.b and the wide-metal spacing rules on the array's GDS with layout/rules.py, and runs `signoff run` whole on each configuration in signoff/ (signoff/sc_array.toml judges the drawn array alone, with DRC, LVS and extraction, on one core beside the filter's run). Other targets: `make layout` (the array's GDS under build/layout), `make layout-png`, `make rules`, `make ringdown-slow` (timed ring-down at the slow corner), `make ota-dc-crossings` (OTA DC transfer at the supply and temperature crossings), `make crossings` (every block's testbench at the crossings, with a summary), `make crossing-ringdowns` (ring-downs at 85 C and 1.08 V), `make offset-corners` (30 offset seeds at each corner), `make sc_array` (regenerate the array netlist), `make clkgen-check`, `make bpf_ctrl-check`, `make model` (both simulators), `make model-params` (parameter files of the three corners), `make model-sweep`, `make model-thd`, `make model-q-sigma`, `make model-ota-fault MODEL_GAINS=LOG`, `make noise-groups` (the OTA's noise by device group at NOISE_CORNER, default fast), `make array-coupling` (phase-line coupling into twin nets of the drawn array, and the clock charge per cycle into each integrator), `make control` (the control benches), `make control-flow` (the OpenROAD flow on bpf_ctrl) and `make plots` (the datasheet's plots). model/README.md describes the model and its parameter file. The datasheet is doc/datasheet.md.
+`make test` builds the mapped bpf_ctrl, the drawn blocks and the model in both simulators, runs the unit tests of the measurement scripts, measures LU.b and the wide-metal spacing rules on every block's GDS with layout/rules.py, and runs `signoff run` whole on each configuration in signoff/. The drawn blocks' own configurations (signoff/sc_array.toml, ota.toml, cmfb.toml, bias.toml and clkgen.toml, each with DRC, LVS, extraction, a row on the block alone and a missing-via fault) run on two cores beside the filter's run. Other targets: `make layout` (every block's GDS under build/layout), `make layout-png` (the pictures of the drawn blocks under doc/), `make rules`, `make ringdown-slow` (timed ring-down at the slow corner), `make ota-dc-crossings` (OTA DC transfer at the supply and temperature crossings), `make crossings` (every block's testbench at the crossings, with a summary), `make crossing-ringdowns` (ring-downs at 85 C and 1.08 V), `make offset-corners` (30 offset seeds at each corner), `make sc_array` (regenerate the array netlist), `make clkgen-check`, `make bpf_ctrl-check`, `make model` (both simulators), `make model-params` (parameter files of the three corners), `make model-sweep`, `make model-thd`, `make model-q-sigma`, `make model-ota-fault MODEL_GAINS=LOG`, `make noise-groups` (the OTA's noise by device group at NOISE_CORNER, default fast), `make array-coupling` (phase-line coupling into twin nets of the drawn array, and the clock charge per cycle into each integrator), `make control` (the control benches), `make control-flow` (the OpenROAD flow on bpf_ctrl) and `make plots` (the datasheet's plots). model/README.md describes the model and its parameter file. The datasheet is doc/datasheet.md.

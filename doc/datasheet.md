@@ -66,7 +66,7 @@ The input is sampled when p1e falls, just after the falling clk edge. An excitat
 | timing | value | source |
 |---|---|---|
 | input setup before the falling clk edge | 200 ns | seven time constants of the slowest sampling path (27 ns at the slow corner), not simulated on its own |
-| input hold after the falling clk edge | 5 ns | p1e falls 1.79 ns after the edge at ss, -40 C, 1.08 V (clkgen testbench of `make crossings`, extracted array) |
+| input hold after the falling clk edge | 5 ns | p1e falls 2.25 ns after the edge at the slow corner (clkgen testbench, drawn clock generator and array) |
 | output valid window | last 100 ns before the falling clk edge | the ring-down samples the outputs 30 ns before that edge |
 | each phase fully on | at least 482.7 ns | clkgen testbench of `make crossings` at every crossing, with a 50 % clk duty cycle |
 
@@ -107,7 +107,7 @@ The reference starts from 0 V by its own start-up branch, which injects current 
 
 ## Results
 
-Every figure below comes from transistor-level simulation in ngspice. "Extracted" means that the bench simulates the drawn array's extracted netlist (capacitance only) with the OTA, CMFB, bias and clkgen as hand-written netlists with estimated wire loads, and bpf_ctrl as the kit's transistor-level cells. "Schematic" means a bench that contains no array. "Model" means the real-number model with the parameters that the ringdown bench took from its own block runs at that corner. Where one figure stands for several, it is the worst over samples. The runs are listed after the table.
+Every figure below comes from transistor-level simulation in ngspice. "Extracted" means that the bench simulates the extracted netlists (capacitance only) of every drawn block it holds, the array, OTA, CMFB, bias and clkgen, with bpf_ctrl as the kit's transistor-level cells and the wiring between the blocks as estimated loads. "Model" means the real-number model with the parameters that the ringdown bench took from its own block runs at that corner. Where one figure stands for several, it is the worst over samples. The runs are listed after the table.
 
 | figure | bench | source | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|---|---|
@@ -182,6 +182,24 @@ THD of the bandpass output at 100 kHz against differential output amplitude in t
 ![Drawn capacitor array and switches](sc_array_layout.png)
 
 The drawn sc_array, from its GDS by `make layout-png`. Bank A (13 x 12 units with its dummy ring) is on the left and bank B (11 x 10) on the right, each with its row of transmission gates below it.
+
+![Drawn OTA](ota_layout.png)
+
+The drawn OTA (155.4 um x 185.2 um). The input pair's cross-quad is at the top, the tail below it, then the top sources, the PMOS cascodes, the regulated cascodes and the two sink shares. The outp half is on the left and the outn half its mirror image on the right. Inputs leave at the top edge and the outputs, bias lines and cmc at the bottom.
+
+![Drawn CMFB](cmfb_layout.png)
+
+The drawn CMFB (98.0 um x 54.2 um): the eight transmission gates in one row at the bottom, the Metal3 channel above them, and the sense capacitors, refresh capacitors and end dummies in one mirrored row at the top.
+
+![Drawn bias core](bias_core_layout.png)
+
+The drawn bias core (128.3 um x 125.4 um), with the interdigitated vbp mirror at the top, the PMOS cascodes, the NMOS cascode and reference row, the vbn mirror and, on the right, the rsil resistor in ten segments between two dummies. The reference lines leave along the bottom edge. The start-up (33.5 um x 26.1 um) is a cell of its own.
+
+![Drawn clock generator](clkgen_layout.png)
+
+The drawn clkgen (110.3 um x 37.3 um). Phase 2 is phase 1 moved to the right, and the ten phase lines leave on the right at the heights of the array's phase bus.
+
+Every picture is drawn from its block's GDS by `make layout-png`.
 
 ## Real-number model
 

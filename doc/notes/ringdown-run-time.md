@@ -54,3 +54,9 @@ The run has 3.3 % fewer time points (81211 against 83975 at typical). The deck n
 ## KLU solver
 
 The ring-down used ngspice's Sparse 1.3 solver. Run side by side under the same load (`signoff sim signoff/bisphase_bandpass.toml ringdown --corner typical,slow,fast -j 3` on two copies, one with `klu` added to the deck's options, six simulations at once on 8 cores), KLU took 1710 to 1744 s a corner against 1859 to 1929 s with Sparse, 7.8 % less user CPU in all. The figures stay within the fit's noise: Q 7.91581 against 7.9158 at typical and 7.93246 against 7.93245 at fast, peak gain within 0.00002 dB, f0 and zero unchanged in their printed digits. The deck now uses KLU. The noise bench keeps Sparse, because KLU is not used with .noise.
+
+## Drawn blocks
+
+With every block extracted, one ring-down transient took 2336 to 2435 s of wall time, with six simulations side by side on 8 cores, against 1498 to 1546 s on the extracted array alone in CI.
+
+Two cuts were tried. The specification fits f0 and Q from 100 us of ring-down, so the record keeps its length. Fitting 40 to 80 cycles of the same records instead would have moved no figure by more than 0.006 % (the CI records of 0755631 at three corners, refitted with a shorter window). A trtol of 20 in place of 7 on the drawn blocks took 1826 to 1881 s against 2336 to 2435 s, with the same six simulations side by side, and moved f0, Q, the loss zero and power by at most 0.012 % and the peak gain by 0.0014 dB. It moved the output before the pulse by 0.11 uV at typical and by 0.26 uV at fast (-0.01995 to -0.02021 mV), 0.26 % of that row's 0.1 mV limit and more than the 0.05 % allowed for a change of simulator settings, so it was not taken.
