@@ -38,7 +38,7 @@ Each block's figures before and after its layout key, from the runs in its own n
 | early-phase lead (ns) | 4.35, 4.54, 4.21 | 4.73, 5.02, 4.56 |
 | p1e falling after the falling clk edge (ns) | 1.08, 1.79, 0.80 | 1.40, 2.25, 1.01 |
 
-The margins fall by 1 to 2 degrees with the OTA's 1127 fF of wiring, most of it on the folding nodes (119 fF each), and the regulated cascode loops gain 1.7 degrees. The 30 offset samples of the extracted OTA draw their mismatch per finger, so they are other draws than the schematic's, and the two figures agree within the spread of a 30-sample estimate. The clock generator's own wiring slows its delay lines, so the non-overlap and the early lead grow by 0.4 to 1 ns, and p1e falls 0.5 ns later at slow. The input's hold time of 5 ns after the falling clock edge still covers it.
+The margins fall by 1 to 2 degrees with the OTA's 1127 fF of wiring, of which 119 fF lies on each folding node, and the regulated cascode loops gain 1.7 degrees. The 30 offset samples of the extracted OTA draw their mismatch per finger, so they are other draws than the schematic's, and the two figures agree within the spread of a 30-sample estimate. The clock generator's own wiring slows its delay lines, so the non-overlap and the early lead grow by 0.4 to 1 ns, and p1e falls 0.5 ns later at slow. The input's hold time of 5 ns after the falling clock edge still covers it.
 
 ## Ring-down
 
