@@ -1,5 +1,6 @@
 drc off
 load clkgen
+source [file join [file dirname [info script]] draw.tcl]
 
 # cell kinds as transistor pairs: gate net, nmos strip nets, pmos strip nets (left to right)
 set kinds {
@@ -56,22 +57,6 @@ set lane_pitch 0.6
 set pair_gap 0.3
 set block_gap 1.2
 set left_edge 0
-
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc via {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc pin {name layer x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $layer
-    port make
-}
 
 proc name_net {name layer x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]

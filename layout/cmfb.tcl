@@ -1,5 +1,6 @@
 drc off
 load cmfb
+source [file join [file dirname [info script]] draw.tcl]
 
 # switches left to right: name, left net, right net, phase
 # the n half is the p half mirrored about the centre line
@@ -34,22 +35,6 @@ set switch_x 28.1
 set gap 1.4
 set left -2
 set right 96
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
 
 proc line_y {net} {
     global channel channel_y

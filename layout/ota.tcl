@@ -1,5 +1,6 @@
 drc off
 load ota
+source [file join [file dirname [info script]] draw.tcl]
 
 # rows from the output side (south) to the input side (north)
 # A finger is {kind w l gate left right}, with kind n or p and the nets of its two diffusion
@@ -155,22 +156,6 @@ set straps {
     {mirrorn 33.2 casp casn}
     {gatep -28.15 casp casn cap}
     {gaten 28.15 casp casn cap}
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
 }
 
 proc tap {kind x1 x2 y} {

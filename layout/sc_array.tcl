@@ -1,5 +1,6 @@
 drc off
 load sc_array
+source [file join [file dirname [info script]] draw.tcl]
 
 # placement maps, top row first
 # A a = ca, F f = c1, I i = cin, B b = cb, S s = c2, T t = c3, D = dummy
@@ -98,22 +99,6 @@ set top_header_y 62
 set bottom_header_y 92
 set shield_top 111
 set bank_y 114
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
 
 proc half_net {token half} {
     set other [expr {$half eq "p" ? "n" : "p"}]

@@ -5,13 +5,16 @@ LAYOUT_DIR := build/layout
 
 .PHONY: layout layout-png
 
-# magic runs in a clean folder so that no stale .mag file shadows a generated cell
-layout: $(LAYOUT_DIR)/sc_array.gds
+# one script for each block of one cell; the bias draws two cells (mk/bias.mk)
+LAYOUT_CELLS := sc_array ota cmfb clkgen
 
-$(LAYOUT_DIR)/sc_array.gds: layout/sc_array.tcl
-	rm -rf $(LAYOUT_DIR)/work
-	mkdir -p $(LAYOUT_DIR)/work
-	cd $(LAYOUT_DIR)/work && LAYOUT_GDS=$(CURDIR)/$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sc_array.tcl > ../sc_array.log 2>&1
+# magic runs in a clean folder so that no stale .mag file shadows a generated cell
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
+
+$(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds): $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
+	rm -rf $(LAYOUT_DIR)/$*-work
+	mkdir -p $(LAYOUT_DIR)/$*-work
+	cd $(LAYOUT_DIR)/$*-work && LAYOUT_GDS=$(CURDIR)/$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > ../$*.log 2>&1
 	test -s $@
 
 # each block's picture, from the GDS that its script draws

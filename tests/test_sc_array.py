@@ -303,6 +303,8 @@ def draw(text):
     """Shapes, cells and gate and riser calls of the layout script, run with magic's commands stubbed."""
     tcl = tkinter.Tcl()
     tcl.eval(MAGIC_STUBS)
+    # the script sources its painting helpers from beside itself
+    tcl.call("info", "script", str(ROOT / "layout" / "sc_array.tcl"))
     tcl.eval(text)
     drawn = [tcl.splitlist(item) for item in tcl.splitlist(tcl.eval("set drawn"))]
 
