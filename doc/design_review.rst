@@ -344,3 +344,67 @@ Raised against the plan as changed by the OTA's current split (the tail at about
      - None in the design: the model's current limit is measured on the transistor OTA at each corner (the output-current testbench of the model's parameters), so it follows the split.
      - model_parameters prints slew_a_phase2_v_per_us, ringdown rows at every corner
      - met: the ring-down rows hold at every corner with the changed split (Q 7.813 at slow), and model_f0_error_pct is at most 0.028 %
+
+Review of the drawn blocks
+--------------------------
+
+Raised against the plan as changed by drawing every block (the bias as two leaf cells, each block's own configuration and row, the wiring estimates that stay between the blocks, the loop testbench's node shunt and the slower ring-down), by a reviewer who had only the specification and the changed plan. Figures marked as estimates are the reviewer's hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - B1
+     - high
+     - With the bias split in two, neither cell has a pd port, the start-up's pull-up has its gate on vss and nothing holds sense in power-down. At ff, 85 C, 1.32 V with pd high, vbn falls, sense rises and both injectors conduct against the pd pulls on vbp and vbcp, an estimated 135 uA each. The P1 NMOS alone would leave the ungated pull-up's 0.6 to 0.8 uA (estimate), 1.4 uA in all against 1 uA.
+     - pd joins the ports of both bias_core and bias_start. The pull-up's gate goes to pd and the P1 NMOS holding sense at vss sits in bias_start, in the schematic and in layout/bias.tcl alike, when power-down is built.
+     - power-down current deck and its fault (P2) at every corner, on the extracted pair
+     - pending (power-down)
+   * - B2
+     - high
+     - The ring-down on every extracted block takes 1.5 to 1.6 times as long as on the extracted array alone (2336 to 2435 s against 1498 to 1546 s), not the 1.1 times of the plan's run-time table. The reviewer's recomputed total is 14,740 to 15,181 s of CPU against 13,000 s, and about 45 minutes on 8 cores against 35. The split of the cores for the side configurations assumes four cores.
+     - The cost was measured in CI on 49f26e7: 3935 s wall and 15,512 s of user CPU on 8 cores, over both budgets, with ring-down transients of 2119 to 2183 s and the dead start-up fault's startup testbench at slow taking about 1470 s. Two cuts of the ring-down were tried (note on the ring-down's run time): a shorter record, which the specification's 100 us fit rules out, and a trtol of 20, which saves 22 % but moves the output before the pulse by up to 0.26 % of its limit. The block configurations need no extra cores on a 2-core machine, where the filter's run takes both and the side runs share them.
+     - CI's wall and CPU time, recorded in the README and the note on CI's run time
+     - open (ci-time, ringdown-time): the next change must bring CI back under 13,000 s, first by the startup testbench's loads and the ring-down's cost on the extracted blocks
+   * - B3
+     - medium
+     - The 1 Tohm node shunt of the loop testbench could hide a node of the extracted netlist that truly floats, for example an OTA dummy whose gate via is missing, which would sit near 0 V in simulation and drift in silicon.
+     - None in the design. Without the shunt, every block's extraction converged at fast as soon as any one other block was its schematic again (runs in the note on the loop testbench's operating point), so no block carries a net that stops the operating point, and the failure needs all of them together. A floating net that lets Newton converge is already held by ngspice's gmin (1 pS), which the shunt does not change in kind.
+     - ota_loop at every corner with and without the shunt (note on the loop testbench's operating point)
+     - closed
+   * - B4
+     - medium
+     - The bias configuration's row cannot fail on a layout that loses its mirror interdigitation or its dummies, and its 20 us limit is not derived from the hold.
+     - None: the 20 us limit is the specification's startup limit, which the filter's configuration also holds, and the hold of 32 cycles was set against the measured cold-start need (R3). The maps of the drawn bias are checked against the schematic by a unit test (tests/test_bias_layout.py), and a lost dummy or a changed finger fails LVS.
+     - bias configuration at every corner, unit tests of the bias maps
+     - open, low: no row measures the mirrors' matching on the drawn bias
+   * - B5
+     - medium
+     - The common-mode row of the CMFB (within 25 mV) is loose against the OTA's swing at ss, 85 C, 1.08 V with bcs passives (0.110 V), and it is measured with no differential signal, so sense capacitors that differ by 10 % (estimate: 4.8 mV of common mode at signal rate) pass it.
+     - None in this build. The common mode at the 85 C, 1.08 V crossings is +2.5 and -8.3 mV (O2), and the swing there stays pending (ota-swing). A common-mode testbench with a held differential output is listed as pending.
+     - ota_offset at every corner; the planned testbench with ±0.1 V held at the output
+     - pending (cmfb-signal)
+   * - B6
+     - low
+     - The OTA's margin rows catch only gross layout faults: a folding node would need about 1.37 pF (estimate) to lose the phase-1 margin at fast, and a cross-quad drawn AABB, missing end dummies or translated halves pass LVS and every row.
+     - None in this build: the twin-net capacitances of the extracted OTA are compared by hand in the OTA's layout note (largest difference 1.2 fF). A script that holds matched centroids and twin-net capacitances is not built.
+     - the OTA's layout note
+     - open, low
+   * - B7
+     - medium
+     - If the clock generator's row reads only p1, p2, p1e and p2e, a complement that lags its phase by 3 ns passes with 2 ns of non-overlap while its PMOS conducts 1 ns into the other phase.
+     - None needed: the non-overlap is taken over every line of each phase, complements included (a complement counts as on from below 90 % of vdd), and the early lead over both the phase and the complement pairs.
+     - clkgen testbench and its unit tests (tests/test_clock_timing.py)
+     - closed
+   * - B8
+     - low
+     - The wiring estimates between the blocks are lumped to ground and carry no coupling, so 40 fF from bank A's summing node to ob (about 500 um of parallel run, estimate) would move Q by 2.4 % unseen until the macro is drawn.
+     - The macro's extraction gets the coupling table that the array has (layout/coupling.py), with limits on summing-node coupling to driven nets and phase lines, when the macro is built.
+     - the macro's configuration and its coupling table
+     - pending (macro)

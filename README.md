@@ -19,41 +19,41 @@ in_p/n ------------------------------------------->|  sa   oa            sb   ob
 
 ## Results
 
-Every analog block is drawn: the capacitor array, the OTA, the CMFB, the bias (as its core and its start-up) and clkgen, each by a Magic Tcl script of its own under layout/, and every bench simulates their extracted netlists (capacitance only). bpf_ctrl is the kit's transistor-level standard cells, and the wiring between the blocks stays an estimate in circuit/bisphase_bandpass.spice until the macro is drawn. The figures below were printed by `signoff run` in the CI run of a clean clone of commit CI_COMMIT on 2026-12-25 (`bash .ci/run` with an empty HOME), worst over corners and samples where only one figure is given. All six configurations ended SIGNOFF PASS there.
+Every analog block is drawn: the capacitor array, the OTA, the CMFB, the bias (as its core and its start-up) and clkgen, each by a Magic Tcl script of its own under layout/, and every bench simulates their extracted netlists (capacitance only). bpf_ctrl is the kit's transistor-level standard cells, and the wiring between the blocks stays an estimate in circuit/bisphase_bandpass.spice until the macro is drawn. The figures below were printed by `signoff run` in the CI run of a clean clone of commit 49f26e7 on 2026-12-25 (`bash .ci/run` with an empty HOME), worst over corners and samples where only one figure is given. All six configurations ended SIGNOFF PASS there.
 
 | figure | bench | source | typical | slow | fast | limit |
 |---|---|---|---|---|---|---|
-| f0 (kHz) | ringdown | extracted | 100.070 | 100.059 | 100.066 | 99 to 101 |
-| Q | ringdown | extracted | 7.831 | 7.813 | 7.832 | 7.2 to 8.8 |
-| peak bandpass gain (dB) | ringdown | extracted | -0.22 | -0.25 | -0.21 | -1.5 to 1.5 |
-| loss zero | ringdown | extracted | 0.5566 | 0.5559 | 0.5567 | (1 - a3 = 0.5556 by counts) |
-| bandpass output before the pulse (mV) | ringdown | extracted | -0.0001 | -0.034 | -0.018 | within 0.1 (project's own row) |
-| supply power (uW) | ringdown | extracted | 352 | 257 | 499 | at most 600 at typical |
+| f0 (kHz) | ringdown | extracted | 100.071 | 100.059 | 100.067 | 99 to 101 |
+| Q | ringdown | extracted | 7.832 | 7.812 | 7.832 | 7.2 to 8.8 |
+| peak bandpass gain (dB) | ringdown | extracted | -0.22 | -0.25 | -0.20 | -1.5 to 1.5 |
+| loss zero | ringdown | extracted | 0.5567 | 0.5560 | 0.5568 | (1 - a3 = 0.5556 by counts) |
+| bandpass output before the pulse (mV) | ringdown | extracted | -0.0005 | -0.035 | -0.020 | within 0.1 (project's own row) |
+| supply power (uW) | ringdown | extracted | 353 | 258 | 498 | at most 600 at typical |
 | alpha1, alpha2, alpha3 sigma/mean (%) | ratios, 30 samples | extracted | 0.010, 0.015, 0.020 | | | at most 0.25 |
-| OTA offset, 3 sigma (mV) | ota_offset, 30 samples | schematic | within -2.32 | within -2.32 | within -2.36 | within 9 |
-| phase margin, phase 1 (deg) | ota_loop | extracted | 84.5 | 81.2 | 79.4 | at least 60 |
-| phase margin, phase 2 (deg) | ota_loop | extracted | 88.5 | 99.2 | 83.8 | at least 60 |
-| phase margin, CMFB (deg) | ota_loop | extracted | 94.8 | 103.8 | 94.6 | at least 60 |
-| phase margin, regulated cascodes (deg) | cascode_loop | extracted | 64.4 | 65.1 | 63.0 | at least 60 (project's own row) |
+| OTA offset, 3 sigma about the mean (mV) | ota_offset, 30 samples | extracted | within -2.52 and +2.36 | | | within 9 |
+| phase margin, phase 1 (deg) | ota_loop | extracted | 82.9 | 79.4 | 77.9 | at least 60 |
+| phase margin, phase 2 (deg) | ota_loop | extracted | 87.5 | 97.9 | 82.9 | at least 60 |
+| phase margin, CMFB (deg) | ota_loop | extracted | 95.1 | 103.8 | 94.9 | at least 60 |
+| phase margin, regulated cascodes (deg) | cascode_loop | extracted | 64.5 | 65.0 | 63.4 | at least 60 (project's own row) |
 | OTA DC gain (dB) | ota_loop | extracted | 72.4 | 70.6 | 73.2 | at least 60 (project's own row) |
-| OTA DC gain at 85 C and 1.08 V (dB) | ota_loop | extracted | 68.0 | 68.2 | 67.2 | at least 60 (project's own row) |
-| OTA output common mode against vcm, switched CMFB (mV) | ota_offset | schematic | +2.3 | +12.9 | -10.6 | within 25 (project's own row) |
-| reference settling after 90 % of vdd (us) | startup | schematic | 0 | 0.36 | 0 | at most 20 |
-| start-up injector current against the core current (%) | startup | schematic | 0.021 | 0.00006 | 0.61 | at most 1 (project's own row) |
-| output noise, 93.75 to 106.25 kHz (uVrms) | noise | extracted, estimate | 224 | 189 | 259 | at most 200 (stretch) |
-| model f0 error against the ring-down (%) | ringdown | model | 0.028 | 0.015 | 0.026 | at most 1 |
-| model Q error against the ring-down (%) | ringdown | model | 0.37 | 0.40 | 0.26 | at most 0.5 (project's own row) |
+| OTA DC gain at 85 C and 1.08 V (dB) | ota_loop | extracted | 68.0 | 68.1 | 67.3 | at least 60 (project's own row) |
+| OTA output common mode against vcm, switched CMFB (mV) | ota_offset | extracted | +1.7 | +13.4 | -12.7 | within 25 (project's own row) |
+| reference settling after 90 % of vdd (us) | startup | extracted | 0 | 0.82 | 0.02 | at most 20 |
+| start-up injector current against the core current (%) | startup | extracted | 0.021 | 0.0002 | 0.62 | at most 1 (project's own row) |
+| output noise, 93.75 to 106.25 kHz (uVrms) | noise | extracted, estimate | 224 | 189 | 258 | at most 200 (stretch) |
+| model f0 error against the ring-down (%) | ringdown | model | 0.030 | 0.015 | 0.027 | at most 1 |
+| model Q error against the ring-down (%) | ringdown | model | 0.36 | 0.39 | 0.25 | at most 0.5 (project's own row) |
 | model f0 (kHz) and Q, Icarus and Verilator alike | ringdown | model | 100.04, 7.860 | 100.04, 7.782 | 100.04, 7.852 | |
-| THD at 400 mVpp differential output (dB) | ringdown | model | -117.1 | -110.6 | -121.6 | at most -50 (stretch) |
+| THD at 400 mVpp differential output (dB) | ringdown | model | -117.1 | -110.6 | -121.7 | at most -50 (stretch) |
 | failed checks of the control bench and reset test | control | RTL, cells, model | 0 | | | 0 |
 | worst setup and hold slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 99.40, 0.127 | | | at least 0 |
 | routing and DRC violations | flow | routed bpf_ctrl | 0 | | | 0 |
 
-The control and flow rows have no corners of their own and are listed under typical. The OTA DC gain at 85 C and 1.08 V is listed under the corner whose devices and passives it uses. CI runs the offset row at typical only; slow and fast come from `make offset-corners` on the same sources. The rsil reference keeps the branch currents within 0.75 to 1.35 times typical over the corners, so the fast corner draws 499 uW, and the specification limits supply power at typical only. The noise figure is an estimate from .noise and the sampled kT/C of the array, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The control and flow rows have no corners of their own and are listed under typical. The OTA DC gain at 85 C and 1.08 V is listed under the corner whose devices and passives it uses. CI runs the offset row at typical only. `make offset-corners` (30 samples at slow and fast) was last run before the blocks were drawn, when it gave 3 sigma within -2.32 and -2.36 mV. The rsil reference keeps the branch currents within 0.75 to 1.35 times typical over the corners, so the fast corner draws 499 uW, and the specification limits supply power at typical only. The noise figure is an estimate from .noise and the sampled kT/C of the array, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 The ring-down's fit carries a constant drive term and a direct-feedthrough term, so a small offset or drift of the output before the pulse no longer reads as a change of Q or of the zero (note on the ring-down fit's constant term). The loss zero lies 0.001 above 1 - a3 and 0.44 below z = 1. With the translated switch rows of the array the clock charge into integrator A is 0.0011 fC a cycle, against 2.25 fC with the mirrored rows (note on the array's mirrored switch rows).
 
-All five planted faults are caught in that CI run: the dead start-up branch fails startup (at typical and slow, because at ff and 85 C leakage starts the core within the limit), the start-up injector that never turns off fails startup_injector, the OTA sink cascode on vbn fails ota_gain, the hold counter that releases one cycle early fails control_bench, and the missing via fails LVS of the sc_array configuration.
+All nine planted faults are caught in that CI run: the dead start-up branch fails startup (at typical and slow, because at ff and 85 C leakage starts the core within the limit), the start-up injector that never turns off fails startup_injector, the OTA sink cascode on vbn fails ota_gain, the hold counter that releases one cycle early fails control_bench, and a missing via in each drawn block fails the LVS of that block's configuration.
 
 | block | source | function |
 |---|---|---|
@@ -115,10 +115,10 @@ These come from runs outside CI.
 | drawn block | cells | size (um) | extracted wiring (fF) | LU.b (um) | own row, worst corner |
 |---|---|---|---|---|---|
 | sc_array | sc_array | 600.2 x 352.6 | 8425 | 7.6 | alpha sigma/mean, 30 samples at typical: 0.020 % |
-| ota | ota | 155.4 x 185.2 | 1127 | 15.8 | phase-1 margin, OTA alone: OTA_PM1 deg at slow |
-| cmfb | cmfb | 98.0 x 54.2 | 191 | 2.0 | output common mode against vcm: CMFB_CM mV at slow |
-| bias | bias_core, bias_start | 128.3 x 125.4, 33.5 x 26.1 | 535, 34 | 18.0, 6.2 | reference settling: BIAS_SETTLE us at slow |
-| clkgen | clkgen | 110.3 x 37.3 | 264 | 2.1 | non-overlap, early lead: CLK_NONOVERLAP, CLK_EARLY ns |
+| ota | ota | 155.4 x 185.2 | 1127 | 15.8 | phase-1 margin, OTA alone: 63.6 deg at slow (own configuration) |
+| cmfb | cmfb | 98.0 x 54.2 | 191 | 2.0 | output common mode against vcm: 13.3 mV at slow |
+| bias | bias_core, bias_start | 128.3 x 125.4, 33.5 x 26.1 | 535, 34 | 18.0, 6.2 | reference settling: 0.5 us at slow |
+| clkgen | clkgen | 110.3 x 37.3 | 264 | 2.1 | non-overlap, early lead: 5.78 and 4.56 ns at least |
 
 Each block passes DRC and LVS in its own configuration, and layout/rules.py meets every wide-metal spacing class on each GDS. The notes on each drawn block and the note on what the drawing of the blocks moved give the floorplans and the figures before and after. The datasheet gives the plots, the layouts, the model and the control logic in full.
 
@@ -126,12 +126,14 @@ Each block passes DRC and LVS in its own configuration, and layout/rules.py meet
 
 | run | wall | user CPU |
 |---|---|---|
-| CI, whole (`make test` inside `bash .ci/run` on a clean clone of commit 0755631, 8 cores, otherwise idle) | 1664 s | 8683 s (43 s system) |
-| bisphase_bandpass spec rows in that run (7 cores) | 1554 s | |
-| sc_array configuration beside it on one core | about 1050 s | |
-| one whole-filter ring-down transient in that run | 1498 to 1546 s | |
+| CI, whole (`make test` inside `bash .ci/run` on a clean clone of commit 49f26e7, 8 cores) | 3935 s | 15,512 s (73 s system) |
+| bisphase_bandpass spec rows in that run (6 cores) | 2193 s | |
+| bisphase_bandpass faults after them | 1683 s | |
+| the five block configurations beside them on two cores, each SIGNOFF PASS | done before the filter's spec rows | |
+| one whole-filter ring-down transient in that run | 2119 to 2183 s | |
+| the dead start-up fault's startup testbench at slow | about 1470 s | |
 
-The plan's budget is 13,000 s of user CPU (about 110 minutes on 2 cores) and 35 minutes on 8 cores, so that run used 67 % of the CPU budget and 28 of the 35 minutes. The 30 minute aim of the specification is met in that run but not on the machine's slower spells, and stays on the pending list. Earlier runs are listed in the note on CI's run time.
+The plan's budget is 13,000 s of user CPU (about 110 minutes on 2 cores) and 35 minutes on 8 cores. This run exceeds both: it used 119 % of the CPU budget and took 66 minutes, so it would not finish inside the two-hour limit on a 2-core machine. Two costs grew with the drawn blocks. The ring-down on every extracted block takes about 2150 s against about 1520 s on the extracted array alone, and the startup testbench, which loads each of its three references with two extracted OTAs, takes 103 to 129 s a corner against about 25 s, and with the dead start-up fault about 1470 s at slow, where the unstarted reference leaves every OTA node to drift. Both stay on the pending list (ringdown-time, ci-time) with these figures. Earlier runs are listed in the note on CI's run time.
 
 ## Open items
 

@@ -111,30 +111,30 @@ Every figure below comes from transistor-level simulation in ngspice. "Extracted
 
 | figure | bench | source | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|---|---|
-| f0 (kHz) | ringdown | extracted | 100.070 | 100.059 | 100.066 | 99 to 101 | 1 |
-| Q | ringdown | extracted | 7.831 | 7.813 | 7.832 | 7.2 to 8.8 | 1 |
-| peak bandpass gain (dB) | ringdown | extracted | -0.22 | -0.25 | -0.21 | -1.5 to 1.5 | 1 |
-| loss zero | ringdown | extracted | 0.5566 | 0.5559 | 0.5567 | none (0.5556 by counts) | 1 |
-| bandpass output at the last sample before the pulse (mV) | ringdown | extracted | -0.0001 | -0.034 | -0.018 | within 0.1 (project's own row) | 1 |
-| supply power (uW) | ringdown | extracted | 352 | 257 | 499 | at most 600 at typical | 1 |
+| f0 (kHz) | ringdown | extracted | 100.071 | 100.059 | 100.067 | 99 to 101 | 1 |
+| Q | ringdown | extracted | 7.832 | 7.812 | 7.832 | 7.2 to 8.8 | 1 |
+| peak bandpass gain (dB) | ringdown | extracted | -0.22 | -0.25 | -0.20 | -1.5 to 1.5 | 1 |
+| loss zero | ringdown | extracted | 0.5567 | 0.5560 | 0.5568 | none (0.5556 by counts) | 1 |
+| bandpass output at the last sample before the pulse (mV) | ringdown | extracted | -0.0005 | -0.035 | -0.020 | within 0.1 (project's own row) | 1 |
+| supply power (uW) | ringdown | extracted | 353 | 258 | 498 | at most 600 at typical | 1 |
 | alpha1, alpha2, alpha3 sigma/mean (%), 30 samples | ratios | extracted | 0.010, 0.015, 0.020 | | | at most 0.25 | 1 |
 | alpha1, alpha2, alpha3, alpha_in, nominal | ratios | extracted | 0.82753, 0.44421, 0.44404, 0.068976 | | | none | 2 |
-| OTA offset, 3 sigma (mV), 30 samples | ota_offset | schematic | within -2.32 | within -2.32 | within -2.36 | within 9 | 1 at typical, 3 at slow and fast |
-| phase margin, phase 1 (deg) | ota_loop | extracted | 84.5 | 81.2 | 79.4 | at least 60 | 1 |
-| phase margin, phase 2 (deg) | ota_loop | extracted | 88.5 | 99.2 | 83.8 | at least 60 | 1 |
-| phase margin, CMFB (deg) | ota_loop | extracted | 94.8 | 103.8 | 94.6 | at least 60 | 1 |
-| phase margin, regulated cascodes (deg) | cascode_loop | extracted | 64.4 | 65.1 | 63.0 | at least 60 (project's own row) | 1 |
+| OTA offset, 3 sigma about the mean (mV), 30 samples | ota_offset | extracted at typical, schematic blocks at slow and fast | within -2.52 and +2.36 | within -2.32 | within -2.36 | within 9 | 1 at typical, 3 at slow and fast |
+| phase margin, phase 1 (deg) | ota_loop | extracted | 82.9 | 79.4 | 77.9 | at least 60 | 1 |
+| phase margin, phase 2 (deg) | ota_loop | extracted | 87.5 | 97.9 | 82.9 | at least 60 | 1 |
+| phase margin, CMFB (deg) | ota_loop | extracted | 95.1 | 103.8 | 94.9 | at least 60 | 1 |
+| phase margin, regulated cascodes (deg) | cascode_loop | extracted | 64.5 | 65.0 | 63.4 | at least 60 (project's own row) | 1 |
 | OTA DC gain (dB) | ota_loop | extracted | 72.4 | 70.6 | 73.2 | at least 60 (project's own row) | 1 |
-| OTA DC gain at 85 C and 1.08 V (dB) | ota_loop | extracted | 68.0 | 68.2 | 67.2 | at least 60 (project's own row) | 1 |
-| OTA output common mode against vcm, switched CMFB (mV) | ota_offset | schematic | +2.3 | +12.9 | -10.6 | within 25 (project's own row) | 1 |
-| reference settling after 90 % of vdd (us) | startup | schematic | 0 | 0.36 | 0 | at most 20 | 1 |
-| start-up injector current against the core current (%) | startup | schematic | 0.021 | 0.00006 | 0.61 | at most 1 (project's own row) | 1 |
-| output noise, 93.75 to 106.25 kHz (uVrms) | noise | extracted, estimate | 224 | 189 | 259 | at most 200 (stretch row) | 1 |
-| model f0 error against the ring-down (%) | ringdown | model | 0.028 | 0.015 | 0.026 | at most 1 | 1 |
-| model Q error against the ring-down (%) | ringdown | model | 0.37 | 0.40 | 0.26 | at most 0.5 (project's own row) | 1 |
+| OTA DC gain at 85 C and 1.08 V (dB) | ota_loop | extracted | 68.0 | 68.1 | 67.3 | at least 60 (project's own row) | 1 |
+| OTA output common mode against vcm, switched CMFB (mV) | ota_offset | extracted | +1.7 | +13.4 | -12.7 | within 25 (project's own row) | 1 |
+| reference settling after 90 % of vdd (us) | startup | extracted | 0 | 0.82 | 0.02 | at most 20 | 1 |
+| start-up injector current against the core current (%) | startup | extracted | 0.021 | 0.0002 | 0.62 | at most 1 (project's own row) | 1 |
+| output noise, 93.75 to 106.25 kHz (uVrms) | noise | extracted, estimate | 224 | 189 | 258 | at most 200 (stretch row) | 1 |
+| model f0 error against the ring-down (%) | ringdown | model | 0.030 | 0.015 | 0.027 | at most 1 | 1 |
+| model Q error against the ring-down (%) | ringdown | model | 0.36 | 0.39 | 0.25 | at most 0.5 (project's own row) | 1 |
 | model f0 (kHz), Icarus and Verilator alike | ringdown | model | 100.04 | 100.04 | 100.04 | none | 1 |
 | model Q, Icarus and Verilator alike | ringdown | model | 7.860 | 7.782 | 7.852 | none | 1 |
-| THD at 400 mVpp differential output (dB) | ringdown | model | -117.1 | -110.6 | -121.6 | at most -50 (stretch row) | 1 |
+| THD at 400 mVpp differential output (dB) | ringdown | model | -117.1 | -110.6 | -121.7 | at most -50 (stretch row) | 1 |
 | sigma of Q over 30 mismatch samples of the ratios | model-q-sigma | model, extracted ratios | 0.0119 | | | none | 7 |
 | failed checks of the control testbench and reset test | control | RTL, cells, model | 0 | | | 0 | 1 |
 | worst setup slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 99.40 | | | at least 0 | 1 |
@@ -143,7 +143,7 @@ Every figure below comes from transistor-level simulation in ngspice. "Extracted
 
 The OTA DC gain at 85 C and 1.08 V is listed under the corner whose devices and passives it uses. The control and flow figures have no corner of their own and are listed under typical. The setup slack is that of the asynchronous rst_n input against its 100 ns bound. The specification limits supply power at typical only. The rsil reference keeps the branch currents within 0.75 to 1.35 times typical over the corners, so the fast corner draws 499 uW.
 
-At the crossings of supply and temperature outside the signoff corners, the ring-down on the extracted array gave the figures below (run 5).
+At the crossings of supply and temperature outside the signoff corners, the ring-down on the extracted array gave the figures below (run 5, on the sources of 0755631, before the other blocks were drawn).
 
 | crossing | f0 (kHz) | Q | peak gain (dB) | loss zero | output before the pulse (mV) | power (uW) |
 |---|---|---|---|---|---|---|
@@ -156,20 +156,20 @@ The drawn array measures 600.2 um x 352.6 um and carries 8425 fF of extracted wi
 
 | run | command |
 |---|---|
-| 1 | CI on a clean clone of commit 0755631 on 2026-12-25 (`bash .ci/run`, whose `make test` runs the rule script and `signoff run` on each configuration in signoff/); the three ring-downs gave the same figures in `signoff sim -j 3 signoff/bisphase_bandpass.toml ringdown --corner typical,slow,fast` on the same sources |
+| 1 | CI on a clean clone of commit 49f26e7 on 2026-12-25, every block drawn and extracted (`bash .ci/run`, whose `make test` runs the rule script and `signoff run` on each configuration in signoff/) |
 | 2 | `signoff sim signoff/sc_array.toml ratios --corner typical --samples 0` |
-| 3 | `make offset-corners`, 30 seeds at each corner, outside CI (CI runs the offset row at typical only) |
+| 3 | `make offset-corners`, 30 seeds at each corner, outside CI on the sources of 0755631, before the blocks were drawn (CI runs the offset row at typical only) |
 | 4 | `make ota-dc-crossings`, the OTA DC transfer at 85 C and 1.08 V with both passive corners |
 | 5 | `make crossing-ringdowns`, which runs `signoff sim signoff/bisphase_bandpass.toml ringdown --corner slow,fast --at temp=85 --at vdd=1.08` |
-| 6 | `make model-sweep model-thd` on the parameter files that the ring-downs of run 1 wrote at each corner |
-| 7 | `make model-q-sigma` on the typical parameter file of run 1 and the 30 samples of `signoff sim signoff/sc_array.toml ratios --corner typical --samples 30` |
+| 6 | `make model-sweep model-thd` on the parameter files that the ring-downs of the CI run of 0755631 (before the blocks were drawn) wrote at each corner |
+| 7 | `make model-q-sigma` on the typical parameter file of the CI run of 0755631 and the 30 samples of `signoff sim signoff/sc_array.toml ratios --corner typical --samples 30` |
 | 8 | `make model-ota-fault` on the parameter file of each corner with the ota_loop log of a run with tests/faults/ota_cascode.patch applied (`signoff sim signoff/bisphase_bandpass.toml ota_loop` on a patched copy) |
 
 ## Plots
 
 ![Ring-down of the whole filter at typical](plots/ringdown.png)
 
-The ring-down at typical on the extracted array (run 1). A 0.6 V differential pulse of one clock period is applied after the release, and the bandpass output is sampled once a clock, 30 ns before the falling clk edge. The line is the fitted response, second order with a constant drive term and a direct-feedthrough term, run from the first two samples on the record's own input. The fit over these 103 samples gives the f0, Q, peak gain and zero of the results table at typical. The plot is drawn by doc/plots/ringdown.py (`make plots`).
+The ring-down at typical on the extracted array (the CI run of 0755631, before the other blocks were drawn). A 0.6 V differential pulse of one clock period is applied after the release, and the bandpass output is sampled once a clock, 30 ns before the falling clk edge. The line is the fitted response, second order with a constant drive term and a direct-feedthrough term, run from the first two samples on the record's own input. The fit over these 103 samples gives the f0, Q, peak gain and zero of the results table at typical. The plot is drawn by doc/plots/ringdown.py (`make plots`).
 
 ![Swept-tone response of the model at the three corners](plots/sweep.png)
 
@@ -205,7 +205,7 @@ Every picture is drawn from its block's GDS by `make layout-png`.
 
 model/bpf_model.sv is a real-number SystemVerilog model of the two integrators that runs unchanged in Icarus Verilog and Verilator. It steps once per clock phase. In phase 2 it conserves the charge at each summing node with the node at the OTA input that holds the output on the OTA's DC transfer curve, so that the finite gain both leaks each integrator and scales each transfer, and the curve gives the distortion. Each transfer then settles by 1 - exp(-t/tau) in the time left after slewing at the OTA's current limit. What is unsettled when phase 2 ends splits by charge conservation between the integrating capacitor and the branch top plates and completes in phase 1, and phase 1 starts from the pull of the next stage's emptied sampling capacitors. model/README.md gives its ports and parameter file.
 
-The ringdown bench writes the parameter file of its own corner from runs made beside the transistor ring-down: the extracted ratios (ratios bench), each OTA's gain and loop crossing in each phase (ota_loop), the OTA's DC transfer (ota_dc) and its output current limit, measured on the transistor OTA, so that it follows the OTA's current split. It then runs the model in both simulators on the same pulse and prints the larger of the two errors in f0 and in Q against the transistors, at most 0.028 % and 0.40 % (run 1). The two simulators gave identical samples.
+The ringdown bench writes the parameter file of its own corner from runs made beside the transistor ring-down: the extracted ratios (ratios bench), each OTA's gain and loop crossing in each phase (ota_loop), the OTA's DC transfer (ota_dc) and its output current limit, measured on the transistor OTA, so that it follows the OTA's current split. It then runs the model in both simulators on the same pulse and prints the larger of the two errors in f0 and in Q against the transistors, at most 0.030 % and 0.39 % (run 1). The two simulators gave identical samples.
 
 | model run | typical | slow | fast |
 |---|---|---|---|
@@ -237,7 +237,7 @@ The published design feeds the input through a capacitor equal to a1. That gives
 
 The bandpass of this structure has its loss zero at z = 1 - a3 and not at z = 1, because the pole of the damped integrator B, at z = 1 - a3, lies in the feedback path of integrator A and appears as a zero of the bandpass. By counts the zero lies at 0.5556. Its visible trace is a bandpass gain at DC of -21.6 dB, about 21.4 dB below the peak, instead of a null.
 
-The ring-down fit measures the zero on the transistors at 0.5566, 0.5559 and 0.5567 at typical, slow and fast (run 1), and 0.5563 and 0.5566 at ss and ff, 85 C, 1.08 V (run 5). That is a shift of 0.44 from z = 1 and of 0.0003 to 0.0011 above 1 - a3 of the counts. The extracted alpha3 (0.44404 at typical, run 2) puts 1 - a3 at 0.5560. A shift of 0.004 to 0.006 reported earlier came from a fit without a constant drive term, which read the small offset of the output before the pulse as a moved zero (note on the ring-down fit's constant term).
+The ring-down fit measures the zero on the transistors at 0.5567, 0.5560 and 0.5568 at typical, slow and fast (run 1), and 0.5563 and 0.5566 at ss and ff, 85 C, 1.08 V (run 5). That is a shift of 0.44 from z = 1 and of 0.0003 to 0.0011 above 1 - a3 of the counts. The extracted alpha3 (0.44404 at typical, run 2) puts 1 - a3 at 0.5560. A shift of 0.004 to 0.006 reported earlier came from a fit without a constant drive term, which read the small offset of the output before the pulse as a moved zero (note on the ring-down fit's constant term).
 
 ## Noise
 

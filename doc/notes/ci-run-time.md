@@ -18,3 +18,7 @@ CI runs `make test` inside `bash .ci/run`. Its cost is set by the three whole-fi
 | CI on commit efe112f, before the earlier release and the parallel sc_array run | 1900 s wall, 8873 s user CPU |
 
 The same ring-downs took 18 to 23 % longer in the release run and in the CI run of 66aba84 than in the CI run of 98555e4, with the same simulations side by side and about 17 % more CPU time for the same work, so the speed of this machine varies by about that much. The ring-down then moved to ngspice's KLU solver, which took 7.8 % less CPU than Sparse in a side-by-side trial with the same figures (note on the ring-down's run time), and CI on 11d704d took 1618 s. CI on 1229760, with the same benches, took 1950 s and 20 % more CPU than on 11d704d.
+
+## Drawn blocks
+
+CI on a clean clone of 49f26e7, with every block drawn and extracted and the five block configurations beside the filter's, ended SIGNOFF PASS on all six configurations in 3935 s wall and 15,512 s of user CPU (73 s system) on 8 cores. That is over the plan's 35 minutes and 13,000 s. The filter's spec rows took 2193 s, with ring-down transients of 2119 to 2183 s, and its faults another 1683 s after them, most of it the dead start-up fault's startup testbench at slow (about 1470 s), where the unstarted reference leaves the nodes of six extracted OTAs to drift. The startup testbench itself took 103 to 129 s a corner against about 25 s with the OTA's schematic.

@@ -30,7 +30,7 @@ Each block's figures before and after its layout key, from the runs in its own n
 | phase margin, phase 2 (deg) | 88.7, 99.3, 84.0 | 87.5, 97.6, 82.8 |
 | phase margin, CMFB (deg) | 94.9, 104.0, 94.6 | 95.2, 104.0, 94.9 |
 | phase margin, regulated cascodes (deg) | 62.7, 63.2, 61.5 | 64.4, 64.9, 63.3 |
-| OTA offset, 3 sigma of 30 samples at typical (mV) | 2.20 | 1.83 |
+| OTA offset, 3 sigma of 30 samples at typical (mV) | 2.20 | 1.83 (every block extracted, CI on 49f26e7: within -2.52 and +2.36 about the mean) |
 | output common mode against vcm, extracted CMFB (mV) | 2.28, 12.91, -10.60 | 1.67, 13.35, -12.50 |
 | reference settling (us) | 0, 0.22, 0.04 | 0, 0.5, 0 |
 | injector current against the core's (%) | 0.0212, 0.00006, 0.621 | 0.0212, 0.00023, 0.621 |
