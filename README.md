@@ -137,7 +137,7 @@ The plan's budget is 13,000 s of user CPU (about 110 minutes on 2 cores) and 35 
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not finished: the noise stretch row, the OTA's swing at 85 C and 1.08 V with bcs passives, the ring-down's run time against the plan's budget, CI's run time against the 30 minute aim, and the macro and power-down that are still to be built. CI prints the list.
+signoff/pending lists every row that is not met and every part that is not finished: the noise stretch row, the OTA's swing at 85 C and 1.08 V with bcs passives, the ring-down's run time against the plan's budget, CI's run time against the 30 minute aim, the CMFB's common mode under a held differential output, and the macro and power-down that are still to be built. CI prints the list.
 
 Listed misses: tests/test_ringdown.py keeps one test that fails and is marked as an expected failure (test_growing_record_poles_recovered). On a record that grows by 1e15 the least-squares fit loses rank before it reaches the poles, so a growing ring still prints no figure, but the fit does not recover its poles.
 
