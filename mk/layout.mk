@@ -18,7 +18,7 @@ $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds): $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/
 	test -s $@
 
 # each block's picture, from the GDS that its script draws
-LAYOUT_PNGS := sc_array:sc_array ota:ota cmfb:cmfb bias_core:bias bias_start:bias clkgen:clkgen
+LAYOUT_PNGS := $(foreach cell,$(LAYOUT_CELLS),$(cell):$(cell)) $(foreach cell,$(BIAS_CELLS),$(cell):bias)
 
 layout-png: layout
 	@for item in $(LAYOUT_PNGS); do \

@@ -1,4 +1,5 @@
-RULES_GDS ?= $(addprefix build/layout/,sc_array.gds ota.gds cmfb.gds bias_core.gds bias_start.gds clkgen.gds)
+# every cell that the layout scripts draw (mk/layout.mk and mk/bias.mk)
+RULES_GDS ?= $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds) $(BIAS_CELLS:%=$(BIAS_LAYOUT_DIR)/%.gds)
 
 .PHONY: rules
 
