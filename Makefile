@@ -14,7 +14,7 @@ python-packages:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
 
-build: python-packages bpf_ctrl layout model
+build: python-packages bpf_ctrl layout reduced model
 
 unit: python-packages
 	$(PYTHON) -m pytest -q tests

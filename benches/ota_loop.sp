@@ -8,7 +8,9 @@ ota loop gains with the capacitor array held in each phase
 * with every block extracted the operating point at fast, and at slow devices at 85 C and 1.08 V,
 * found no solution (trouble with node vcm). 1 Tohm from each node to ground lets it converge and
 * moves the gain by 0.001 dB and the margins by 0.002 deg where both converge.
-.options num_threads=1 method=gear reltol=1e-4 rshunt=1e12
+* With the extracted fingers merged, Sparse's operating point still failed at typical and KLU's
+* converged, with the same figures as Sparse's on the unmerged netlist.
+.options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 klu
 .csparam vdd_level = {vdd}
 
 vsupply vdd 0 {vdd}
