@@ -15,6 +15,7 @@ xm vcm g vcm vdd sg13_lv_pmos w={width} l=0.13u ng=20 as={0.18u*width} ad={0.18u
 
 * supply from 0 V in 2 us
 vsupply vdd 0 pwl(0 0 2u {vdd})
+vpd pd 0 0
 vref vcm 0 {vcm}
 
 vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
@@ -26,7 +27,7 @@ vrst rst_source 0 pwl(0 0 6.25u 0 6.252u {vdd})
 rrst rst_source rst_n 100
 xcrst rst_n 0 cparasitic c=50f
 
-xctrl clk rst_n rst_n_sync vdd 0 bpf_ctrl
+xctrl clk rst_n pd rst_n_sync vdd 0 bpf_ctrl
 xclk clk rst_n_sync p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd 0 clkgen
 
 * phase lines along the array

@@ -74,7 +74,9 @@ def main():
     runs = [
         ("control_tb", "control", [control_bench, model, rtl], [f"+params={params}"]),
         ("reset_tb", "reset_rtl", [reset_bench, rtl], []),
+        ("reset_tb", "reset_rtl_pd_first", [reset_bench, rtl], ["+pd_first"]),
         ("reset_tb", "reset_gates", [reset_bench, netlist, *cells], []),
+        ("reset_tb", "reset_gates_pd_first", [reset_bench, netlist, *cells], ["+pd_first"]),
     ]
     total = 0
     for bench, name, sources, plusargs in runs:

@@ -17,6 +17,7 @@ module control_tb;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
+  logic pd = 1'b0;
   logic rst_n_sync;
   real in_diff = STEP;
   real bp_diff, lp_diff;
@@ -25,6 +26,7 @@ module control_tb;
   bpf_ctrl control (
     .clk(clk),
     .rst_n(rst_n),
+    .pd(pd),
     .rst_n_sync(rst_n_sync)
   );
 
@@ -52,23 +54,30 @@ module control_tb;
       fail($sformatf("integrators not at zero %s (bp %g, lp %g)", when, bp_diff, lp_diff));
   endfunction
 
-  // Releases rst_n at the given time into the present phase and follows the hold edge by
-  // edge, with a non-zero input throughout, so that a free integrator would move.
-  task automatic release_and_hold(realtime into_phase);
+  function automatic string pin_name(bit by_pd);
+    return by_pd ? "pd" : "rst_n";
+  endfunction
+
+  // Releases rst_n (or lowers pd) at the given time into the present phase and follows the
+  // hold edge by edge, with a non-zero input throughout, so that a free integrator would move.
+  task automatic release_and_hold(realtime into_phase, bit by_pd);
     logic phase;
     in_diff = STEP;
     phase = clk;
     #(into_phase);
     if (clk !== phase) fail("release point lies beyond the phase");
-    rst_n = 1'b1;
+    if (by_pd) pd = 1'b0;
+    else rst_n = 1'b1;
     #(DRIVE_DELAY);
-    expect_cleared("at the release of rst_n");
+    if (rst_n !== 1'b1 || pd !== 1'b0) fail("the release leaves rst_n low or pd high");
+    expect_cleared($sformatf("at the release of %s", pin_name(by_pd)));
 
     for (int edge_number = 1; edge_number <= RELEASE_EDGE; edge_number++) begin
       @(posedge clk);
       #(DRIVE_DELAY);
       if (rst_n_sync !== (edge_number >= RELEASE_EDGE))
-        fail($sformatf("rst_n_sync is %b after rising edge %0d of the hold", rst_n_sync, edge_number));
+        fail($sformatf("rst_n_sync is %b after rising edge %0d of the hold from %s", rst_n_sync, edge_number,
+                       pin_name(by_pd)));
       expect_cleared($sformatf("in phase 1 after rising edge %0d", edge_number));
       if (edge_number == RELEASE_EDGE) break;
       @(negedge clk);
@@ -141,9 +150,12 @@ module control_tb;
       fail($sformatf("bp peak falls from %g to %g over the record, not a decaying ring", early_peak, late_peak));
   endtask
 
-  // Asserts rst_n in the middle of the present phase and checks that both integrators are at
-  // zero at once and until the phase ends.
-  task automatic reset_mid_phase(logic level);
+  // Asserts rst_n (or raises pd) in the middle of the present phase and checks that both
+  // integrators are at zero at once and until the phase ends, then that they stay there for
+  // longer than a hold.
+  task automatic reset_mid_phase(logic level, bit by_pd);
+    string action;
+    action = by_pd ? "pd rises" : "rst_n falls";
     if (level) @(posedge clk);
     else @(negedge clk);
     #(HALF_PERIOD / 2);
@@ -151,18 +163,42 @@ module control_tb;
       fail($sformatf("an integrator is already at zero before the reset in phase %0d (bp %g, lp %g)",
                      level ? 1 : 2, bp_diff, lp_diff));
     in_diff = STEP;
-    rst_n = 1'b0;
+    if (by_pd) pd = 1'b1;
+    else rst_n = 1'b0;
     #(DRIVE_DELAY);
-    if (rst_n_sync !== 1'b0) fail($sformatf("rst_n_sync is %b just after rst_n falls", rst_n_sync));
-    expect_cleared($sformatf("just after rst_n falls in phase %0d", level ? 1 : 2));
+    if (rst_n_sync !== 1'b0) fail($sformatf("rst_n_sync is %b just after %s", rst_n_sync, action));
+    expect_cleared($sformatf("just after %s in phase %0d", action, level ? 1 : 2));
     #(HALF_PERIOD / 2 - 2 * DRIVE_DELAY);
     if (clk !== level) fail("the phase of the reset ended early");
-    expect_cleared($sformatf("at the end of phase %0d in which rst_n fell", level ? 1 : 2));
+    expect_cleared($sformatf("at the end of phase %0d in which %s", level ? 1 : 2, action));
 
-    repeat (3) @(posedge clk);
-    #(DRIVE_DELAY);
-    if (rst_n_sync !== 1'b0) fail($sformatf("rst_n_sync is %b while rst_n is held low", rst_n_sync));
-    expect_cleared("while rst_n is held low");
+    for (int edge_number = 1; edge_number <= RELEASE_EDGE + 4; edge_number++) begin
+      @(posedge clk);
+      #(DRIVE_DELAY);
+      if (rst_n_sync !== 1'b0)
+        fail($sformatf("rst_n_sync is %b at rising edge %0d while %s is held", rst_n_sync, edge_number,
+                       by_pd ? "pd" : "rst_n"));
+      expect_cleared($sformatf("at rising edge %0d while %s is held", edge_number, by_pd ? "pd" : "rst_n"));
+    end
+  endtask
+
+  // With pd high, rst_n falls and rises again and must not start the hold.
+  task automatic toggle_rst_n_in_power_down();
+    if (pd !== 1'b1) fail("pd is low where the bench expects power-down");
+    @(negedge clk);
+    #(HALF_PERIOD / 2);
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #(HALF_PERIOD / 2);
+    rst_n = 1'b1;
+    for (int edge_number = 1; edge_number <= RELEASE_EDGE + 4; edge_number++) begin
+      @(posedge clk);
+      #(DRIVE_DELAY);
+      if (rst_n_sync !== 1'b0)
+        fail($sformatf("rst_n_sync is %b at rising edge %0d after rst_n rises with pd high", rst_n_sync,
+                       edge_number));
+      expect_cleared($sformatf("at rising edge %0d after rst_n rises with pd high", edge_number));
+    end
   endtask
 
   initial begin
@@ -170,16 +206,28 @@ module control_tb;
     #(DRIVE_DELAY);
     expect_cleared("while rst_n is held low from the start");
 
-    // release in phase 1, ring, reset in phase 1
-    release_and_hold(200ns);
+    // rst_n released in phase 1, ring, rst_n asserted in phase 1
+    release_and_hold(200ns, 1'b0);
     ring(RING_SAMPLES);
-    reset_mid_phase(1'b1);
+    reset_mid_phase(1'b1, 1'b0);
 
-    // release in phase 2, ring, reset in phase 2
+    // rst_n released in phase 2, ring, pd raised in phase 2
     @(negedge clk);
-    release_and_hold(300ns);
+    release_and_hold(300ns, 1'b0);
     ring(RING_SAMPLES);
-    reset_mid_phase(1'b0);
+    reset_mid_phase(1'b0, 1'b1);
+
+    // pd lowered in phase 1, ring, pd raised in phase 1
+    @(posedge clk);
+    release_and_hold(200ns, 1'b1);
+    ring(RING_SAMPLES);
+    reset_mid_phase(1'b1, 1'b1);
+
+    // rst_n pulsed in power-down, then pd lowered in phase 2, ring
+    toggle_rst_n_in_power_down();
+    @(negedge clk);
+    release_and_hold(300ns, 1'b1);
+    ring(RING_SAMPLES);
 
     $display("control_tb: %0d failures", failures);
     $finish;

@@ -1,24 +1,33 @@
 module bpf_ctrl (
   input  logic clk,
   input  logic rst_n,
+  input  logic pd,
   output logic rst_n_sync
 );
+
+  // combined reset
+  // pd high acts as rst_n low on every flop. Either pin asserts the reset at once and
+  // without the clock, and a glitch of the gate can only assert it, which restarts the hold.
+  // The release of either pin reaches the counter only through the synchroniser below.
+  logic reset_n;
+
+  assign reset_n = rst_n && !pd;
 
   // release synchroniser
   logic [1:0] sync;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sync <= 2'b00;
-    else        sync <= {sync[0], 1'b1};
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) sync <= 2'b00;
+    else          sync <= {sync[0], 1'b1};
 
   // hold counter
   // Edge 0 is the rising edge that sets sync[1], and count reads k after edge k.
   // rst_n_sync therefore rises at edge 32, which is the 34th rising edge counted
-  // from the first one after rst_n's release. The count wraps to 0 there and holds.
+  // from the first one after the release. The count wraps to 0 there and holds.
   logic [4:0] count;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       count      <= '0;
       rst_n_sync <= 1'b0;
     end else if (sync[1] && !rst_n_sync) begin

@@ -76,6 +76,20 @@ def test_early_release_is_caught(tmp_path):
     assert "reset_gates: 0 failed checks" not in result.stdout
 
 
+def test_ignored_pd_is_caught(tmp_path):
+    copy = tmp_path / "copy"
+    for folder in ("rtl", "model", "benches"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    rtl = copy / "rtl" / "bpf_ctrl.sv"
+    text = rtl.read_text()
+    assert "assign reset_n = rst_n && !pd;" in text
+    rtl.write_text(text.replace("assign reset_n = rst_n && !pd;", "assign reset_n = rst_n;"))
+    result = run_bench(copy, tmp_path / "work")
+    assert result.returncode == 0, result.stderr
+    assert "control: 0 failed checks" not in result.stdout
+    assert "reset_gates_pd_first: 0 failed checks" not in result.stdout
+
+
 def test_missing_tool_fails(tmp_path):
     result = run_bench(ROOT, tmp_path, path=str(tmp_path))
     assert result.returncode != 0

@@ -14,11 +14,11 @@ set_timing_derate -late 1.05 -net_delay
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# rst_n is asynchronous and only its release reaches the counter through the synchroniser,
-# so its paths keep a bound against the period but no hold check
-set_input_delay 0.0 -clock clk [get_ports rst_n]
-set_max_delay 100.0 -from [get_ports rst_n] -ignore_clock_latency
-set_false_path -hold -from [get_ports rst_n]
+# rst_n and pd are asynchronous and only their release reaches the counter through the
+# synchroniser, so their paths keep a bound against the period but no hold check
+set_input_delay 0.0 -clock clk [get_ports {rst_n pd}]
+set_max_delay 100.0 -from [get_ports {rst_n pd}] -ignore_clock_latency
+set_false_path -hold -from [get_ports {rst_n pd}]
 
 # rst_n_sync goes to the clock generator in the same macro
 set_output_delay -max 100.0 -clock clk [get_ports rst_n_sync]
