@@ -28,7 +28,7 @@ rrst rst_source rst_n 100
 xcrst rst_n 0 cparasitic c=50f
 
 xctrl clk rst_n pd rst_n_sync vdd 0 bpf_ctrl
-xclk clk rst_n_sync p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd 0 clkgen
+xclk clk rst_n_sync pd p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd 0 clkgen
 
 * phase lines along the array
 * the macro's wiring from clkgen along the array is not drawn yet, and these loads stand for it

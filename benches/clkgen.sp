@@ -13,6 +13,7 @@ xm vcm g vcm vdd sg13_lv_pmos w={width} l=0.13u ng=20 as={0.18u*width} ad={0.18u
 .ends gate_load_p
 
 vsupply vdd 0 {vdd}
+vpd pd 0 0
 vref vcm 0 {vcm}
 
 * bench clock, 2 ns edges through 100 ohm
@@ -21,7 +22,7 @@ rclk clk_source clk 100
 xcclk clk 0 cparasitic c=50f
 vrst rst_n 0 {vdd}
 
-xdut clk rst_n p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd 0 clkgen
+xdut clk rst_n pd p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd 0 clkgen
 
 * phase lines along the array
 * the macro's wiring from clkgen along the array is not drawn yet, and these loads stand for it

@@ -18,7 +18,7 @@ xdecouple vcm 0 cap_cmim w=60u l=60u
 vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
 rclk clk_source clk 100
 vrst rst_n 0 {vdd}
-xclock clk rst_n p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd 0 clkgen
+xclock clk rst_n pd p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd 0 clkgen
 
 * phase lines along the array
 * the macro's wiring from clkgen along the array is not drawn yet, and these loads stand for it

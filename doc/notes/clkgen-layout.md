@@ -1,47 +1,49 @@
 # clkgen: drawn clock generator
 
-The clock generator is drawn by layout/clkgen.tcl, which Magic runs in batch (`make layout`) to write build/layout/clkgen.gds with the flat top cell clkgen. The script places the kit's sg13_lv_nmos and sg13_lv_pmos generators for every transistor of circuit/clkgen.spice (84 devices, 100 fingers) and joins them with straight straps. The cell is 110.3 um wide and 37.3 um high (4113.5 um2).
+The clock generator is drawn by layout/clkgen.tcl, which Magic runs in batch (`make layout`) to write build/layout/clkgen.gds with the flat top cell clkgen. The script places the kit's sg13_lv_nmos and sg13_lv_pmos generators for every transistor of circuit/clkgen.spice (118 devices, 134 fingers) and joins them with straight straps. The cell is 146.0 um wide and 39.7 um high (5791.7 um2). Before the power-down gates were added it held 84 devices and measured 110.3 um by 37.3 um (4113.5 um2).
 
 ## Floorplan
 
-All devices stand in one row. The NMOS devices sit along a substrate tie at the bottom, the PMOS devices in one n-well with its tie along the top, and a routing channel of ten Metal3 tracks runs between them. Each gate of the schematic is drawn as NMOS and PMOS pairs on a common centre line, so the input of an inverter crosses the channel on one Metal1 strap and its output on one Metal2 strap. Inner nets run on the channel's tracks, which are shared by nets that do not overlap. From left to right the row holds the clock input inverters, the reset buffers, the phase 1 block and the phase 2 block. The phase 2 block is the phase 1 block moved right by 47.93 um, and both blocks use the same tracks for their own nets, so both phase paths are drawn alike.
+All devices stand in one row. The NMOS devices sit along a substrate tie at the bottom, the PMOS devices in one n-well with its tie along the top, and a routing channel of ten Metal3 tracks runs between them. Each gate of the schematic is drawn as NMOS and PMOS pairs on a common centre line, so the input of an inverter crosses the channel on one Metal1 strap and its output on one Metal2 strap. Inner nets run on the channel's tracks, which are shared by nets that do not overlap. From left to right the row holds the clock input inverters, the power-down inverter and latches, the reset buffers, the phase 1 block and the phase 2 block. The phase 2 block is the phase 1 block moved right by 47.93 um, and both blocks use the same tracks for their own nets, so both phase paths are drawn alike.
 
-The phase bus lies below the row, in the same order, width and pitch as the array's phase bus (Metal3, 1 um lines on a 2 um pitch, p1 lowest at y = 14 um and rstb at y = 32 um). Its lines leave the cell on the right. Every line is reached from its driver, and p1, p1b, p2 and p2b also from the phase-off gates of the other block, by a Metal4 drop from the channel's lowest track. Each drop runs from the bottom of the bus to that track whatever line it lands on, and every bus line runs from the leftmost drop to the right edge, so each phase and its complement have the same length of wire. Each phase and its complement also come from two equal drivers placed side by side, and so do rst and rstb. The clock and reset inputs enter on Metal3 tracks at the left edge.
+The phase bus lies below the row, in the same order, width and pitch as the array's phase bus (Metal3, 1 um lines on a 2 um pitch, p1 lowest at y = 14 um and rstb at y = 32 um). Its lines leave the cell on the right. Every line is reached from its driver, and p1, p1b, p2 and p2b also from the phase-off gates of the other block, by a Metal4 drop from the channel's lowest track. Each drop runs from the bottom of the bus to that track whatever line it lands on, and every bus line runs from the leftmost drop to the right edge, so each phase and its complement have the same length of wire. Each phase and its complement also come from two equal drivers placed side by side, and so do rst and rstb. The clock, reset and power-down inputs enter on Metal3 tracks at the left edge, the side that faces the bias and bpf_ctrl.
 
 | port | layer | side |
 |---|---|---|
 | p1, p1b, p1e, p1eb, p2, p2b, p2e, p2eb, rst, rstb | Metal3, 1 um lines at y = 14 to 32 um | right |
-| clk, rst_n | Metal3 tracks of the channel | left |
+| clk, rst_n, pd | Metal3 tracks of the channel | left |
 | vss | Metal1, substrate tie | bottom of the row |
 | vdd | Metal1, well tie | top of the row |
 
-The inner nets ck, ckb, rn1 and rn2 are labelled on their tracks. Every other inner net takes its name from the schematic in the extracted netlist (xph1_enable, for example), because the netlist is written after the match.
+The inner nets of the input block (ck, ckb, ckd, pdb, sb1, sb2, run1, run2, stop1, stop2, rn1 and rn2) are labelled on their tracks. Every other inner net takes its name from the schematic in the extracted netlist (xph1_enable, for example), because the netlist is written after the match.
 
-In the extracted netlist each phase line carries the same wiring capacitance as its complement within 0.26 fF (summed over every capacitor on the net, couplings included), and rst and rstb differ by 1.7 fF:
+In the extracted netlist (`signoff extract signoff/clkgen.toml clkgen`) each phase line carries the same wiring capacitance as its complement within 0.28 fF (summed over every capacitor on the net, couplings included), and rst and rstb differ by 1.8 fF:
 
 | line | fF | complement | fF |
 |---|---|---|---|
-| p1 | 18.89 | p1b | 19.09 |
-| p1e | 16.36 | p1eb | 16.39 |
-| p2 | 20.19 | p2b | 19.93 |
-| p2e | 16.30 | p2eb | 16.38 |
-| rst | 16.62 | rstb | 14.93 |
+| p1 | 20.09 | p1b | 20.33 |
+| p1e | 17.32 | p1eb | 17.36 |
+| p2 | 21.42 | p2b | 21.14 |
+| p2e | 17.23 | p2eb | 17.31 |
+| rst | 17.47 | rstb | 15.67 |
 
-p1, p1b, p2 and p2b each have a second drop to the phase-off gates of the other block. The largest coupling between inner nets is 3.6 fF between the ck and ckb tracks, which run side by side to the phase 2 block.
+p1, p1b, p2 and p2b each have a second drop to the phase-off gates of the other block. In the first drawing the largest coupling between inner nets was 3.6 fF, between the ck and ckb tracks, which run side by side to the phase 2 block. The couplings were not listed again after the power-down gates were added.
 
 ## Checks
 
-`/usr/bin/time -v signoff run -j 1 signoff/clkgen.toml` ended SIGNOFF PASS in 196 s wall and 195 s of user CPU. Two earlier runs of the same layout took 210 and 223 s of user CPU on the same machine, which was shared with other runs. The extraction gives 264 fF of wiring capacitance (clkgen.wiring_fF). DRC has zero errors, LVS matches, and the fault clkgen_via (one Via3 left out between the p1e driver and its bus line) fails LVS. `python3 layout/rules.py build/layout/clkgen.gds` gives 2.06 um as the largest distance from N+ outside a well to a substrate tie (20 um allowed), and every space beside a wide line is within its rule (the closest wide Metal3 lines are the bus lines, 1 um apart).
+`/usr/bin/time -v signoff run -j 1 signoff/clkgen.toml` on the drawing with the power-down gates ended SIGNOFF PASS in 240 s wall and 237 s of user CPU (the first drawing took 196 s wall). The extraction gives 388 fF of wiring capacitance (clkgen.wiring_fF, 264 fF in the first drawing). DRC has zero errors, LVS matches, and the fault clkgen_via (one Via3 left out between the p1e driver and its bus line) fails LVS. `python3 layout/rules.py build/layout/clkgen.gds` gives 2.06 um as the largest distance from N+ outside a well to a substrate tie (20 um allowed), and every space beside a wide line is within its rule (the closest wide Metal3 lines are the bus lines, 1 um apart).
 
-The configuration's rows run the clkgen testbench on the extracted clock generator with the schematic array and the ten phase-line loads:
+The configuration's rows run the clkgen testbench on the extracted clock generator with the schematic array and the ten phase-line loads (same run):
 
 | corner | nonoverlap_ns | early_ns | phase_ns | sample_delay_ns | edge_ns |
 |---|---|---|---|---|---|
-| typical | 5.780 | 4.723 | 487.64 | 1.205 | 0.854 |
-| slow | 6.186 | 5.014 | 485.93 | 1.931 | 1.259 |
-| fast | 5.815 | 4.557 | 488.15 | 0.872 | 0.673 |
+| typical | 5.908 | 4.782 | 487.37 | 1.391 | 0.858 |
+| slow | 6.389 | 5.081 | 485.55 | 2.181 | 1.265 |
+| fast | 5.904 | 4.609 | 487.95 | 1.004 | 0.676 |
 
 ## What the drawing moved
+
+This comparison was made on the first drawing, before the power-down gates.
 
 The ten cparasitic loads of the schematic (100 fF on each phase line, 20 fF on rst and rstb) stand for the wiring from the clock generator along the array, which belongs to the macro. They now sit in circuit/bisphase_bandpass.spice and in the clkgen, bpf_ctrl and ota_offset testbenches. The table compares three runs of the clkgen testbench in the filter's configuration, where the array is its extracted layout: the schematic without the ten loads (a copy of the testbench without them, run the same way outside the project), the schematic with the loads in the testbench (`signoff sim signoff/bisphase_bandpass.toml clkgen --corner typical,slow,fast` before clkgen had its layout key), and the extracted clock generator with the same loads (the same command after it).
 
