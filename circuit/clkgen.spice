@@ -27,8 +27,8 @@ xi1 a m vdd vss clkgen_inv wn=0.5u wp=1u lenn={len} lenp={len}
 xi2 m y vdd vss clkgen_inv wn=0.5u wp=1u lenn={len} lenp={len}
 .ends clkgen_delay
 
-* one phase, enabled by req once the other phase's late line and complement are off, and while stop is low
-.subckt clkgen_phase req stop other otherb p pb pe peb vdd vss
+* one phase, enabled by req once the other phase's late line and complement are off
+.subckt clkgen_phase req other otherb p pb pe peb vdd vss
 
 * other phase off
 xsb otherb ob vdd vss clkgen_inv wn=0.3u wp=1.5u       $ trips high, so otherb must be nearly at vdd
@@ -37,7 +37,7 @@ xdl off enable vdd vss clkgen_delay len=3.5u           $ 5 ns of non-overlap at 
 xreq req enable n vdd vss clkgen_nand2 wn=1u wp=1u
 
 * early phase
-xe1 stop n x vdd vss clkgen_nor2 wn=1u wp=4u           $ drives one driver and the late path, pmos doubled for the series stack
+xe1 n x vdd vss clkgen_inv wn=1u wp=2u                 $ drives one driver and the late path
 xe2 x xb vdd vss clkgen_inv wn=1u wp=2u
 xde xb pe vdd vss clkgen_inv wn=1.2u wp=2.4u nf=2      $ 1.1 ns edges into 170 um of gate at ss
 xdeb x peb vdd vss clkgen_inv wn=1.2u wp=2.4u nf=2
@@ -57,9 +57,10 @@ xin1 clk ckb vdd vss clkgen_inv wn=0.74u wp=1.12u      $ light load on the pin
 xin2 ckb ck vdd vss clkgen_inv wn=1u wp=2u
 
 * power-down
-* pd stops both phases at once. Each stop line is cleared again only while its own phase is
-* not requested (stop1 after ck has fallen, stop2 after ckb has fallen), so the first phase
-* after pd falls starts on a clock edge and is whole.
+* pd stops both requests at once. Each stop line is cleared again only while its own request
+* is held low by the clock (stop1 after ck has fallen, stop2 after ckb has fallen), so the first
+* phase after pd falls starts on a clock edge and is whole. The requests are gated here, so that
+* in power-down the clock toggles only these local nets and not the tracks to the phase blocks.
 xpd pd pdb vdd vss clkgen_inv wn=0.5u wp=1u             $ five gate inputs of load
 xckd ck ckd vdd vss clkgen_inv wn=0.5u wp=1u            $ one gate input, and one delay behind ck
 xs1 pdb ckd sb1 vdd vss clkgen_nand2 wn=0.5u wp=0.5u    $ latches need no drive, and small devices leak least in power-down
@@ -70,8 +71,10 @@ xq2 sb2 stop2 run2 vdd vss clkgen_nand2 wn=0.5u wp=0.5u
 xqb2 pdb run2 stop2 vdd vss clkgen_nand2 wn=0.5u wp=0.5u
 
 * phase 1 on clk high, phase 2 on clk low
-xph1 ck stop1 p2 p2b p1 p1b p1e p1eb vdd vss clkgen_phase
-xph2 ckb stop2 p1 p1b p2 p2b p2e p2eb vdd vss clkgen_phase
+xg1 stop1 ckb req1 vdd vss clkgen_nor2 wn=1u wp=4u      $ drives a track to its phase block as xin2 did, pmos doubled for the series stack
+xg2 stop2 ck req2 vdd vss clkgen_nor2 wn=1u wp=4u
+xph1 req1 p2 p2b p1 p1b p1e p1eb vdd vss clkgen_phase
+xph2 req2 p1 p1b p2 p2b p2e p2eb vdd vss clkgen_phase
 
 * reset buffers, rst held high in power-down
 xr1 rst_n pdb rn1 vdd vss clkgen_nand2 wn=1u wp=1u      $ nmos doubled for the series pair, so rst falls as fast as before

@@ -22,6 +22,8 @@ set input_cells {
     s2   nand2 {a pdb b ck y sb2}   0.5  0.5  0.13
     q2   nand2 {a sb2 b stop2 y run2} 0.5 0.5 0.13
     qb2  nand2 {a pdb b run2 y stop2} 0.5 0.5 0.13
+    g1   nor2  {a stop1 b ckb y req1} 1 4    0.13
+    g2   nor2  {a stop2 b ck y req2} 1  4    0.13
     r1   nand2 {a rst_n b pdb y rn1} 1  1    0.13
     r3   inv   {a rn1 y rn2}        0.5  1    0.13
     r2   inv   {a rn2 y rst}        1    2    0.13
@@ -33,7 +35,7 @@ set phase_cells {
     dl1  inv   {a off y dlm}        0.5  1    3.5
     dl2  inv   {a dlm y enable}     0.5  1    3.5
     req  nand2 {a req b enable y n} 1    1    0.13
-    e1   nor2  {a stop b n y x}     1    4    0.13
+    e1   inv   {a n y x}            1    2    0.13
     e2   inv   {a x y xb}           1    2    0.13
     dll1 inv   {a x y dllm}         0.5  1    2.5
     dll2 inv   {a dllm y xd}        0.5  1    2.5
@@ -47,8 +49,8 @@ set phase_cells {
 
 # block nets that meet the phase bus, and what each phase block's ports join
 set bus_ports {other otherb p pb pe peb}
-set phase_nets(1) {req ck stop stop1 other p2 otherb p2b p p1 pb p1b pe p1e peb p1eb}
-set phase_nets(2) {req ckb stop stop2 other p1 otherb p1b p p2 pb p2b pe p2e peb p2eb}
+set phase_nets(1) {req req1 other p2 otherb p2b p p1 pb p1b pe p1e peb p1eb}
+set phase_nets(2) {req req2 other p1 otherb p1b p p2 pb p2b pe p2e peb p2eb}
 
 # the array's phase bus
 set bus_nets {p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb}
@@ -278,25 +280,25 @@ set right_edge [expr {$phase_x(2) + $phase_width + 1.5}]
 
 # the phase block's own nets take the same tracks in both blocks, so that both phases are drawn alike
 set phase_lanes [block_lanes $phase_placed 0]
-lassign [assign_tracks [spans_of $phase_lanes [concat $bus_ports req stop]]] phase_tracks phase_count
+lassign [assign_tracks [spans_of $phase_lanes [concat $bus_ports req]]] phase_tracks phase_count
 
-# nets between blocks: ck and ckb run to the same end, so that both carry the same wire
+# nets between blocks: req1 and req2 run to the same end, so that both carry the same wire
 set global_lanes [block_lanes $input_placed 0]
 foreach block {1 2} {
     foreach lane [block_lanes $phase_placed $phase_x($block)] {
         lassign $lane x net side
-        if {$net in {req stop}} {lappend global_lanes [list $x [dict get $phase_nets($block) $net] $side]}
+        if {$net eq "req"} {lappend global_lanes [list $x [dict get $phase_nets($block) req] $side]}
     }
 }
 set global_spans {}
 set clock_end 0
 foreach span [spans_of $global_lanes {rst rstb}] {
-    if {[lindex $span 0] in {ck ckb}} {set clock_end [expr {max($clock_end, [lindex $span 2])}]}
+    if {[lindex $span 0] in {req1 req2}} {set clock_end [expr {max($clock_end, [lindex $span 2])}]}
 }
 foreach span [spans_of $global_lanes {rst rstb}] {
     lassign $span net low high
     if {$net in {clk rst_n pd}} {set low [expr {$left_edge - 1}]}
-    if {$net in {ck ckb}} {set high $clock_end}
+    if {$net in {req1 req2}} {set high $clock_end}
     lappend global_spans [list $net $low $high]
 }
 lassign [assign_tracks $global_spans] global_tracks global_count
@@ -429,7 +431,7 @@ dict for {net points} $global_ends {
     set low ""
     set high ""
     if {$net in {clk rst_n pd}} {set low $row_left}
-    if {$net in {ck ckb}} {set high $clock_end}
+    if {$net in {req1 req2}} {set high $clock_end}
     set y [track $net $points $low $high]
     if {$net in {clk rst_n pd}} {
         pin $net m3 [expr {$row_left + 0.2}] $y
