@@ -27,7 +27,7 @@ The latch gates are 0.5 um NMOS and PMOS, because they drive one gate each and l
 
 The control bench (`make control`) passes with no failed check (control, reset_rtl, reset_rtl_pd_first, reset_gates and reset_gates_pd_first all 0). It checks that the integrators stay at zero while pd is high for longer than a hold, that pd rising in mid-phase clears them at once in either phase, that rst_n pulsed while pd is high releases nothing, and that rst_n_sync rises exactly on the 34th rising edge after pd falls. A bpf_ctrl whose reset ignores pd fails 512 checks of the control bench.
 
-`make control-flow` gives a worst setup slack of 98.91 ns (rst_n and pd against their 100 ns bound) and a worst hold slack of 0.122 ns, with no routing, antenna or DRC violation.
+`make control-flow` gives a worst setup slack of 98.91 ns (rst_n and pd against their 100 ns bound) and a worst hold slack of 0.122 ns (99.40 and 0.127 ns before pd), with no routing, antenna or DRC violation. The planted early release (control_release) still applies at its new line and fails the control bench (232 failed checks on a patched copy).
 
 The bpf_ctrl testbench with pd tied low (`signoff sim signoff/bisphase_bandpass.toml bpf_ctrl --corner typical`, mapped cells, extracted clkgen) gives release_cycles 34, release_delay_ns 1.222 and rst_glitches 0 with the power-down clkgen. The same run with the new bpf_ctrl and the clkgen before power-down gave 34, 1.164 ns and 0.
 
