@@ -237,13 +237,18 @@ if {$cell eq "bias_core"} {
     }
     set field_left [expr {$riser(vdd) - 1.0}]
 
+    # power-down nets rise right of the rows they serve, so pd enters at the top edge
+    set riser(pd) 32.5
+    set riser(pdb) 40.0
+    set riser(nbpd) 56.0
+
     # vbn mirror: xm1 (A), the four 4x shares of the degenerated side (M) and xnbp (N), each
     # symmetric about the centre column, with a dummy at each end
     set mirror [columns DMMAMMNMMAMMD 7.68 0 {
         D {xdn vss vss vss}
         A {xm1 vbn vss vbn}
         M {{xm2a xm2b xm2d xm2e xm2e xm2d xm2b xm2a} vbn src deg}
-        N {xnbp vbn vss vbcp}
+        N {xnbp vbn vss nbpd}
     }]
     set mirror_right [expr {13 * 7.68 - 1.0}]
 
@@ -263,7 +268,7 @@ if {$cell eq "bias_core"} {
         P {xpbnc vbcp top3 vbcn 8}
         C {xpcmc vbcp top4 vbcm}
     }]
-    set pmos_right [expr {9 * 3.68 + 6.0}]
+    set pmos_right 48.0
 
     # resistor, ten segments in series between two dummies, right of the vbn mirror
     set resistor_x [expr {$mirror_right + 5.0}]
@@ -274,16 +279,27 @@ if {$cell eq "bias_core"} {
     reference_lines $port_lines $field_left $reference_right
 
     ptap_rail 6.0 -1.0 [expr {$reference_right - 0.5}]
-    set y [row 7.0 [sized $mirror nmos 15 6] {vbcp vbn deg src} vss]
+    set y [row 7.0 [sized $mirror nmos 15 6] {nbpd vbn deg src} vss]
     ptap_rail $y -1.0 [expr {$resistor_x - 1.5}]
     set src_y [expr {[dict get [dict get $channels 7.0] src]}]
 
     set n2_y [expr {$y + 1.0}]
     set y [row $n2_y [list \
-        {xm2c nmos 30 3 0 vbcn deg vbp} \
+        {xm2c nmos 30 3 0 vbcn deg m2cd} \
         {xdbcn nmos 3 6 4.68 vbcn vss vbcn} \
-        {xdcm nmos 10 2 13.36 vbcm vss vbcm}] {vbp deg vbcn vbcm} vss]
+        {xdcm nmos 10 2 13.36 vbcm vss vbcm} \
+        {xoffn nmos 1 1 20 pd vss vbn} \
+        {xoffcn nmos 1 1 22.68 pd vss vbcn} \
+        {xoffcm nmos 1 1 25.36 pd vss vbcm} \
+        {xinvn nmos 1 1 28.04 pd vss pdb} \
+        {xswc nmos 2 0.5 44 pdb m2cd vbp} \
+        {xswn nmos 2 0.5 47 pdb nbpd vbcp}] {m2cd vbp deg vbcn vbcm vbn pdb nbpd vbcp} vss]
     ptap_rail $y -1.0 [expr {$resistor_x - 1.5}]
+
+    # the power-down lines lift the upper rail beyond the latch-up reach of the middle of xm2c,
+    # so a tie runs up the left edge of the row between its two rails
+    box -1.3um [fmt [expr {$n2_y - 1.0}]]um -1.0um [fmt [expr {$y + 0.3}]]um
+    sg13g2::subconn_draw
 
     # one n-well over both pmos rows, with a tie rail below, between and above them
     set well_bottom [expr {$y + 1.7}]
@@ -291,8 +307,11 @@ if {$cell eq "bias_core"} {
     ntap_rail $y 0 [expr {$pmos_right - 1.0}]
     set p2_y [expr {$y + 1.0}]
     set y [row $p2_y [concat [sized $cascodes pmos 16 1] \
-        [list [list xdbcp pmos 3 2 [expr {6.02 + 6 * 3.68 + 1.0}] vbcp vdd vbcp]]] \
-        {top1 top2 top3 top4 vbn vbp vbcn vbcm vbcp} vdd]
+        [list [list xdbcp pmos 3 2 [expr {6.02 + 6 * 3.68 + 1.0}] vbcp vdd vbcp]] [list \
+        {xinvp pmos 1 1 34 pd vdd pdb} \
+        {xoffp pmos 1 1 41.5 pdb vdd vbp} \
+        {xoffcp pmos 1 1 44.18 pdb vdd vbcp}]] \
+        {top1 top2 top3 top4 vbn vbp vbcn vbcm vbcp pdb} vdd]
     ntap_rail $y 0 [expr {$pmos_right - 1.0}]
     set p1_y [expr {$y + 1.0}]
     set y [row $p1_y [sized $tops pmos 24 2] {top1 top2 top3 top4} vdd]
@@ -341,6 +360,8 @@ if {$cell eq "bias_core"} {
     via via1 $x $pad_bottom
 
     risers
+    rect m3 [expr {$riser(pd) - 0.2}] [expr {$n2_y + 0.15}] [expr {$riser(pd) + 0.2}] $cell_top
+    pin pd m3 $riser(pd) [expr {$cell_top - 0.2}]
 
     pin vss m1 -0.5 6.15
     pin vdd m1 [expr {$riser(vdd) - 0.15}] [expr {$y + 0.15}]
@@ -360,8 +381,9 @@ if {$cell eq "bias_core"} {
         incr k
     }
     set riser(sense) 24.0
+    set riser(pd) 29.5
     set field_left [expr {$riser(vdd) - 1.0}]
-    set right 26.0
+    set right 32.0
 
     reference_lines {vbn vbp vbcp} $field_left $right
 
@@ -370,6 +392,7 @@ if {$cell eq "bias_core"} {
         {xsdn nmos 7.5 6 0 vbn vss sense}
         {xsip nmos 1 1 8.68 sense vss vbp}
         {xsic nmos 1 1 11.36 sense vss vbcp}
+        {xsoff nmos 1 1 26 pd vss sense}
     } {sense vbp vbcp} vss]
     ptap_rail $y -1.0 [expr {$right - 3.0}]
     set start_lines [dict get $channels 7.0]
@@ -378,12 +401,15 @@ if {$cell eq "bias_core"} {
     set well_bottom [expr {$y + 1.7}]
     set p_y [expr {$well_bottom + 1.5}]
     set y [row $p_y {
-        {xsup pmos 0.5 20 0 vss vdd sense}
+        {xsup pmos 0.5 20 0 pd vdd sense}
     } {sense} vdd]
     ntap_rail $y 0 21.0
-    rect nwell -1.0 $well_bottom 22.0 [expr {$y + 1.3}]
+    set cell_top [expr {$y + 1.3}]
+    rect nwell -1.0 $well_bottom 22.0 $cell_top
 
     risers
+    rect m3 [expr {$riser(pd) - 0.2}] 7.15 [expr {$riser(pd) + 0.2}] $cell_top
+    pin pd m3 $riser(pd) [expr {$cell_top - 0.2}]
 
     pin vss m1 -0.5 6.15
     pin vdd m1 [expr {$riser(vdd) - 0.15}] [expr {$y + 0.15}]

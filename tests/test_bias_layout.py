@@ -78,7 +78,8 @@ def test_single_fingers_follow_the_schematic():
     drawn = re.findall(r"\{(x\w+) [np]mos ([\d.]+) ([\d.]+) [\d.]+ (\w+) (\w+) (\w+)\}", SCRIPT)
     drawn += re.findall(r"list (x\w+) [np]mos ([\d.]+) ([\d.]+) \[expr \{[^}]*\}\] (\w+) (\w+) (\w+)\]", SCRIPT)
     names = sorted(name for name, *_ in drawn)
-    assert names == ["xdbcn", "xdbcp", "xdcm", "xm2c", "xsdn", "xsic", "xsip", "xsup"]
+    assert names == ["xdbcn", "xdbcp", "xdcm", "xinvn", "xinvp", "xm2c", "xoffcm", "xoffcn", "xoffcp", "xoffn",
+                     "xoffp", "xsdn", "xsic", "xsip", "xsoff", "xsup", "xswc", "xswn"]
     for name, width, length, gate, source, drain in drawn:
         assert devices[name] == (drain, gate, source, float(width), float(length), 1), name
 
