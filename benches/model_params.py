@@ -30,9 +30,10 @@ CURRENT_DECK = """ota output current limit and unit capacitance
 .options num_threads=1 method=gear reltol=1e-4
 
 vsupply vdd 0 {{vdd}}
+vpd pd 0 0
 vref vcm 0 {{vcm}}
-xbias_core vbn vbp vbcn vbcp vbcm vdd 0 bias_core
-xbias_start vbn vbp vbcp vdd 0 bias_start
+xbias_core vbn vbp vbcn vbcp vbcm pd vdd 0 bias_core
+xbias_start vbn vbp vbcp pd vdd 0 bias_start
 
 vdiff inp_source vcm 0
 rinp inp_source inp 1k

@@ -28,6 +28,7 @@ DECK = """noise of one integrator ota, {name}
 .options num_threads=1 method=gear reltol=1e-4
 
 vsupply vdd 0 {{vdd}}
+vpd pd 0 0
 vref vcm_source 0 dc {{vcm}} ac 1
 rref vcm_source vcm 100
 vp1 p1s 0 {p1}
@@ -39,8 +40,8 @@ rp1b p1bs p1b 100
 rp2 p2s p2 100
 rp2b p2bs p2b 100
 
-xbias_core vbn vbp vbcn vbcp vbcm vdd 0 bias_core
-xbias_start vbn vbp vbcp vdd 0 bias_start
+xbias_core vbn vbp vbcn vbcp vbcm pd vdd 0 bias_core
+xbias_start vbn vbp vbcp pd vdd 0 bias_start
 xota sum_n sum_p outp outn cmc vbn vbp vbcn vbcp vdd 0 ota
 xcmfb outp outn cmc_refresh vcm vbcm p1 p1b p2 p2b vdd 0 cmfb
 vcmc cmc cmc_refresh 0

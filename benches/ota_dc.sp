@@ -7,6 +7,7 @@ ota dc transfer with cmfb and bias
 .options num_threads=1 method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
+vpd pd 0 0
 vref vcm 0 {vcm}
 
 * cmfb held in phase 2, refresh capacitors across the outputs
@@ -15,8 +16,8 @@ vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
-xbias_core vbn vbp vbcn vbcp vbcm vdd 0 bias_core
-xbias_start vbn vbp vbcp vdd 0 bias_start
+xbias_core vbn vbp vbcn vbcp vbcm pd vdd 0 bias_core
+xbias_start vbn vbp vbcp pd vdd 0 bias_start
 
 * differential input on inp through 1 kohm, inn held at vcm
 vdiff inp_source vcm 0

@@ -12,6 +12,7 @@ ota loop gains with the capacitor array held in each phase
 .csparam vdd_level = {vdd}
 
 vsupply vdd 0 {vdd}
+vpd pd 0 0
 vref vcm_source 0 {vcm}
 rref vcm_source vcm 100
 
@@ -41,8 +42,8 @@ rrstb rstbs rstb 100
 rinp vcm in_p 1k
 rinn vcm in_n 1k
 
-xbias_core vbn vbp vbcn vbcp vbcm vdd 0 bias_core
-xbias_start vbn vbp vbcp vdd 0 bias_start
+xbias_core vbn vbp vbcn vbcp vbcm pd vdd 0 bias_core
+xbias_start vbn vbp vbcp pd vdd 0 bias_start
 xarray in_p in_n sa_p sa_n oa_p oa_n sb_p sb_n ob_p ob_n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd 0 sc_array
 
 * ota a, probes between the summing nodes and the gates

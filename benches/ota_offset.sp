@@ -10,6 +10,7 @@ ota offset in unity feedback with cmfb, bias and clock generator
 .options num_threads=1 method=gear reltol=1e-4 cshunt=1e-14
 
 vsupply vdd 0 {vdd}
+vpd pd 0 0
 vref vcm_source 0 {vcm}
 rref vcm_source vcm 100
 xdecouple vcm 0 cap_cmim w=60u l=60u
@@ -33,8 +34,8 @@ xwire_p2eb p2eb 0 cparasitic c=100f
 xwire_rst rst 0 cparasitic c=20f
 xwire_rstb rstb 0 cparasitic c=20f
 
-xbias_core vbn vbp vbcn vbcp vbcm vdd 0 bias_core
-xbias_start vbn vbp vbcp vdd 0 bias_start
+xbias_core vbn vbp vbcn vbcp vbcm pd vdd 0 bias_core
+xbias_start vbn vbp vbcp pd vdd 0 bias_start
 
 * outputs tied back to the opposite inputs
 xdut outn outp outp outn cmc vbn vbp vbcn vbcp vdd 0 ota

@@ -9,6 +9,7 @@ reference start-up from 0 V with both otas as load
 vstep vdd_k 0 {vdd}
 vramp10 vdd_a 0 pwl(0 0 10u {vdd})
 vramp1m vdd_b 0 pwl(0 0 1m {vdd})
+vpd pd 0 0
 vmeter meter 0 {vcm}
 
 * the kick pulls vbp and vbcp down for 1 us, so the running state needs no start-up branch
@@ -28,21 +29,21 @@ xcopy meter vbn vss vss sg13_lv_nmos w=30u l=6u ng=2 as=10.2p ad=5.7p ps=61.36u 
 .ends loads
 
 * running reference, the core alone, so that an injector left on cannot move it
-.subckt core_reference vdd vss meter vbp vbcp
-xcore vbn vbp vbcn vbcp vbcm vdd vss bias_core
+.subckt core_reference vdd vss pd meter vbp vbcp
+xcore vbn vbp vbcn vbcp vbcm pd vdd vss bias_core
 xloads vbn vbp vbcn vbcp vbcm vdd vss meter loads
 .ends core_reference
 
 * ramped references, the two halves joined as in the filter, through the injector meters
-.subckt ramped_reference vdd vss meter vbp vbcp start_p start_c
-xcore vbn vbp vbcn vbcp vbcm vdd vss bias_core
-xstart vbn start_p start_c vdd vss bias_start
+.subckt ramped_reference vdd vss pd meter vbp vbcp start_p start_c
+xcore vbn vbp vbcn vbcp vbcm pd vdd vss bias_core
+xstart vbn start_p start_c pd vdd vss bias_start
 xloads vbn vbp vbcn vbcp vbcm vdd vss meter loads
 .ends ramped_reference
 
-xkicked vdd_k 0 meter_k vbp_k vbcp_k core_reference
-xramp_a vdd_a 0 meter_a vbp_a vbcp_a start_p_a start_c_a ramped_reference
-xramp_b vdd_b 0 meter_b vbp_b vbcp_b start_p_b start_c_b ramped_reference
+xkicked vdd_k 0 pd meter_k vbp_k vbcp_k core_reference
+xramp_a vdd_a 0 pd meter_a vbp_a vbcp_a start_p_a start_c_a ramped_reference
+xramp_b vdd_b 0 pd meter_b vbp_b vbcp_b start_p_b start_c_b ramped_reference
 vik meter meter_k 0
 via meter meter_a 0
 vib meter meter_b 0

@@ -103,11 +103,11 @@ def test_startup_joins_the_halves_as_the_filter_does():
     """The testbench builds its ramped copies from the halves with meters between, so the filter must join them alike."""
     top = subcircuit("circuit/bisphase_bandpass.spice", "bisphase_bandpass")
     assert [line for line in top if line.split()[-1] in ("bias_core", "bias_start")] == [
-        "xbias_core vbn vbp vbcn vbcp vbcm vdd vss bias_core",
-        "xbias_start vbn vbp vbcp vdd vss bias_start"]
+        "xbias_core vbn vbp vbcn vbcp vbcm pd vdd vss bias_core",
+        "xbias_start vbn vbp vbcp pd vdd vss bias_start"]
     ramped = subcircuit("benches/startup.sp", "ramped_reference")
-    assert "xcore vbn vbp vbcn vbcp vbcm vdd vss bias_core" in ramped
-    assert "xstart vbn start_p start_c vdd vss bias_start" in ramped
+    assert "xcore vbn vbp vbcn vbcp vbcm pd vdd vss bias_core" in ramped
+    assert "xstart vbn start_p start_c pd vdd vss bias_start" in ramped
 
 
 BIAS_DECKS = ["benches/ota_dc.sp", "benches/ota_loop.sp", "benches/ota_offset.sp", "benches/model_params.py",
@@ -122,5 +122,5 @@ def test_bench_joins_the_core_to_its_start_up(path):
     cores = [words for words in lines if words and words[-1] == "bias_core"]
     starts = [words for words in lines if words and words[-1] == "bias_start"]
     assert len(cores) == 1 and len(starts) == 1
-    vbn, vbp, _, vbcp, _, vdd, vss = cores[0][1:-1]
-    assert starts[0][1:-1] == [vbn, vbp, vbcp, vdd, vss]
+    vbn, vbp, _, vbcp, _, pd, vdd, vss = cores[0][1:-1]
+    assert starts[0][1:-1] == [vbn, vbp, vbcp, pd, vdd, vss]
