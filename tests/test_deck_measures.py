@@ -124,3 +124,43 @@ def test_bench_joins_the_core_to_its_start_up(path):
     assert len(cores) == 1 and len(starts) == 1
     vbn, vbp, _, vbcp, _, pd, vdd, vss = cores[0][1:-1]
     assert starts[0][1:-1] == [vbn, vbp, vbcp, pd, vdd, vss]
+
+
+# power-down: supply current as current sources on vdd, bias lines as voltage sources
+
+def powerdown_sources(supply="vsupply", lines=None):
+    """0.5 uA after 5 uA until 1.5 us, with clock feedthrough that nets to zero over a cycle."""
+    lines = lines or {"vbn": "pwl(0 0.1 1.9u 0.1 1.95u 3m)", "vbcn": "1m", "vbcm": "0",
+                      "vbp": "1.198", "vbcp": "1.193"}
+    rows = [f"{supply} vdd 0 1.2",
+            "iload vdd 0 pwl(0 5u 1.5u 5u 1.6u 0.5u)",
+            "irise vdd 0 pulse(0 1u 0.1u 1n 1n 20n 1u)",
+            "ifall 0 vdd pulse(0 1u 0.6u 1n 1n 20n 1u)"]
+    rows += [f"v{name} xdut.{name} 0 {value}" for name, value in lines.items()]
+    return "\n".join(rows)
+
+
+def test_powerdown_known_answer(tmp_path):
+    figures, _ = run(tmp_path, "powerdown.sp", powerdown_sources())
+    assert figures["powerdown_current_ua"] == pytest.approx(0.5, rel=0.01)
+    # vbcp, 7 mV under vdd, is the farthest; vbn's 100 mV ends before the window
+    assert figures["bias_off_mv"] == pytest.approx(7.0, rel=0.01)
+
+
+def test_powerdown_farthest_line_in_both_orders(tmp_path):
+    lines = {"vbn": "7m", "vbcn": "1m", "vbcm": "0", "vbp": "1.198", "vbcp": "1.197"}
+    figures, _ = run(tmp_path, "powerdown.sp", powerdown_sources(lines=lines))
+    assert figures["bias_off_mv"] == pytest.approx(7.0, rel=0.01)
+
+
+def test_powerdown_missing_supply_gives_nothing(tmp_path):
+    figures, log = run(tmp_path, "powerdown.sp", powerdown_sources(supply="vother"))
+    assert "powerdown_current_ua" not in figures
+    assert "Error" in log or "error" in log
+
+
+def test_powerdown_missing_bias_line_gives_no_distance(tmp_path):
+    lines = {"vbn": "3m", "vbcn": "1m", "vbcm": "0", "vbp": "1.198"}
+    figures, log = run(tmp_path, "powerdown.sp", powerdown_sources(lines=lines))
+    assert "bias_off_mv" not in figures
+    assert "Error" in log or "error" in log
