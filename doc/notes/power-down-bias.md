@@ -50,6 +50,8 @@ vbn moves by at most 0.09 % and vbp by at most 0.01 %. At fast the two OTAs alon
 
 With the start-up ignoring pd (tests/faults/powerdown_sense.patch: the gates of xsup and xsoff on vss), the same schematic decks draw 429, 455 and 384 uA at typical, slow and fast in power-down, because sense rises and the injectors fight the pulls of vbp and vbcp. With only the gate of xsoff on vss, xsup is still off and the leakage of xsdn and xsoff keeps sense below 0.5 mV, so the current does not change and the power-down row could not see it.
 
+The start-up faults were moved to the new lines and each was run on a patched copy of the project with `signoff sim signoff/bisphase_bandpass.toml startup --corner typical`, on the reduced extraction of the drawn bias. startup_dead prints no settle_us (the 10 us ramp ends at 18 nA against 8.15 uA running), and startup_injector prints injector_pct 496.77 against its limit of 1 %. DRC and LVS pass on the copy patched with tests/faults/powerdown_sense.patch, so its layout still matches its schematic.
+
 ## Power-down current of the macro
 
 benches/powerdown.sp holds the whole macro with pd high from time 0, inputs at vcm, rst_n high and the 1 MHz bench clock running. Its operating point has pd high, so every floating node (the outputs, the summing nodes and the stack nodes of the off branches) begins where its leakage balances, as after a long power-down. It prints powerdown_current_ua, the average supply current over the four clock cycles from 2 to 6 us, and bias_off_mv, the largest distance of a bias line from its off rail over the same time. The whole macro needs clkgen and bpf_ctrl with their pd ports, so the row has not been run on this drawing yet.
