@@ -54,7 +54,28 @@ The start-up faults were moved to the new lines and each was run on a patched co
 
 ## Power-down current of the macro
 
-benches/powerdown.sp holds the whole macro with pd high from time 0, inputs at vcm, rst_n high and the 1 MHz bench clock running. Its operating point has pd high, so every floating node (the outputs, the summing nodes and the stack nodes of the off branches) begins where its leakage balances, as after a long power-down. It prints powerdown_current_ua, the average supply current over the four clock cycles from 2 to 6 us, and bias_off_mv, the largest distance of a bias line from its off rail over the same time. The whole macro needs clkgen and bpf_ctrl with their pd ports, so the row has not been run on this drawing yet.
+benches/powerdown.sp holds the whole macro with inputs at vcm, rst_n high and the 1 MHz bench clock running. The supply ramps from 0 V in 1 us with pd rising with it, so pd is high from the start, and the clock starts when the ramp ends. It prints powerdown_current_ua, the average supply current over the four clock cycles from 2 to 6 us, and bias_off_mv, the largest distance of a bias line from its off rail over the same time. The outputs, the summing nodes and the stack nodes of the off branches start at vss and leak toward their balance during the record, because the operating point with pd high found no solution at slow (timestep too small at vcm, also with rshunt=1e12 and with KLU). At typical the same deck started from that operating point printed 0.578 uA, so the start from vss reads about 0.12 uA high.
+
+`signoff sim signoff/bisphase_bandpass.toml powerdown --corner typical,slow,fast -j 2`, with the bias, OTAs, CMFBs, array and clkgen extracted and reduced and bpf_ctrl's schematic:
+
+| corner | powerdown_current_ua | bias_off_mv |
+|---|---|---|
+| typical | 0.693 | 0.59 |
+| slow | 0.467 | 0.08 |
+| fast | 1.675 | 0.56 |
+
+The row fails at fast. Runs of the deck of that corner with one clock input held at vss (ngspice on signoff's deck, started from the operating point with pd high, which converges at fast) split its 1.655 uA as follows:
+
+| part at fast | uA |
+|---|---|
+| static, both clock inputs held | 0.757 |
+| bias and both OTAs within it (schematic decks above) | 0.299 |
+| clkgen clocked | 0.255 |
+| bpf_ctrl clocked | 0.643 |
+
+The bias and the OTAs are within the 0.32 uA that the plan gives them. The clocked flip-flops of bpf_ctrl take three times the 0.2 uA that the plan gives the clock input stage and bpf_ctrl together, and the static current outside the bias and the OTAs (clkgen, bpf_ctrl, the array's switches and the CMFBs) is 0.46 uA, against 0.25 uA that the plan gives clkgen's leakage. With bpf_ctrl's clock held the total at fast is still 1.01 uA, so that leakage must come down as well.
+
+With the start-up ignoring pd (tests/faults/powerdown_sense.patch on a copy of the project), the same command at typical prints 521.9 uA, with a bias line 954 mV from its off rail.
 
 ## Design failures met
 
