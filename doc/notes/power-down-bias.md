@@ -13,7 +13,7 @@ pd (active high, CMOS levels) is a port of both bias cells. bias_core makes its 
 | xswn | bias_core | vbcp, pdb, nbpd | 2/0.5 | switch in the drain of xnbp |
 | xsoff | bias_start | sense, pd, vss | 1/1 | holds sense at vss |
 
-The pulls only have to hold a line against leakage, so they are small, and a 1 um channel keeps their off leakage low while the bias runs. They still take every line within 10 mV of its rail 0.56, 0.54 and 0.84 us after pd rises at typical, slow and fast (schematic decks described under Results). xm2c and xnbp are the only devices of the core that would hold the whole supply between a line at vdd and vss with their gates at vss. Without the drain switches they leak 0.32 and 0.14 uA at fast, which is most of the bias's share of the power-down current. Each switch stacks a second off device in that path. xm2c is a cascode and xnbp a current sink, so the drop across a conducting switch (83 and 19 mV at fast, 42 and 10 mV at slow) does not move their currents. The switch width of 2 um keeps that drop small at fast, where vbp sits only 0.38 V below vdd.
+The pulls only have to hold a line against leakage, so they are small, and a 1 um channel keeps their off leakage low while the bias runs. They still take every line within 10 mV of its rail 0.56, 0.54 and 0.84 us after pd rises at typical, slow and fast (schematic decks described under Results). xm2c and xnbp are the only devices of the core that would hold the whole supply between a line at vdd and vss with their gates at vss. Without the drain switches they leak 0.32 and 0.14 uA at fast, which is most of the bias's share of the power-down current. Each switch stacks a second off device in that path. xm2c is a cascode and xnbp a current sink, so the drop across a conducting switch (83 and 18 mV at fast, 42 and 10 mV at slow) does not move their currents. The switch width of 2 um keeps that drop small at fast, where vbp sits only 0.38 V below vdd.
 
 ## Layout
 
