@@ -103,11 +103,11 @@ def test_startup_joins_the_halves_as_the_filter_does():
     """The testbench builds its ramped copies from the halves with meters between, so the filter must join them alike."""
     top = subcircuit("circuit/bisphase_bandpass.spice", "bisphase_bandpass")
     assert [line for line in top if line.split()[-1] in ("bias_core", "bias_start")] == [
-        "xbias_core vbn vbp vbcn vbcp vbcm vdd vss bias_core",
-        "xbias_start vbn vbp vbcp vdd vss bias_start"]
+        "xbias_core vbn vbp vbcn vbcp vbcm pd vdd vss bias_core",
+        "xbias_start vbn vbp vbcp pd vdd vss bias_start"]
     ramped = subcircuit("benches/startup.sp", "ramped_reference")
-    assert "xcore vbn vbp vbcn vbcp vbcm vdd vss bias_core" in ramped
-    assert "xstart vbn start_p start_c vdd vss bias_start" in ramped
+    assert "xcore vbn vbp vbcn vbcp vbcm pd vdd vss bias_core" in ramped
+    assert "xstart vbn start_p start_c pd vdd vss bias_start" in ramped
 
 
 BIAS_DECKS = ["benches/ota_dc.sp", "benches/ota_loop.sp", "benches/ota_offset.sp", "benches/model_params.py",
@@ -122,5 +122,45 @@ def test_bench_joins_the_core_to_its_start_up(path):
     cores = [words for words in lines if words and words[-1] == "bias_core"]
     starts = [words for words in lines if words and words[-1] == "bias_start"]
     assert len(cores) == 1 and len(starts) == 1
-    vbn, vbp, _, vbcp, _, vdd, vss = cores[0][1:-1]
-    assert starts[0][1:-1] == [vbn, vbp, vbcp, vdd, vss]
+    vbn, vbp, _, vbcp, _, pd, vdd, vss = cores[0][1:-1]
+    assert starts[0][1:-1] == [vbn, vbp, vbcp, pd, vdd, vss]
+
+
+# power-down: supply current as current sources on vdd, bias lines as voltage sources
+
+def powerdown_sources(supply="vsupply", lines=None):
+    """0.5 uA after 5 uA until 1.5 us, with clock feedthrough that nets to zero over a cycle."""
+    lines = lines or {"vbn": "pwl(0 0.1 1.9u 0.1 1.95u 3m)", "vbcn": "1m", "vbcm": "0",
+                      "vbp": "1.198", "vbcp": "1.193"}
+    rows = [f"{supply} vdd 0 1.2",
+            "iload vdd 0 pwl(0 5u 1.5u 5u 1.6u 0.5u)",
+            "irise vdd 0 pulse(0 1u 0.1u 1n 1n 20n 1u)",
+            "ifall 0 vdd pulse(0 1u 0.6u 1n 1n 20n 1u)"]
+    rows += [f"v{name} xdut.{name} 0 {value}" for name, value in lines.items()]
+    return "\n".join(rows)
+
+
+def test_powerdown_known_answer(tmp_path):
+    figures, _ = run(tmp_path, "powerdown.sp", powerdown_sources())
+    assert figures["powerdown_current_ua"] == pytest.approx(0.5, rel=0.01)
+    # vbcp, 7 mV under vdd, is the farthest; vbn's 100 mV ends before the window
+    assert figures["bias_off_mv"] == pytest.approx(7.0, rel=0.01)
+
+
+def test_powerdown_farthest_line_in_both_orders(tmp_path):
+    lines = {"vbn": "7m", "vbcn": "1m", "vbcm": "0", "vbp": "1.198", "vbcp": "1.197"}
+    figures, _ = run(tmp_path, "powerdown.sp", powerdown_sources(lines=lines))
+    assert figures["bias_off_mv"] == pytest.approx(7.0, rel=0.01)
+
+
+def test_powerdown_missing_supply_gives_nothing(tmp_path):
+    figures, log = run(tmp_path, "powerdown.sp", powerdown_sources(supply="vother"))
+    assert "powerdown_current_ua" not in figures
+    assert "Error" in log or "error" in log
+
+
+def test_powerdown_missing_bias_line_gives_no_distance(tmp_path):
+    lines = {"vbn": "3m", "vbcn": "1m", "vbcm": "0", "vbp": "1.198"}
+    figures, log = run(tmp_path, "powerdown.sp", powerdown_sources(lines=lines))
+    assert "bias_off_mv" not in figures
+    assert "Error" in log or "error" in log
