@@ -18,7 +18,7 @@ SETTLED_BIAS_V = 2e-3
 SETTLED_CM_V = 5e-3
 FIT_RESIDUAL = 1e-3
 
-FIGURES = ("f0_khz", "q", "peak_gain_db", "zero", "power_uw", "output_before_pulse_mv")
+FIGURES = ("f0_khz", "q", "peak_gain_db", "zero", "power_uw", "output_before_pulse_mv", "wakeup_us")
 
 FitError = MeasurementError
 
@@ -109,6 +109,25 @@ def settled_at_release(wave, instants, release):
             raise FitError(f"{label} moves {abs(start - end) * 1e3:.2f} mV after the release")
 
 
+def wake_up(wave, instants, fall, release):
+    """Time from pd falling to the first clock sample from which the bias and both output common
+    modes stay within their settling bands of their final values up to the release."""
+    window = instants[(instants > fall) & (instants < release)]
+    if len(window) == 0:
+        raise FitError("no clock sample between pd falling and the release")
+    traces = [(wave[name], SETTLED_BIAS_V) for name in ("v(xdut.vbn)", "v(xdut.vbp)")]
+    traces += [((wave[f"v({stage}_p)"] + wave[f"v({stage}_n)"]) / 2, SETTLED_CM_V) for stage in ("bp", "lp")]
+    away = np.zeros(len(window), dtype=bool)
+    for trace, limit in traces:
+        final = np.interp(instants[-1], wave["time"], trace)
+        away |= np.abs(np.interp(window, wave["time"], trace) - final) > limit
+    if away[-1]:
+        raise FitError("bias or common mode not settled at the release")
+    unsettled = np.nonzero(away)[0]
+    settled = window[unsettled[-1] + 1] if len(unsettled) else window[0]
+    return (settled - fall) * 1e6
+
+
 def fit_window(drive):
     """First and past-the-last sample of the fit: from two samples before the pulse, so that the
     pulse sample has a row of its own, to 100 cycles after the sample before the pulse."""
@@ -134,9 +153,13 @@ def ringdown(wave, vdd):
     if instants[start + 1] <= release:
         raise FitError("no input pulse after the release")
     settled_at_release(wave, instants, release)
+    falls = crossings(time, wave["v(pd)"], vdd / 2, rising=False)
+    if len(falls) != 1 or falls[0] >= release:
+        raise FitError(f"pd falls {len(falls)} times, where once before the release is needed")
     result = figures(arx_fit(output[start:stop], drive[start:stop]))
     result["window"] = (start, stop)
     result["output_before_pulse_mv"] = output[start + PULSE_LEAD - 1] * 1e3
+    result["wakeup_us"] = wake_up(wave, instants, falls[0], release)
     window = (time >= instants[start]) & (time <= instants[stop - 1])
     current = np.trapezoid(wave["i(vdd)"][window], time[window]) / np.ptp(time[window])
     result["power_uw"] = abs(current) * vdd * 1e6
@@ -149,7 +172,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         wave = read_wrdata(os.path.join(folder, "ringdown.dat"))
         missing = {"time", "v(clk)", "v(in_p)", "v(in_n)", "v(bp_p)", "v(bp_n)", "v(lp_p)",
-                   "v(lp_n)", "v(xdut.rst)", "v(xdut.vbn)", "v(xdut.vbp)", "i(vdd)"} - set(wave)
+                   "v(lp_n)", "v(xdut.rst)", "v(xdut.vbn)", "v(xdut.vbp)", "v(pd)", "i(vdd)"} - set(wave)
         if missing:
             raise FitError(f"waveform file lacks {sorted(missing)}")
         result = ringdown(wave, vdd)

@@ -1,19 +1,25 @@
 ringdown of the whole filter from a 0 v supply
 .include $ROOT/circuit/bisphase_bandpass.spice
 
-.param trelease=5.27u tpulse=43u pulse=0.6 tstop=146u
+.param twake=5.27u tpulse=43u pulse=0.6 tstop=146u
 
 * supply, reference and clock
 vdd vdd_src 0 pwl(0 0 2u {vdd})
-vpd pd 0 0
 rsupply vdd_src vdd 0.5
 csupply vdd 0 100p
 vcm vcm_src 0 pwl(0 0 2u {vcm})
 rvcm vcm_src vcm 100
 vclk clk_src 0 pulse(0 {vdd} 3u 2n 2n 498n 1u)
 rclk clk_src clk 100
-vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {vdd})
+vrst rst_src 0 pwl(0 0 2u {vdd})
 rrst rst_src rst_n 1k
+
+* wake-up from power-down
+* pd is high through the supply ramp and falls at twake, and the hold of bpf_ctrl runs from there.
+* Every node starts at 0 V, which is where a long power-down leaves the floating outputs and
+* summing nodes (2.7 and 6.3 mV at typical and fast in the operating point with pd high).
+vpd pd_src 0 pwl(0 0 2u {vdd} {twake} {vdd} {twake+2n} 0)
+rpd pd_src pd 1k
 
 * input pulse, stepped on a rising clk edge for one cycle
 vinp inp_src 0 pwl(0 0 2u {vcm} {tpulse} {vcm} {tpulse+5n} {vcm+pulse/2} {tpulse+1u} {vcm+pulse/2} {tpulse+1u+5n} {vcm})
@@ -64,11 +70,11 @@ clp_n lp_n 0 1p
 .options num_threads=1 method=trap reltol=1e-4 cshunt=1e-14 klu
 .csparam tstop={tstop}
 .control
-save v(clk) v(in_p) v(in_n) v(bp_p) v(bp_n) v(lp_p) v(lp_n) v(xdut.rst) v(xdut.vbn) v(xdut.vbp) i(vdd)
+save v(clk) v(in_p) v(in_n) v(bp_p) v(bp_n) v(lp_p) v(lp_n) v(xdut.rst) v(xdut.vbn) v(xdut.vbp) v(pd) i(vdd)
 tran 5n $&tstop uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata ringdown.dat v(clk) v(in_p) v(in_n) v(bp_p) v(bp_n) v(lp_p) v(lp_n) v(xdut.rst) v(xdut.vbn) v(xdut.vbp) i(vdd)
+wrdata ringdown.dat v(clk) v(in_p) v(in_n) v(bp_p) v(bp_n) v(lp_p) v(lp_n) v(xdut.rst) v(xdut.vbn) v(xdut.vbp) v(pd) i(vdd)
 .endc
 .end

@@ -16,7 +16,7 @@ SIMULATORS = ("icarus", "verilator")
 THD_OUTPUT_VPP = 0.4
 TRANSISTOR_FIGURES = ringdown.FIGURES
 WAVES = {"time", "v(clk)", "v(in_p)", "v(in_n)", "v(bp_p)", "v(bp_n)", "v(lp_p)", "v(lp_n)",
-         "v(xdut.rst)", "v(xdut.vbn)", "v(xdut.vbp)", "i(vdd)"}
+         "v(xdut.rst)", "v(xdut.vbn)", "v(xdut.vbp)", "v(pd)", "i(vdd)"}
 
 
 def start_ringdown(folder, header, netlist):

@@ -222,7 +222,7 @@ def test_silent_record_gives_no_figure():
 
 
 def write_wave(path, vdd=1.2, release_us=20.5, pulse_us=30.0, sign=1.0, bias_drift=0.0,
-               spike=None, drift=None, offset=0.0, charge=0.0):
+               spike=None, drift=None, offset=0.0, charge=0.0, pd_falls_us=(2.0,)):
     step = 10e-9
     time = np.arange(0, 140e-6, step)
     clock = np.where((time % 1e-6) < 0.5e-6, vdd, 0.0)
@@ -235,6 +235,11 @@ def write_wave(path, vdd=1.2, release_us=20.5, pulse_us=30.0, sign=1.0, bias_dri
     output = sign * samples[cycle] + offset
     rst = np.where(time < release_us * 1e-6, vdd, 0.0)
     vbn = 0.5 + bias_drift * np.exp(-time / 5e-6)
+    # pd high from the start to its first fall, and for 0.5 us before each later one
+    pd = np.zeros_like(time)
+    for number, fall in enumerate(pd_falls_us):
+        rise = 0.0 if number == 0 else fall - 0.5
+        pd[(time >= rise * 1e-6) & (time < fall * 1e-6)] = vdd
 
     # common mode per stage: a step in the first 100 ns of each phase 1, or a slow settling
     common = {"bp": 0.6 + 0 * time, "lp": 0.6 + 0 * time}
@@ -246,7 +251,7 @@ def write_wave(path, vdd=1.2, release_us=20.5, pulse_us=30.0, sign=1.0, bias_dri
         "time": time, "v(clk)": clock, "v(in_p)": 0.6 + drive / 2, "v(in_n)": 0.6 - drive / 2,
         "v(bp_p)": common["bp"] + output / 2, "v(bp_n)": common["bp"] - output / 2,
         "v(lp_p)": common["lp"], "v(lp_n)": common["lp"], "v(xdut.rst)": rst, "v(xdut.vbn)": vbn,
-        "v(xdut.vbp)": 0.7 + 0 * time, "i(vdd)": -350e-6 + 0 * time,
+        "v(xdut.vbp)": 0.7 + 0 * time, "v(pd)": pd, "i(vdd)": -350e-6 + 0 * time,
     }
     with open(path, "w") as handle:
         handle.write(" ".join(columns) + "\n")
@@ -418,3 +423,62 @@ def test_fit_window_of_a_drive_record():
         ringdown.fit_window(drive[:100])
     with pytest.raises(ringdown.FitError, match="no input pulse"):
         ringdown.fit_window(np.zeros(120))
+
+
+def wakeup(tmp_path, **wave):
+    write_wave(tmp_path / "ringdown.dat", **wave)
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    return float(dict(line.split(" = ") for line in done.stdout.splitlines())["wakeup_us"])
+
+
+def first_sample_after(time_s):
+    # samples 30 ns before each falling clock edge, at k + 0.47 us
+    return math.ceil(time_s * 1e6 - 0.47) + 0.47
+
+
+def test_wakeup_of_a_settling_bias(tmp_path):
+    # 100 mV decaying with 5 us is 2.04 mV at 19.47 us and 1.67 mV at 20.47 us; pd falls at 2 us
+    assert wakeup(tmp_path, release_us=22.5, bias_drift=0.1) == pytest.approx(18.47, abs=1e-6)
+
+
+def test_wakeup_of_a_settling_common_mode(tmp_path):
+    final = 6e-3 * math.exp(-139.47 / 40)
+    leaves_band = -40e-6 * math.log((ringdown.SETTLED_CM_V + final) / 6e-3)
+    expected = first_sample_after(leaves_band) - 2.0
+    assert wakeup(tmp_path, drift={"lp": 0.006}) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("late", ["bias", "common mode"])
+def test_wakeup_takes_the_later_settling(tmp_path, late):
+    # bias: 10 mV with 5 us leaves its band after 8.05 us; common mode: 6.5 mV with 40 us after 8.9 us
+    if late == "bias":
+        wave = dict(bias_drift=0.1, drift={"bp": 0.0065}, release_us=22.5)
+        expected = 18.47
+    else:
+        wave = dict(bias_drift=0.01, drift={"bp": 0.0065})
+        expected = 9.47 - 2.0
+    assert wakeup(tmp_path, **wave) == pytest.approx(expected, abs=1e-6)
+
+
+def test_wakeup_from_pd_falling_not_from_time_zero(tmp_path):
+    assert wakeup(tmp_path, bias_drift=0.1, release_us=22.5, pd_falls_us=(5.0,)) == pytest.approx(15.47, abs=1e-6)
+
+
+@pytest.mark.parametrize("falls, message", [((0.0,), "pd falls 0 times"), ((2.0, 8.0), "pd falls 2 times"),
+                                             ((25.0,), "where once before the release")])
+def test_pd_not_falling_once_before_the_release_gives_no_figure(tmp_path, falls, message):
+    write_wave(tmp_path / "ringdown.dat", pd_falls_us=falls)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert message in done.stderr
+
+
+def test_missing_pd_column_fails(tmp_path):
+    write_wave(tmp_path / "ringdown.dat")
+    text = (tmp_path / "ringdown.dat").read_text().replace("v(pd)", "v(pdx)", 1)
+    (tmp_path / "ringdown.dat").write_text(text)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "v(pd)" in done.stderr
