@@ -27,5 +27,6 @@ With the merged netlists the loop testbench's operating point failed at typical 
 | cascode_loop, typical | 64.5 deg | 64.5 deg |
 | noise, typical | 224 uV | 223.7 uV |
 | ratios, typical, nominal | alpha1 0.82753, alpha3 0.44404 | 0.82753, 0.44405 |
+| ringdown, typical (ngspice, block runs and model) | 2124 s; f0 100.071 kHz, Q 7.832, output before the pulse -0.0005 mV | 1152 s; 100.070 kHz, 7.8319, -0.00051 mV |
 
 The merged runs are `signoff sim signoff/bisphase_bandpass.toml BENCH --corner CORNER` on the same sources as 49f26e7 apart from the merge, except where the table says by hand (ngspice on the CI run's decks with the merged netlists).
