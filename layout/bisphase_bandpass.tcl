@@ -231,23 +231,25 @@ foreach {net x} {vdd -51.16 vss -58.16} {
 }
 
 # pins on the outline, each over the end of its wire
-proc edge_pin {name layer x1 y1 x2 y2} {
+proc edge_pin {name layer x1 y1 x2 y2 class use} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name c $layer
     port make
+    port class $class
+    port use $use
 }
-foreach {net y} {in_p 0.5 in_n 2.5 bp_p 8.5 bp_n 10.5} {
-    edge_pin $net m3 $left [expr {$y - 0.5}] [expr {$left + 1}] [expr {$y + 0.5}]
+foreach {net y class} {in_p 0.5 input in_n 2.5 input bp_p 8.5 output bp_n 10.5 output} {
+    edge_pin $net m3 $left [expr {$y - 0.5}] [expr {$left + 1}] [expr {$y + 0.5}] $class analog
 }
 foreach {net y} {lp_p 4.5 lp_n 6.5} {
-    edge_pin $net m3 [expr {$right - 1}] [expr {$y - 0.5}] $right [expr {$y + 0.5}]
+    edge_pin $net m3 [expr {$right - 1}] [expr {$y - 0.5}] $right [expr {$y + 0.5}] output analog
 }
-edge_pin vcm m6 $left 62 [expr {$left + 2}] 64
-foreach net {vss vdd} {
-    edge_pin $net m6 $left [expr {$bus($net) - 2.5}] [expr {$left + 5}] [expr {$bus($net) + 2.5}]
+edge_pin vcm m6 $left 62 [expr {$left + 2}] 64 input analog
+foreach {net use} {vss ground vdd power} {
+    edge_pin $net m6 $left [expr {$bus($net) - 2.5}] [expr {$left + 5}] [expr {$bus($net) + 2.5}] inout $use
 }
 foreach {net x} {clk -168 rst_n -42} {
-    edge_pin $net m4 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 1}]
+    edge_pin $net m4 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 1}] input signal
 }
 
 select top cell

@@ -31,3 +31,13 @@ $(MACRO_DIR)/bpf_ctrl_routed.spice: $(CONTROL_GDS) rtl/bpf_ctrl_spice.py
 	rm $@.tmp
 
 macro: $(MACRO_DIR)/bpf_ctrl_routed.spice
+
+.PHONY: pin-map
+
+pin-map: macro
+	$(PYTHON) layout/pin_map.py $(MACRO_DIR)/bisphase_bandpass.lef > $(MACRO_DIR)/pin_map.md
+	cp $(MACRO_DIR)/pin_map.md doc/pin_map.md
+
+macro-png: macro
+	$(KLAYOUT_PYTHON) layout/plot.py $(MACRO_DIR)/bisphase_bandpass.gds doc/bisphase_bandpass_layout.png \
+	  layout/bisphase_bandpass.tcl 900 400
