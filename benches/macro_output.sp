@@ -1,15 +1,16 @@
 bandpass output of the extracted macro after the reset hold, with no input
 .include $ROOT/circuit/bisphase_bandpass.spice
 
-* supply, reference, clock and reset as in the ring-down, which samples the same instant before its pulse
-.param trelease=5.27u tstop=42.6u
+* supply and reference as in the ring-down; the clock and the release of rst_n come 1 us and 3 us
+* earlier, so the last sample is the fourth after the hold, as the ring-down's sample before its pulse is
+.param trelease=2.27u tstop=39.6u
 
 vdd vdd_src 0 pwl(0 0 2u {vdd})
 rsupply vdd_src vdd 0.5
 csupply vdd 0 100p
 vcm vcm_src 0 pwl(0 0 2u {vcm})
 rvcm vcm_src vcm 100
-vclk clk_src 0 pulse(0 {vdd} 3u 2n 2n 498n 1u)
+vclk clk_src 0 pulse(0 {vdd} 2u 2n 2n 498n 1u)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {vdd})
 rrst rst_src rst_n 1k

@@ -41,3 +41,14 @@ pin-map: macro
 macro-png: macro
 	$(KLAYOUT_PYTHON) layout/plot.py $(MACRO_DIR)/bisphase_bandpass.gds doc/bisphase_bandpass_layout.png \
 	  layout/bisphase_bandpass.tcl 900 400
+
+# the macro's extraction with its parallel fingers merged, which the output row simulates
+.PHONY: macro-reduced
+
+macro-reduced: $(MACRO_DIR)/bisphase_bandpass_reduced.spice
+
+$(MACRO_DIR)/bisphase_bandpass_reduced.spice: $(MACRO_DIR)/bisphase_bandpass.gds $(MACRO_DIR)/bpf_ctrl_routed.spice layout/merge_fingers.py
+	$(SIGNOFF) extract -D reduced= signoff/macro.toml bisphase_bandpass > $(MACRO_DIR)/extract.log 2>&1 || \
+	  { cat $(MACRO_DIR)/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/bisphase_bandpass.spice > $@.tmp
+	mv $@.tmp $@
