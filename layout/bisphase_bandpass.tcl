@@ -12,18 +12,20 @@ gds read $control
 load bisphase_bandpass
 
 # placement: instance, cell, orientation, origin
-# the array keeps its own coordinates; clkgen abuts the phase bus at its left end
-set placement {
-    xarray sc_array 0 0 0
-    xclock clkgen 0 -148.74 0
-    xota_a ota 90v -230 132
-    xota_b ota 270 747.9 132
-    xcmfb_a cmfb h -256.3 103.5
-    xcmfb_b cmfb 0 774.2 103.5
-    xbias_core bias_core 0 200 -165
-    xbias_start bias_start 0 327.5 -165
-    xctrl bpf_ctrl h -45 -150
-}
+# the array keeps its own coordinates; clkgen abuts the phase bus at its left end, and both OTAs
+# stand clear of clkgen's well with their CMFBs' cmc lines level with their own
+set ota_y 134.5
+set cmfb_y [expr {$ota_y - 28.5}]
+set placement [list \
+    xarray sc_array 0 0 0 \
+    xclock clkgen 0 -184.36 0 \
+    xota_a ota 90v -230 $ota_y \
+    xota_b ota 270 747.9 $ota_y \
+    xcmfb_a cmfb h -256.3 $cmfb_y \
+    xcmfb_b cmfb 0 774.2 $cmfb_y \
+    xbias_core bias_core 0 200 -165 \
+    xbias_start bias_start 0 327.5 -165 \
+    xctrl bpf_ctrl h -45 -150]
 foreach {name cell orient x y} $placement {
     box 0 0 0 0
     getcell $cell $orient child 0 0 parent ${x}um ${y}um
@@ -64,19 +66,27 @@ proc summing {header_x turn_x pin_x y_header y_pin} {
     hline m6 $turn_x $pin_x $y_pin 2
     stack $pin_x $y_pin 3 6
 }
-summing -2 -20 -44.5 66 126
-summing -2 -12 -44.5 70 138
-summing 522 542 563.5 66 126
-summing 522 534 563.5 70 138
-foreach y {126 138} {
+set inn_y [expr {$ota_y - 6}]
+set inp_y [expr {$ota_y + 6}]
+summing -2 -20 -44.5 66 $inn_y
+summing -2 -12 -44.5 70 $inp_y
+summing 522 542 563.5 66 $inn_y
+summing 522 534 563.5 70 $inp_y
+foreach y [list $inn_y $inp_y] {
     hline m3 -44.5 -48.0 $y 0.5
     hline m3 563.5 565.9 $y 0.5
 }
 
 # channels between each OTA and its CMFB: one metal4 slot a net, counted from the OTA
 set slots {vbp vbcn vbcp vbn outp outn vbcm vcm p2b p1b p2 p1}
-set ota_pins {vbp 97 vbcn 109 vbcp 115 vbn 120.5 outp 125.5 outn 138.5}
-set cmfb_pins {p1 104 p2 106 p1b 117 p2b 119 vcm 122 vbcm 124 outp 130 outn 134}
+set ota_pins {}
+foreach {net y} {vbp -35 vbcn -23 vbcp -17 vbn -11.5 outp -6.5 outn 6.5} {
+    lappend ota_pins $net [expr {$ota_y + $y}]
+}
+set cmfb_pins {}
+foreach {net y} {p1 0.5 p2 2.5 p1b 13.5 p2b 15.5 vcm 18.5 vbcm 20.5 outp 26.5 outn 30.5} {
+    lappend cmfb_pins $net [expr {$cmfb_y + $y}]
+}
 set tracks {vbn -4 vbp -6 vbcn -8 vbcp -10 vbcm -12}
 set phase_lines {p1 14.5 p1b 16.5 p2 22.5 p2b 24.5}
 
@@ -102,7 +112,7 @@ foreach {side dir ota_x cmfb_x first outputs} $sides {
         via via3 $slot($side,$net) $y 0.2
         dict lappend top $net $y
     }
-    hline m3 $ota_x $cmfb_x 132 0.5
+    hline m3 $ota_x $cmfb_x $ota_y 0.5
 
     # slots down to their lines
     set ends [dict merge $tracks $phase_lines $outputs {vcm 63}]
@@ -149,7 +159,7 @@ foreach {net y} {ob_p 4.5 ob_n 6.5} {
 
 # phase lines for the CMFBs: from clkgen's open end on the left and from the array's right end
 foreach {net y} $phase_lines {
-    hline m3 [expr {$slot(a,$net) - 0.25}] -142.0 $y 1
+    hline m3 [expr {$slot(a,$net) - 0.25}] -146.8 $y 1
     hline m3 560 [expr {$slot(b,$net) + 0.25}] $y 1
 }
 
@@ -157,24 +167,36 @@ foreach {net y} $phase_lines {
 hline m6 $left -39 63 2
 hline m6 539 [expr {$slot(b,vcm) + 1.1}] 63 2
 
-# clock and reset between the control logic and clkgen, down the control logic's far side
-vline m4 -168 $bottom 42.6 0.5
-hline m3 -168.25 -150.0 42.35 0.3
-via via3 -168 42.35 0.2
-hline m3 -168.25 -164.4 -98.34 0.3
-via via3 -168 -98.34 0.2
-vline m4 -170 -81.79 43.2 0.5
-hline m3 -170.25 -150.0 42.95 0.3
-via via3 -170 42.95 0.2
-hline m3 -170.25 -164.4 -81.54 0.3
-via via3 -170 -81.54 0.2
-hline m3 -45.6 -41.75 -80.7 0.3
-vline m4 -42 $bottom -80.45 0.5
-via via3 -42 -80.7 0.2
+# clock and reset between the control logic and clkgen, west of both and away from the array
+vline m4 -190 $bottom 42.6 0.5
+hline m3 -190.25 -185.5 42.35 0.3
+via via3 -190 42.35 0.2
+hline m3 -190.25 -164.4 -99.18 0.3
+via via3 -190 -99.18 0.2
+vline m4 -192 -82.63 43.8 0.5
+hline m3 -192.25 -185.5 43.55 0.3
+via via3 -192 43.55 0.2
+hline m3 -192.25 -164.4 -82.38 0.3
+via via3 -192 -82.38 0.2
+hline m3 -45.6 -41.75 -83.22 0.3
+vline m4 -42 $bottom -82.97 0.5
+via via3 -42 -83.22 0.2
+
+# power-down from its pin up to the control logic and along a track of its own to clkgen
+set pd_y -14
+vline m4 -38 $bottom [expr {$pd_y + 0.25}] 0.5
+via via3 -38 $pd_y 0.2
+hline m3 -45.6 -37.75 -84.06 0.3
+via via3 -38 -84.06 0.2
+hline m3 -194.25 -37.75 $pd_y 0.5
+vline m4 -194 [expr {$pd_y - 0.25}] 43.2 0.5
+via via3 -194 $pd_y 0.2
+hline m3 -194.25 -185.5 42.95 0.3
+via via3 -194 42.95 0.2
 
 # clkgen's rails join the array's
 rect m1 -41.2 35.4 -39.9 35.7
-rect m1 -42.2 50.0 -41.9 54.8
+rect m1 -42.2 52.4 -41.9 54.8
 rect m1 -42.2 54.5 -38.9 54.8
 
 # supply buses below everything on TopMetal1, with a TopMetal2 riser from each block's stack
@@ -190,12 +212,15 @@ proc riser {net x y} {
 }
 
 # array ends, OTA rails, CMFB tie rails, bias risers
-foreach {net x y from} {
-    vss -38 35.55 1 vdd -33.5 54.65 1 vss 556 35.55 1 vdd 551.5 54.65 1
-    vss -220 54.8 3 vdd -212 56.4 3 vss 737.9 54.8 3 vdd 729.9 56.4 3
-    vss -274.3 108.3 1 vdd -280.3 114.1 1 vss 792.2 108.3 1 vdd 798.2 114.1 1
-    vss 187.5 -135 3 vss 322 -151 3
-} {
+set ota_vss [expr {$ota_y - 77.2}]
+set ota_vdd [expr {$ota_y - 75.6}]
+set cmfb_vss [expr {$cmfb_y + 4.8}]
+set cmfb_vdd [expr {$cmfb_y + 10.6}]
+foreach {net x y from} [list \
+    vss -38 35.55 1 vdd -33.5 54.65 1 vss 556 35.55 1 vdd 551.5 54.65 1 \
+    vss -220 $ota_vss 3 vdd -212 $ota_vdd 3 vss 737.9 $ota_vss 3 vdd 729.9 $ota_vdd 3 \
+    vss -274.3 $cmfb_vss 1 vdd -280.3 $cmfb_vdd 1 vss 792.2 $cmfb_vss 1 vdd 798.2 $cmfb_vdd 1 \
+    vss 187.5 -135 3 vss 322 -151 3] {
     stack $x $y $from 7
     riser $net $x $y
 }
@@ -206,10 +231,10 @@ foreach {side x0 dir} {a -256.3 -1 b 774.2 1} {
     set x24 [expr {$x0 + $dir * 24}]
     set x26 [expr {$x0 + $dir * 26.2}]
     set x27 [expr {$x0 + $dir * 27.2}]
-    rect m1 [expr {min($x18, $x26)}] 107.3 [expr {max($x18, $x26)}] 107.6
-    vline m1 $x18 107.3 108.6 0.6
-    rect m1 [expr {min($x24, $x27)}] 114.9 [expr {max($x24, $x27)}] 115.2
-    vline m1 $x24 113.8 115.2 0.6
+    rect m1 [expr {min($x18, $x26)}] [expr {$cmfb_y + 3.8}] [expr {max($x18, $x26)}] [expr {$cmfb_y + 4.1}]
+    vline m1 $x18 [expr {$cmfb_y + 3.8}] [expr {$cmfb_y + 5.1}] 0.6
+    rect m1 [expr {min($x24, $x27)}] [expr {$cmfb_y + 11.4}] [expr {max($x24, $x27)}] [expr {$cmfb_y + 11.7}]
+    vline m1 $x24 [expr {$cmfb_y + 10.3}] [expr {$cmfb_y + 11.7}] 0.6
 }
 
 # bias supplies: the vdd stacks step aside on TopMetal1, clear of the vss risers
@@ -248,7 +273,7 @@ edge_pin vcm m6 $left 62 [expr {$left + 2}] 64 input analog
 foreach {net use} {vss ground vdd power} {
     edge_pin $net m6 $left [expr {$bus($net) - 2.5}] [expr {$left + 5}] [expr {$bus($net) + 2.5}] inout $use
 }
-foreach {net x} {clk -168 rst_n -42} {
+foreach {net x} {clk -190 rst_n -42 pd -38} {
     edge_pin $net m4 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 1}] input signal
 }
 
