@@ -6,6 +6,7 @@ bandpass output of the extracted macro after the reset hold, with no input
 .param trelease=2.27u tstop=39.6u
 
 vdd vdd_src 0 pwl(0 0 2u {vdd})
+vpd pd 0 0
 rsupply vdd_src vdd 0.5
 csupply vdd 0 100p
 vcm vcm_src 0 pwl(0 0 2u {vcm})
@@ -19,7 +20,7 @@ rrst rst_src rst_n 1k
 rinp vcm in_p 1k
 rinn vcm in_n 1k
 
-xdut vdd 0 clk rst_n vcm in_p in_n bp_p bp_n lp_p lp_n bisphase_bandpass
+xdut vdd 0 clk rst_n pd vcm in_p in_n bp_p bp_n lp_p lp_n bisphase_bandpass
 
 cbp_p bp_p 0 1p
 cbp_n bp_n 0 1p

@@ -5,6 +5,7 @@ module bisphase_bandpass (
     inout  vss,
     input  clk,
     input  rst_n,
+    input  pd,
     input  vcm,
     input  in_p,
     input  in_n,
