@@ -12,13 +12,12 @@ gds read $control
 load bisphase_bandpass
 
 # placement: instance, cell, orientation, origin
-# the array keeps its own coordinates; clkgen abuts the phase bus at its left end, and both OTAs
-# stand clear of clkgen's well with their CMFBs' cmc lines level with their own
+# the array keeps its own coordinates, and both OTAs stand clear of clkgen's well with their
+# CMFBs' cmc lines level with their own
 set ota_y 134.5
 set cmfb_y [expr {$ota_y - 28.5}]
 set placement [list \
     xarray sc_array 0 0 0 \
-    xclock clkgen 0 -184.36 0 \
     xota_a ota 90v -230 $ota_y \
     xota_b ota 270 747.9 $ota_y \
     xcmfb_a cmfb h -256.3 $cmfb_y \
@@ -31,6 +30,12 @@ foreach {name cell orient x y} $placement {
     getcell $cell $orient child 0 0 parent ${x}um ${y}um
     identify $name
 }
+
+# clkgen's phase lines end on its east edge, which abuts the array's phase bus at its left end
+box 0 0 0 0
+getcell clkgen child lr parent -40um 14um
+identify xclock
+set clock_left [lindex [box values] 0]
 
 # macro outline
 set left -352.3
@@ -159,7 +164,7 @@ foreach {net y} {ob_p 4.5 ob_n 6.5} {
 
 # phase lines for the CMFBs: from clkgen's open end on the left and from the array's right end
 foreach {net y} $phase_lines {
-    hline m3 [expr {$slot(a,$net) - 0.25}] -146.8 $y 1
+    hline m3 [expr {$slot(a,$net) - 0.25}] -60 $y 1
     hline m3 560 [expr {$slot(b,$net) + 0.25}] $y 1
 }
 
@@ -168,31 +173,41 @@ hline m6 $left -39 63 2
 hline m6 539 [expr {$slot(b,vcm) + 1.1}] 63 2
 
 # clock and reset between the control logic and clkgen, west of both and away from the array
-vline m4 -190 $bottom 42.6 0.5
-hline m3 -190.25 -185.5 42.35 0.3
-via via3 -190 42.35 0.2
-hline m3 -190.25 -164.4 -99.18 0.3
-via via3 -190 -99.18 0.2
-vline m4 -192 -82.63 43.8 0.5
-hline m3 -192.25 -185.5 43.55 0.3
-via via3 -192 43.55 0.2
-hline m3 -192.25 -164.4 -82.38 0.3
-via via3 -192 -82.38 0.2
+set clk_x [expr {$clock_left - 3}]
+set sync_x [expr {$clock_left - 5}]
+set pd_x [expr {$clock_left - 7}]
+set clock_pin [expr {$clock_left + 0.5}]
+vline m4 $clk_x $bottom 42.6 0.5
+hline m3 [expr {$clk_x - 0.25}] $clock_pin 42.35 0.3
+via via3 $clk_x 42.35 0.2
+hline m3 [expr {$clk_x - 0.25}] -164.4 -99.18 0.3
+via via3 $clk_x -99.18 0.2
+vline m4 $sync_x -82.63 43.8 0.5
+hline m3 [expr {$sync_x - 0.25}] $clock_pin 43.55 0.3
+via via3 $sync_x 43.55 0.2
+hline m3 [expr {$sync_x - 0.25}] -164.4 -82.38 0.3
+via via3 $sync_x -82.38 0.2
 hline m3 -45.6 -41.75 -83.22 0.3
 vline m4 -42 $bottom -82.97 0.5
 via via3 -42 -83.22 0.2
 
-# power-down from its pin up to the control logic and along a track of its own to clkgen
+# power-down from its pin up to the control logic, and along a track of its own to clkgen and
+# down onto the top ends of both bias cells' pd risers
 set pd_y -14
 vline m4 -38 $bottom [expr {$pd_y + 0.25}] 0.5
 via via3 -38 $pd_y 0.2
 hline m3 -45.6 -37.75 -84.06 0.3
 via via3 -38 -84.06 0.2
-hline m3 -194.25 -37.75 $pd_y 0.5
-vline m4 -194 [expr {$pd_y - 0.25}] 43.2 0.5
-via via3 -194 $pd_y 0.2
-hline m3 -194.25 -185.5 42.95 0.3
-via via3 -194 42.95 0.2
+hline m3 [expr {$pd_x - 0.25}] 357.25 $pd_y 0.5
+foreach {x y} {232.5 -33.6 357 -138.9} {
+    vline m4 $x [expr {$y - 0.25}] [expr {$pd_y + 0.25}] 0.5
+    via via3 $x $y 0.2
+    via via3 $x $pd_y 0.2
+}
+vline m4 $pd_x [expr {$pd_y - 0.25}] 43.2 0.5
+via via3 $pd_x $pd_y 0.2
+hline m3 [expr {$pd_x - 0.25}] $clock_pin 42.95 0.3
+via via3 $pd_x 42.95 0.2
 
 # clkgen's rails join the array's
 rect m1 -41.2 35.4 -39.9 35.7
@@ -273,7 +288,7 @@ edge_pin vcm m6 $left 62 [expr {$left + 2}] 64 input analog
 foreach {net use} {vss ground vdd power} {
     edge_pin $net m6 $left [expr {$bus($net) - 2.5}] [expr {$left + 5}] [expr {$bus($net) + 2.5}] inout $use
 }
-foreach {net x} {clk -190 rst_n -42 pd -38} {
+foreach {net x} [list clk $clk_x rst_n -42 pd -38] {
     edge_pin $net m4 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 1}] input signal
 }
 
