@@ -162,6 +162,11 @@ foreach {net y} {ob_p 4.5 ob_n 6.5} {
     hline m3 560 $right $y 1
 }
 
+# the array's vss line between its driven lines and its phase bus runs on beside the extended
+# lines, because oa_n and ob_n would otherwise see the phase lines from nearer than their twins
+hline m3 $left -40 12.5 1
+hline m3 560 $right 12.5 1
+
 # phase lines for the CMFBs: from clkgen's open end on the left and from the array's right end
 foreach {net y} $phase_lines {
     hline m3 [expr {$slot(a,$net) - 0.25}] -60 $y 1
