@@ -9,16 +9,16 @@ The array stays in the middle with its own coordinates. Each OTA stands beside t
 | instance | cell | orientation | origin (um) | lower-left corner (um) | size (um) |
 |---|---|---|---|---|---|
 | xarray | sc_array | as drawn | (0, 0) | (-40.1, 0) | 600.2 x 352.6 |
-| xclock | clkgen | as drawn | (-148.74, 0) | (-150.34, 14) | 110.34 x 37.28 |
-| xota_a | ota | mirrored about the diagonal (inputs east) | (-230, 132) | (-232.3, 54.3) | 185.2 x 155.4 |
-| xota_b | ota | turned 90 degrees (inputs west) | (747.9, 132) | (565, 54.3) | 185.2 x 155.4 |
-| xcmfb_a | cmfb | mirrored east to west | (-256.3, 103.5) | (-352.3, 103.5) | 98 x 54.2 |
-| xcmfb_b | cmfb | as drawn | (774.2, 103.5) | (772.2, 103.5) | 98 x 54.2 |
-| xbias_core | bias_core | as drawn | (200, -165) | (185.5, -164.75) | 128.34 x 125.41 |
-| xbias_start | bias_start | as drawn | (327.5, -165) | (320, -164.75) | 33.5 x 26.08 |
+| xclock | clkgen | as drawn, east edge on the phase bus | (-187.82, 0) | (-189.42, 14) | 149.42 x 39.68 |
+| xota_a | ota | mirrored about the diagonal (inputs east) | (-230, 134.5) | (-232.3, 56.8) | 185.2 x 155.4 |
+| xota_b | ota | turned 90 degrees (inputs west) | (747.9, 134.5) | (565, 56.8) | 185.2 x 155.4 |
+| xcmfb_a | cmfb | mirrored east to west | (-256.3, 106) | (-352.3, 106) | 98 x 54.2 |
+| xcmfb_b | cmfb | as drawn | (774.2, 106) | (772.2, 106) | 98 x 54.2 |
+| xbias_core | bias_core | as drawn | (200, -165) | (185.5, -164.75) | 128.34 x 131.41 |
+| xbias_start | bias_start | as drawn | (327.5, -165) | (320, -164.75) | 39.5 x 26.08 |
 | xctrl | bpf_ctrl | mirrored east to west | (-45, -150) | (-165, -150) | 120 x 120 |
 
-Both OTAs sit at the same height, so the two integrators' summing-node and output wires have the same shapes.
+clkgen is placed by its own outline, with its lower-right corner at (-40, 14) on the array's phase bus, so that a change of its width moves only its west end. Both OTAs sit at the same height, so the two integrators' summing-node and output wires have the same shapes.
 
 ## Wiring
 
@@ -26,7 +26,9 @@ The summing-node header lines (sa_p, sa_n, sb_p, sb_n on TopMetal1) run out of t
 
 Between each OTA and its CMFB a channel holds one Metal4 slot for each net that the pair exchanges with the rest of the macro: the four bias lines, both outputs, vbcm, vcm and the four phase lines of the CMFB. The pins reach their slots on Metal3 stubs, and the two outputs lie next to each other with bias lines on either side, away from the phase slots. The outputs drop to the array's driven lines (oa on the left, ob on the right), which run on to the pins on the macro's sides. The CMFBs take p1, p1b, p2 and p2b from the phase lines, which are extended from clkgen's open end on the left and from the array's right end. Every output and phase line crosses both lines of a pair alike, so their coupling is common mode. The bias cells' lines turn up to five Metal3 tracks that run below the array from channel to channel, and vcm reaches both channels on TopMetal1 from the array's own vcm line.
 
-clk and rst_n_sync run between bpf_ctrl and clkgen on Metal4 beside bpf_ctrl's west edge, away from the array. The vcm line passes over one edge of each OTA, where its coupling adds capacitance to one side of the OTA only. vcm is a fixed level, so it injects no charge.
+Inside the array a vss line separates the driven lines from the phase bus. It continues beside the extended driven lines to both sides of the macro, so that p1 couples into each output as much as into its twin (note on the outputs' shield).
+
+clk and rst_n_sync run between bpf_ctrl and clkgen on Metal4 risers west of both, away from the array. pd rises from its pin to bpf_ctrl, and a Metal3 track of its own below the bias tracks takes it west to clkgen and east to the top ends of both bias cells' pd risers. The vcm line passes over one edge of each OTA, where its coupling adds capacitance to one side of the OTA only. vcm is a fixed level, so it injects no charge.
 
 ## Supplies
 
@@ -47,12 +49,40 @@ Every pin of the top netlist is labelled on the macro's outline, with the schema
 
 ## LVS of the control logic
 
-The flow resynthesises and buffers bpf_ctrl, so its routed netlist differs from the mapped netlist of `make build` (27 cells against 23, with a clock tree and hold buffers). LVS takes the routed netlist: mk/macro.mk converts the flow's 6_final.v into build/macro/bpf_ctrl_routed.spice with rtl/bpf_ctrl_spice.py. Both are the same logic of rtl/bpf_ctrl.sv.
+The flow resynthesises and buffers bpf_ctrl, so its routed netlist differs from the mapped netlist of `make build` (29 cells against 24, with a clock tree of three buffers, input and output buffers and a hold delay). LVS takes the routed netlist: mk/macro.mk converts the flow's 6_final.v into build/macro/bpf_ctrl_routed.spice with rtl/bpf_ctrl_spice.py. Both are synthesised from rtl/bpf_ctrl.sv.
 
 ## Checks and figures
+
+`/usr/bin/time -v signoff run -j 2 signoff/macro.toml`, after `make macro macro-reduced` on the layout of this note, ended SIGNOFF PASS in 1081 s wall and 1674 s of user CPU, against the plan's 1,900 s for this configuration. DRC has zero errors, LVS matches against circuit/bisphase_bandpass.spice with every block's schematic and bpf_ctrl's routed netlist, the LEF check passes, and the fault macro_via (the TopVia2 of the start-up's vdd riser left out) fails LVS. The extraction gives 13,967 fF of wiring capacitance (bisphase_bandpass.wiring_fF). `python3 layout/rules.py build/macro/bisphase_bandpass.gds`, run on the macro before the power-down route, gave 17.96 um as the largest distance from N+ outside a well to a substrate tie (20 um allowed) and every space beside a wide line within its rule.
+
+The output row (macro_output) simulates the whole extracted macro with its parallel fingers merged (`make macro-reduced`, 987 devices against Magic's 1473), with pd low and no input, and prints the bandpass differential output at the fourth once-a-clock sample after the hold, which is where the ring-down takes its sample before the pulse. In that run:
+
+| corner | output_before_pulse_mv | transient (s, one core) |
+|---|---|---|
+| typical | +0.0007 | 574 |
+| slow | -0.0348 | 557 |
+| fast | -0.0186 | 489 |
+
+The limit is 0.1 mV either way. In the same extraction every phase line couples into sa_p and sa_n alike, and into sb_p and sb_n alike, to the printed 0.001 fF (p2eb 2.60 fF into each of sa_p and sa_n, the largest). p1 couples 1.256 and 1.258 fF into bp_p and bp_n, and 2.835 and 2.836 fF into lp_p and lp_n.
+
+The deck's run time was chosen on the macro before the power-down route, with a copy of the top netlist without its wire loads, at typical (`signoff sim ... macro_output --corner typical`, extracted layout). The clock and the release of rst_n start 3 us earlier than in the ring-down, and the merged netlist is simulated, which together took the transient from 821 s to 441 s. The output moved by less than 0.03 uV.
+
+| deck | netlist | time step | transient (s) | output (mV) |
+|---|---|---|---|---|
+| ring-down's clock and release | Magic's | 5 ns | 821 | -0.001074 |
+| clock and release 3 us earlier | Magic's | 5 ns | 766 | -0.001050 |
+| clock and release 3 us earlier | Magic's | 10 ns | 727 | -0.001076 |
+| clock and release 3 us earlier | fingers merged | 5 ns | 441 | -0.001063 |
+| clock and release 3 us earlier | fingers merged | 10 ns | 544 | -0.001072 |
+
+The 5 ns step of the ring-down is kept.
 
 ## Design failures
 
 **The left CMFB's inputs left open.** The first match failed because the stubs to the mirrored CMFB started 0.3 um short of its lines (note on the CMFB stubs).
 
 **Via3 endcaps at the channel slots (V3.c1).** The stubs ended on their slots' centres, which left the Via3 there without its Metal3 endcap (note on the Via3 endcaps).
+
+**clkgen overlapping the array.** The power-down gating made clkgen 3.46 um wider, and its fixed origin pushed it into the array's substrate tie. It is now placed by its own outline (note on clkgen's abutment).
+
+**One output nearer the phase lines than its twin.** Outside the array the extended driven lines had no vss line between them and the phase lines, and p1 coupled 3.95 fF into bp_n against 1.26 fF into bp_p. The vss line now runs on beside them (note on the outputs' shield).
