@@ -167,7 +167,8 @@ foreach {net y} {ob_p 4.5 ob_n 6.5} {
 hline m3 $left -40 12.5 1
 hline m3 560 $right 12.5 1
 
-# phase lines for the CMFBs: from clkgen's open end on the left and from the array's right end
+# phase lines for the CMFBs: 20 um into clkgen's bus on the left, which holds whatever clkgen's
+# width, and on from the array's right end
 foreach {net y} $phase_lines {
     hline m3 [expr {$slot(a,$net) - 0.25}] -60 $y 1
     hline m3 560 [expr {$slot(b,$net) + 0.25}] $y 1
