@@ -1,8 +1,9 @@
 bandpass output of the extracted macro after the reset hold, with no input
 .include $ROOT/circuit/bisphase_bandpass.spice
 
-* supply and reference as in the ring-down; the clock and the release of rst_n come 1 us and 3 us
-* earlier, so the last sample is the fourth after the hold, as the ring-down's sample before its pulse is
+* supply and reference as in the ring-down; the clock starts at the end of the ramp and rst_n is
+* released 0.27 us later, so the last sample is the fourth after the hold, as the ring-down's sample
+* before its pulse is
 .param trelease=2.27u tstop=39.6u
 
 vdd vdd_src 0 pwl(0 0 2u {vdd})

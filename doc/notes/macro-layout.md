@@ -65,15 +65,15 @@ The output row (macro_output) simulates the whole extracted macro with its paral
 
 The limit is 0.1 mV either way. In the same extraction every phase line couples into sa_p and sa_n alike, and into sb_p and sb_n alike, to the printed 0.001 fF (p2eb 2.60 fF into each of sa_p and sa_n, the largest). p1 couples 1.256 and 1.258 fF into bp_p and bp_n, and 2.835 and 2.836 fF into lp_p and lp_n.
 
-The deck's run time was chosen on the macro before the power-down route, with a copy of the top netlist without its wire loads, at typical (`signoff sim ... macro_output --corner typical`, extracted layout). The clock and the release of rst_n start 3 us earlier than in the ring-down, and the merged netlist is simulated, which together took the transient from 821 s to 441 s. The output moved by less than 0.03 uV.
+The deck's run time was chosen on the macro before the power-down route, with a copy of the top netlist without its wire loads, at typical (`signoff sim ... macro_output --corner typical`, extracted layout). The clock starts at the end of the supply ramp (2 us) and rst_n is released at 2.27 us, 1 us and 3 us earlier than in the ring-down of that time, and the merged netlist is simulated, which together took the transient from 821 s to 441 s. The output moved by less than 0.03 uV.
 
 | deck | netlist | time step | transient (s) | output (mV) |
 |---|---|---|---|---|
-| ring-down's clock and release | Magic's | 5 ns | 821 | -0.001074 |
-| clock and release 3 us earlier | Magic's | 5 ns | 766 | -0.001050 |
-| clock and release 3 us earlier | Magic's | 10 ns | 727 | -0.001076 |
-| clock and release 3 us earlier | fingers merged | 5 ns | 441 | -0.001063 |
-| clock and release 3 us earlier | fingers merged | 10 ns | 544 | -0.001072 |
+| clock at 3 us, release at 5.27 us | Magic's | 5 ns | 821 | -0.001074 |
+| clock at 2 us, release at 2.27 us | Magic's | 5 ns | 766 | -0.001050 |
+| clock at 2 us, release at 2.27 us | Magic's | 10 ns | 727 | -0.001076 |
+| clock at 2 us, release at 2.27 us | fingers merged | 5 ns | 441 | -0.001063 |
+| clock at 2 us, release at 2.27 us | fingers merged | 10 ns | 544 | -0.001072 |
 
 The 5 ns step of the ring-down is kept.
 
