@@ -14,35 +14,40 @@ python-packages:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
 
-build: python-packages bpf_ctrl layout reduced model
+build: python-packages bpf_ctrl layout reduced macro macro-reduced model
 
 unit: python-packages
 	$(PYTHON) -m pytest -q tests
 
-# the drawn blocks' own runs take two cores beside the whole filter's, whose ring-downs set the time:
-# the array on one, the other blocks one after another on the second
+# beside the whole filter's run: the macro's on two cores, and the drawn blocks' own runs in two
+# chains of one core each; the filter's ring-downs set the time
 CORES ?= $(shell nproc)
-FILTER_CORES := $(shell n=$(CORES); [ $$n -gt 3 ] && echo $$((n - 2)) || echo 2)
-CONFIGS := bias bisphase_bandpass clkgen cmfb ota sc_array
-BLOCK_CONFIGS := ota cmfb bias clkgen
+FILTER_CORES := $(shell n=$(CORES); [ $$n -gt 5 ] && echo $$((n - 4)) || echo 2)
+MACRO_CORES := $(shell n=$(CORES); [ $$n -gt 5 ] && echo 2 || echo 1)
+CONFIGS := bias bisphase_bandpass clkgen cmfb macro ota sc_array
+SIDE_CHAINS := sc_array:cmfb:bias ota:clkgen
+SIDE_CONFIGS := $(subst :, ,$(SIDE_CHAINS)) macro
 
 signoff: build
 	@configs=$$(LC_ALL=C ls signoff/*.toml | grep -v "limits.toml$$" | sed 's|signoff/||; s|\.toml$$||' | paste -sd " "); \
 	[ "$$configs" = "$(CONFIGS)" ] || \
 	  { echo "signoff: the configurations are now $$configs; run each of them here"; exit 1; }; \
 	mkdir -p build/logs; \
-	$(SIGNOFF) run -j 1 signoff/sc_array.toml > build/logs/signoff-sc_array.log 2>&1 & array=$$!; \
-	( status=0; for config in $(BLOCK_CONFIGS); do \
-	    $(SIGNOFF) run -j 1 signoff/$$config.toml > build/logs/signoff-$$config.log 2>&1 || status=1; \
-	  done; exit $$status ) & blocks=$$!; \
+	pids=""; \
+	for chain in $(SIDE_CHAINS); do \
+	  ( status=0; for config in $$(echo $$chain | tr : " "); do \
+	      $(SIGNOFF) run -j 1 signoff/$$config.toml > build/logs/signoff-$$config.log 2>&1 || status=1; \
+	    done; exit $$status ) & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run -j $(MACRO_CORES) signoff/macro.toml > build/logs/signoff-macro.log 2>&1 & pids="$$pids $$!"; \
 	echo "== $(SIGNOFF) run -j $(FILTER_CORES) signoff/bisphase_bandpass.toml"; \
-	$(SIGNOFF) run -j $(FILTER_CORES) signoff/bisphase_bandpass.toml; filter=$$?; \
-	wait $$array; array=$$?; wait $$blocks; blocks=$$?; \
-	for config in sc_array $(BLOCK_CONFIGS); do \
-	  echo "== $(SIGNOFF) run -j 1 signoff/$$config.toml"; cat build/logs/signoff-$$config.log; \
+	$(SIGNOFF) run -j $(FILTER_CORES) signoff/bisphase_bandpass.toml; status=$$?; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
+	  echo "== $(SIGNOFF) run signoff/$$config.toml"; cat build/logs/signoff-$$config.log; \
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
-	[ $$filter -eq 0 ] && [ $$array -eq 0 ] && [ $$blocks -eq 0 ]
+	[ $$status -eq 0 ]
 
 test: build unit rules signoff
 
