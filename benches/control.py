@@ -72,9 +72,9 @@ def main():
         raise BenchError(f"yosys wrote no {netlist}")
 
     runs = [
-        ("control_tb", "control", [control_bench, model, rtl], [f"+params={params}"]),
-        ("reset_tb", "reset_rtl", [reset_bench, rtl], []),
-        ("reset_tb", "reset_rtl_pd_first", [reset_bench, rtl], ["+pd_first"]),
+        ("control_tb", "control", [control_bench, model, rtl, *cells], [f"+params={params}"]),
+        ("reset_tb", "reset_rtl", [reset_bench, rtl, *cells], []),
+        ("reset_tb", "reset_rtl_pd_first", [reset_bench, rtl, *cells], ["+pd_first"]),
         ("reset_tb", "reset_gates", [reset_bench, netlist, *cells], []),
         ("reset_tb", "reset_gates_pd_first", [reset_bench, netlist, *cells], ["+pd_first"]),
     ]

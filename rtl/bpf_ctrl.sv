@@ -13,10 +13,25 @@ module bpf_ctrl (
 
   assign reset_n = rst_n && !pd;
 
+  // clock gate
+  // pd clears the latch and keeps it closed, so in power-down clk meets only the NOR and the
+  // AND, each held by its other input, and gclk resumes on a rising clk edge. The latch is the
+  // kit's own cell because Yosys maps this reset in RTL to a latch opened by pd, which passes
+  // a cut pulse when pd falls in clk high.
+  logic latch_open;
+  logic enable;
+  logic gclk;
+
+  assign latch_open = !(clk || pd);
+
+  sg13g2_dlhrq_1 gate_latch (.D(1'b1), .GATE(latch_open), .RESET_B(!pd), .Q(enable));
+
+  assign gclk = clk && enable;
+
   // release synchroniser
   logic [1:0] sync;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge gclk or negedge reset_n)
     if (!reset_n) sync <= 2'b00;
     else          sync <= {sync[0], 1'b1};
 
@@ -26,7 +41,7 @@ module bpf_ctrl (
   // from the first one after the release. The count wraps to 0 there and holds.
   logic [4:0] count;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge gclk or negedge reset_n)
     if (!reset_n) begin
       count      <= '0;
       rst_n_sync <= 1'b0;
