@@ -26,8 +26,8 @@ vrst rst_n 0 pwl(0 {vdd} 1.25u {vdd} 1.252u 0 2.25u 0 2.252u {vdd})
 
 * pd falls in clk high and rises in phase 2, falls in clk low and rises in phase 1, falls
 * 1 ns before a falling clk edge and rises in phase 2, then falls with a rising clk edge
-vpd pd 0 pwl(0 {vdd} 3.25u {vdd} 3.252u 0 6.75u 0 6.752u {vdd} 8.75u {vdd} 8.752u 0
-+ 12.25u 0 12.252u {vdd} 13.497u {vdd} 13.499u 0 16.75u 0 16.752u {vdd} 18.0u {vdd} 18.002u 0)
+vpd pd 0 pwl(0 {vdd} 3.25u {vdd} 3.252u 0 7.75u 0 7.752u {vdd} 9.75u {vdd} 9.752u 0
++ 14.25u 0 14.252u {vdd} 15.497u {vdd} 15.499u 0 19.75u 0 19.752u {vdd} 21.0u {vdd} 21.002u 0)
 
 xdut clk rst_n pd p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd_clkgen 0 clkgen
 
@@ -53,7 +53,7 @@ xl12 p2b vcm vdd gate_load_p width=16u
 
 .control
 save v(clk) v(pd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(rst) v(rstb) v(vdd) i(vsense)
-tran 0.2n 22u
+tran 0.2n 25u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -52,23 +52,25 @@ xdlb y pb vdd vss clkgen_inv wn=1.2u wp=2.4u nf=2
 
 .subckt clkgen clk rst_n pd p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss
 
-* clock input
-xin1 clk ckb vdd vss clkgen_inv wn=0.74u wp=1.12u      $ light load on the pin
+* clock input, held with ckb low in power-down
+xin1 clk halt ckb vdd vss clkgen_nor2 wn=0.74u wp=2.24u  $ clk on the outer pmos, so that it toggles no node while halt is high
 xin2 ckb ck vdd vss clkgen_inv wn=1u wp=2u
 
 * power-down
-* pd stops both requests at once. Each stop line is cleared again only while its own request
-* is held low by the clock (stop1 after ck has fallen, stop2 after ckb has fallen), so the first
-* phase after pd falls starts on a clock edge and is whole. The requests are gated here, so that
-* in power-down the clock toggles only these local nets and not the tracks to the phase blocks.
+* pd stops both requests at once, and halt then holds the clock input (ck high, ckb low), so that
+* nothing behind xin1 toggles in power-down. halt falls with pdb. stop1 is cleared only once ck has
+* fallen, and stop2 only once stop1 is clear and ck has risen again, so a fall of ck that merely
+* ends the hold never starts phase 2. The first phase after pd falls therefore starts on a clock
+* edge and is whole.
 xpd pd pdb vdd vss clkgen_inv wn=0.5u wp=1u             $ five gate inputs of load
 xckd ck ckd vdd vss clkgen_inv wn=0.5u wp=1u            $ one gate input, and one delay behind ck
 xs1 pdb ckd sb1 vdd vss clkgen_nand2 wn=0.5u wp=0.5u    $ latches need no drive, and small devices leak least in power-down
 xq1 sb1 stop1 run1 vdd vss clkgen_nand2 wn=0.5u wp=0.5u
 xqb1 pdb run1 stop1 vdd vss clkgen_nand2 wn=0.5u wp=0.5u
-xs2 pdb ck sb2 vdd vss clkgen_nand2 wn=0.5u wp=0.5u
+xs2 run1 ck sb2 vdd vss clkgen_nand2 wn=0.5u wp=0.5u
 xq2 sb2 stop2 run2 vdd vss clkgen_nand2 wn=0.5u wp=0.5u
 xqb2 pdb run2 stop2 vdd vss clkgen_nand2 wn=0.5u wp=0.5u
+xhalt pdb run1 halt vdd vss clkgen_nor2 wn=0.5u wp=1u
 
 * phase 1 on clk high, phase 2 on clk low
 xg1 stop1 ckb req1 vdd vss clkgen_nor2 wn=1u wp=4u      $ drives a track to its phase block as xin2 did, pmos doubled for the series stack

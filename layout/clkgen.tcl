@@ -12,16 +12,17 @@ set kinds {
 
 # placement maps, left to right: name, kind, nets, nmos width, pmos width, length
 set input_cells {
-    in1  inv   {a clk y ckb}        0.74 1.12 0.13
+    in1  nor2  {a clk b halt y ckb} 0.74 2.24 0.13
     in2  inv   {a ckb y ck}         1    2    0.13
     pdi  inv   {a pd y pdb}         0.5  1    0.13
     ckd  inv   {a ck y ckd}         0.5  1    0.13
     s1   nand2 {a pdb b ckd y sb1}  0.5  0.5  0.13
     q1   nand2 {a sb1 b stop1 y run1} 0.5 0.5 0.13
     qb1  nand2 {a pdb b run1 y stop1} 0.5 0.5 0.13
-    s2   nand2 {a pdb b ck y sb2}   0.5  0.5  0.13
+    s2   nand2 {a run1 b ck y sb2}  0.5  0.5  0.13
     q2   nand2 {a sb2 b stop2 y run2} 0.5 0.5 0.13
     qb2  nand2 {a pdb b run2 y stop2} 0.5 0.5 0.13
+    halt nor2  {a pdb b run1 y halt} 0.5 1   0.13
     g1   nor2  {a stop1 b ckb y req1} 1 4    0.13
     g2   nor2  {a stop2 b ck y req2} 1  4    0.13
     r1   nand2 {a rst_n b pdb y rn1} 1  1    0.13

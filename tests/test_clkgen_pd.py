@@ -15,8 +15,8 @@ PERIOD = 1e-6
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "clkgen_pd.py")
 
 # pd high, low, high, low; the phases restart on the first whole phase after each fall
-PD_SPANS = [(0.0, 3.25e-6, True), (3.25e-6, 6.75e-6, False), (6.75e-6, 8.75e-6, True), (8.75e-6, 12e-6, False)]
-RESTART = {1: [(4.0e-6, 6.75e-6), (9.0e-6, 12e-6)], 2: [(3.4e-6, 6.75e-6), (9.4e-6, 12e-6)]}
+PD_SPANS = [(0.0, 3.25e-6, True), (3.25e-6, 7.75e-6, False), (7.75e-6, 9.75e-6, True), (9.75e-6, 14e-6, False)]
+RESTART = {1: [(4.0e-6, 7.75e-6), (10.0e-6, 14e-6)], 2: [(3.4e-6, 7.75e-6), (10.4e-6, 14e-6)]}
 
 
 def pulse_train(time, rise, fall, ramp):
@@ -38,7 +38,7 @@ def phase_levels(time):
 
 
 def record(offsets=None, current=50e-9):
-    time = np.arange(0, 12e-6, STEP)
+    time = np.arange(0, 14e-6, STEP)
     data = {"time": time, "vdd": np.full_like(time, VDD)}
     data["clk"] = VDD * pulse_train(time, 0, 500e-9, 2e-9)
     pd = np.zeros_like(time)
@@ -102,7 +102,7 @@ def test_gap_is_the_least_over_both_wakes(first):
     data = record()
     time = data["time"]
     # a later start of phase 1 in one wake only widens that wake's gap to 3.2 ns
-    wake = (time > 3.25e-6) & (time < 6.75e-6) if first else (time > 8.75e-6)
+    wake = (time > 3.25e-6) & (time < 7.75e-6) if first else (time > 9.75e-6)
     for name in ("p1", "p1e"):
         shifted = np.interp(time - 2e-9, time, data[name])
         data[name] = np.where(wake, shifted, data[name])
@@ -129,7 +129,7 @@ def test_pd_never_high_fails():
 
 def test_short_wake_fails():
     data = record()
-    data["pd"] = np.where(data["time"] > 11e-6, VDD, data["pd"])
+    data["pd"] = np.where(data["time"] > 13e-6, VDD, data["pd"])
     with pytest.raises(TimingError):
         clkgen_pd.power_down_figures(data)
 
