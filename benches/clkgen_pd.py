@@ -13,7 +13,7 @@ from waveform import crossings  # noqa: E402
 
 SETTLE_S = 1.5e-6
 ENTRY_S = 100e-9
-# the first phase after pd falls is phase 1, up to 1.5 us later, and four phases follow it
+# the first phase after pd falls is phase 1, up to 1 us later, and four phase changes follow it
 WAKE_S = 3.1e-6
 PHASE_S = 0.5e-6
 MAX_LEAD_S = 100e-9

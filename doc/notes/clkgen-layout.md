@@ -1,10 +1,10 @@
 # clkgen: drawn clock generator
 
-The clock generator is drawn by layout/clkgen.tcl, which Magic runs in batch (`make layout`) to write build/layout/clkgen.gds with the flat top cell clkgen. The script places the kit's sg13_lv_nmos and sg13_lv_pmos generators for every transistor of circuit/clkgen.spice (122 devices, 138 fingers) and joins them with straight straps. The cell is 149.4 um wide and 39.7 um high (5929.0 um2). Before the power-down gates were added it held 84 devices and measured 110.3 um by 37.3 um (4113.5 um2).
+The clock generator is drawn by layout/clkgen.tcl, which Magic runs in batch (`make layout`) to write build/layout/clkgen.gds with the flat top cell clkgen. The script places the kit's sg13_lv_nmos and sg13_lv_pmos generators for every transistor of circuit/clkgen.spice (128 devices, 144 fingers) and joins them with straight straps. The cell is 156.0 um wide and 40.9 um high (6376.9 um2). Before the power-down gates were added it held 84 devices and measured 110.3 um by 37.3 um (4113.5 um2), and before the clock input was held in power-down it held 122 devices and measured 149.4 um by 39.7 um (5929.0 um2).
 
 ## Floorplan
 
-All devices stand in one row. The NMOS devices sit along a substrate tie at the bottom, the PMOS devices in one n-well with its tie along the top, and a routing channel of ten Metal3 tracks runs between them. Each gate of the schematic is drawn as NMOS and PMOS pairs on a common centre line, so the input of an inverter crosses the channel on one Metal1 strap and its output on one Metal2 strap. Inner nets run on the channel's tracks, which are shared by nets that do not overlap. From left to right the row holds the clock input inverters, the power-down inverter and latches, the two request gates, the reset buffers, the phase 1 block and the phase 2 block. The phase 2 block is the phase 1 block moved right by 47.93 um, and both blocks use the same tracks for their own nets, so both phase paths are drawn alike.
+All devices stand in one row. The NMOS devices sit along a substrate tie at the bottom, the PMOS devices in one n-well with its tie along the top, and a routing channel of ten Metal3 tracks runs between them. Each gate of the schematic is drawn as NMOS and PMOS pairs on a common centre line, so the input of an inverter crosses the channel on one Metal1 strap and its output on one Metal2 strap. Inner nets run on the channel's tracks, which are shared by nets that do not overlap. From left to right the row holds the clock input gates, the power-down inverter, latches and halt gate, the two request gates, the reset buffers, the phase 1 block and the phase 2 block. The phase 2 block is the phase 1 block moved right by 47.93 um, and both blocks use the same tracks for their own nets, so both phase paths are drawn alike.
 
 The phase bus lies below the row, in the same order, width and pitch as the array's phase bus (Metal3, 1 um lines on a 2 um pitch, p1 lowest at y = 14 um and rstb at y = 32 um). Its lines leave the cell on the right. Every line is reached from its driver, and p1, p1b, p2 and p2b also from the phase-off gates of the other block, by a Metal4 drop from the channel's lowest track. Each drop runs from the bottom of the bus to that track whatever line it lands on, and every bus line runs from the leftmost drop to the right edge, so each phase and its complement have the same length of wire. Each phase and its complement also come from two equal drivers placed side by side, and so do rst and rstb. The clock, reset and power-down inputs enter on Metal3 tracks at the left edge, the side that faces the bias and bpf_ctrl.
 
@@ -15,7 +15,7 @@ The phase bus lies below the row, in the same order, width and pitch as the arra
 | vss | Metal1, substrate tie | bottom of the row |
 | vdd | Metal1, well tie | top of the row |
 
-The inner nets of the input block (ck, ckb, ckd, pdb, sb1, sb2, run1, run2, stop1, stop2, req1, req2, rn1 and rn2) are labelled on their tracks. Every other inner net takes its name from the schematic in the extracted netlist (xph1_enable, for example), because the netlist is written after the match.
+The inner nets of the input block (ck, ckb, ckd, halt, pdb, sb1, sb2, run1, run2, stop1, stop2, req1, req2, rn1 and rn2) are labelled on their tracks. Every other inner net takes its name from the schematic in the extracted netlist (xph1_enable, for example), because the netlist is written after the match.
 
 In the extracted netlist (`signoff extract signoff/clkgen.toml clkgen`) each phase line carries the same wiring capacitance as its complement within 0.28 fF (summed over every capacitor on the net, couplings included), and rst and rstb differ by 1.7 fF:
 
@@ -31,15 +31,15 @@ p1, p1b, p2 and p2b each have a second drop to the phase-off gates of the other 
 
 ## Checks
 
-`/usr/bin/time -v signoff run -j 1 signoff/clkgen.toml` on the drawing with the power-down gates ended SIGNOFF PASS in 231 s wall and 229 s of user CPU (the first drawing took 196 s wall). The extraction gives 380 fF of wiring capacitance (clkgen.wiring_fF, 264 fF in the first drawing). DRC has zero errors, LVS matches, and the fault clkgen_via (one Via3 left out between the p1e driver and its bus line) fails LVS. `python3 layout/rules.py build/layout/clkgen.gds` gives 2.06 um as the largest distance from N+ outside a well to a substrate tie (20 um allowed), and every space beside a wide line is within its rule (the closest wide Metal3 lines are the bus lines, 1 um apart).
+`/usr/bin/time -v signoff run -j 1 signoff/clkgen.toml` on the drawing with the held clock input ended SIGNOFF PASS in 205 s wall and 203 s of user CPU (the first drawing took 196 s wall). The extraction gives 425.5 fF of wiring capacitance (clkgen.wiring_fF, 380 fF before the clock input was held and 264 fF in the first drawing). DRC has zero errors, LVS matches, and the fault clkgen_via (one Via3 left out between the p1e driver and its bus line) fails LVS. `python3 layout/rules.py build/layout/clkgen.gds` gives 2.06 um as the largest distance from N+ outside a well to a substrate tie (20 um allowed), and every space beside a wide line is within its rule (the closest wide Metal3 lines are the bus lines, 1 um apart).
 
 The configuration's rows run the clkgen testbench on the extracted clock generator with the schematic array and the ten phase-line loads (same run):
 
 | corner | nonoverlap_ns | early_ns | phase_ns | sample_delay_ns | edge_ns |
 |---|---|---|---|---|---|
-| typical | 5.895 | 4.785 | 487.47 | 1.276 | 0.856 |
-| slow | 6.335 | 5.085 | 485.72 | 2.015 | 1.262 |
-| fast | 5.912 | 4.616 | 487.99 | 0.926 | 0.675 |
+| typical | 5.944 | 4.813 | 487.22 | 1.276 | 0.857 |
+| slow | 6.396 | 5.117 | 485.48 | 2.088 | 1.263 |
+| fast | 5.956 | 4.641 | 487.73 | 0.893 | 0.676 |
 
 ## What the drawing moved
 
