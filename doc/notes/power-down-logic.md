@@ -33,6 +33,8 @@ The latch gates are 0.5 um NMOS and PMOS, because they drive one gate each and l
 
 The control bench (`make control`) passes with no failed check (control, reset_rtl, reset_rtl_pd_first, reset_gates and reset_gates_pd_first all 0), with the clock gate in both the RTL and the mapped netlist. It checks that the integrators stay at zero while pd is high for longer than a hold, that pd rising in mid-phase clears them at once in either phase, that rst_n pulsed while pd is high releases nothing, and that rst_n_sync rises exactly on the 34th rising edge after pd falls, with pd falling in either half of the clock period. A bpf_ctrl whose reset ignores pd fails 1020 checks of the control bench, and the planted early release (control_release) still applies at its new line and fails 232 (both on patched copies).
 
+The gate itself was checked in an ngspice deck outside the project's benches, at typical on the mapped netlist with the kit's cell netlists, the bench clock's 2 ns edges through 100 ohm and pd falling in mid-high, in mid-low, 2 ns before a rising clk edge, 1 ns after one and 1 ns before a falling edge. gclk stays below 0.2 mV while pd is high, and every gclk pulse after pd falls rises 0.33 ns after a rising clk edge and lasts 499.96 to 499.97 ns. With pd falling 1 ns after a rising edge, that clk pulse is skipped whole and gclk resumes on the next one.
+
 `make control-flow` gives a worst setup slack of 98.88 ns (rst_n and pd against their 100 ns bound) and a worst hold slack of 0.125 ns (98.91 and 0.123 ns before the clock gate), with no routing, antenna or DRC violation. The clock-gating check on the AND2 has 0.22 ns of hold slack at the fast corner and 499.11 ns of setup slack at the slow corner, since the latch's output must only settle within the low half of the period. The flow took 55 s wall and 44 s of user CPU.
 
 The bpf_ctrl testbench with pd tied low (`signoff sim signoff/bisphase_bandpass.toml bpf_ctrl --corner typical`, mapped cells, extracted clkgen) gives release_cycles 34, release_delay_ns 1.575 and rst_glitches 0. Before the clock gate and the held clock input it gave 34, 1.222 ns and 0. The release is 0.35 ns later because the flip-flops are clocked through the AND2. The run took 418 s of one core.
