@@ -58,7 +58,7 @@ xin2 ckb ck vdd vss clkgen_inv wn=1u wp=2u
 
 * power-down
 * pd stops both requests at once, and halt then holds the clock input (ck high, ckb low), so that
-* nothing behind xin1 toggles in power-down. halt falls with pdb. stop1 is cleared only once ck has
+* nothing behind xin1 toggles in power-down. halt falls as pdb rises. stop1 is cleared once ck has
 * fallen, and stop2 only once stop1 is clear and ck has risen again, so a fall of ck that merely
 * ends the hold never starts phase 2. The first phase after pd falls therefore starts on a clock
 * edge and is whole.
