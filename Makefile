@@ -19,14 +19,14 @@ build: python-packages bpf_ctrl layout reduced macro macro-reduced model
 unit: python-packages
 	$(PYTHON) -m pytest -q tests
 
-# beside the whole filter's run: the macro's on two cores, and the drawn blocks' own runs in two
-# chains of one core each; the filter's ring-downs set the time
+# beside the whole filter's run: the array and two blocks in one chain on one core, and the macro
+# on two cores followed by the other blocks; the filter's ring-downs set the time
 CORES ?= $(shell nproc)
-FILTER_CORES := $(shell n=$(CORES); [ $$n -gt 5 ] && echo $$((n - 4)) || echo 2)
+FILTER_CORES := $(shell n=$(CORES); [ $$n -gt 5 ] && echo $$((n - 3)) || echo 2)
 MACRO_CORES := $(shell n=$(CORES); [ $$n -gt 5 ] && echo 2 || echo 1)
 CONFIGS := bias bisphase_bandpass clkgen cmfb macro ota sc_array
-SIDE_CHAINS := sc_array:cmfb:bias ota:clkgen
-SIDE_CONFIGS := $(subst :, ,$(SIDE_CHAINS)) macro
+SIDE_CHAINS := sc_array:cmfb:bias macro:ota:clkgen
+SIDE_CONFIGS := $(subst :, ,$(SIDE_CHAINS))
 
 signoff: build
 	@configs=$$(LC_ALL=C ls signoff/*.toml | grep -v "limits.toml$$" | sed 's|signoff/||; s|\.toml$$||' | paste -sd " "); \
@@ -36,10 +36,10 @@ signoff: build
 	pids=""; \
 	for chain in $(SIDE_CHAINS); do \
 	  ( status=0; for config in $$(echo $$chain | tr : " "); do \
-	      $(SIGNOFF) run -j 1 signoff/$$config.toml > build/logs/signoff-$$config.log 2>&1 || status=1; \
+	      jobs=1; [ $$config = macro ] && jobs=$(MACRO_CORES); \
+	      $(SIGNOFF) run -j $$jobs signoff/$$config.toml > build/logs/signoff-$$config.log 2>&1 || status=1; \
 	    done; exit $$status ) & pids="$$pids $$!"; \
 	done; \
-	$(SIGNOFF) run -j $(MACRO_CORES) signoff/macro.toml > build/logs/signoff-macro.log 2>&1 & pids="$$pids $$!"; \
 	echo "== $(SIGNOFF) run -j $(FILTER_CORES) signoff/bisphase_bandpass.toml"; \
 	$(SIGNOFF) run -j $(FILTER_CORES) signoff/bisphase_bandpass.toml; status=$$?; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -5,7 +5,7 @@ CONTROL_GDS := $(CONTROL_FLOW_DIR)/bpf_ctrl/results/ihp-sg13g2/bpf_ctrl/base/6_f
 
 macro: $(MACRO_DIR)/bisphase_bandpass.gds
 
-$(CONTROL_GDS):
+$(CONTROL_GDS): rtl/bpf_ctrl.sv flow/bpf_ctrl.sh $(wildcard flow/bpf_ctrl/*)
 	$(MAKE) control-flow
 
 # the LEF comes from the same magic run as the GDS

@@ -26,7 +26,9 @@ module bpf_ctrl (
 
   sg13g2_dlhrq_1 gate_latch (.D(1'b1), .GATE(latch_open), .RESET_B(!pd), .Q(enable));
 
-  assign gclk = clk && enable;
+  // The AND is the kit's cell too, so that the constraints can define the clock at its output
+  // and the clock tree starts behind the gate, where it stops in power-down.
+  sg13g2_and2_1 gate_and (.A(clk), .B(enable), .X(gclk));
 
   // release synchroniser
   logic [1:0] sync;

@@ -55,7 +55,8 @@ def net_names(module):
 
 def write_netlist(netlist_path, spice_path, top, out_path):
     with open(netlist_path) as handle:
-        module = json.load(handle)["modules"][top]
+        modules = json.load(handle)["modules"]
+    module = modules[top]
     pins = cell_pins(spice_path)
     names = net_names(module)
     used = set(names.values())
@@ -81,7 +82,10 @@ def write_netlist(netlist_path, spice_path, top, out_path):
                 continue
             bits = cell["connections"].get(pin)
             if not bits:
-                if cell.get("port_directions", {}).get(pin) != "output":
+                # yosys lists the directions of connected pins only, and the cell's own module has the rest
+                direction = cell.get("port_directions", {}).get(pin) or \
+                    modules.get(kind, {}).get("ports", {}).get(pin, {}).get("direction")
+                if direction != "output":
                     raise SystemExit(f"input {pin} of {instance} is not connected")
                 label = f"open{number}_{pin.lower()}"
                 nodes.append(label)

@@ -20,9 +20,17 @@ export DIE_AREA  = 0 0 120 120
 export CORE_AREA = 20 20 100 100
 export PLACE_DENSITY = 0.4
 
+# Power-down leaves only leakage in the block, so its pins are not buffered and its clock tree,
+# which starts behind the clock gate, is built of the smallest buffer.
+export DONT_BUFFER_PORTS = 1
+export CTS_BUF_LIST = sg13g2_buf_1
+
 # the Liberty fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# fixed pins
+export IO_CONSTRAINTS = $(BPF_CTRL_DIR)/io.tcl
 
 # tracks on the cells' own grid
 export MAKE_TRACKS = $(BPF_CTRL_DIR)/make_tracks.tcl

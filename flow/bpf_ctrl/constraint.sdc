@@ -1,7 +1,9 @@
 current_design bpf_ctrl
 
 set clk_period 1000.0
-create_clock -name clk -period $clk_period [get_ports clk]
+# the clock starts at the gate's output, so that no clock-tree buffer sits in front of the gate
+# and toggles in power-down; clk reaches only the gate's NOR and AND
+create_clock -name clk -period $clk_period [get_pins gate_and/X]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
