@@ -285,31 +285,31 @@ Raised against the plan's sections on drawn blocks, the macro, power-down and ru
      - The start-up's pull-up conducts always, so with only the bias lines pulled off the injectors fight the pull-ups (275, 229 and 307 uA), and with sense merely held low the pull-up alone draws 0.65 to 1.03 uA against a 1 uA row.
      - In power-down the pull-up's gate goes to pd and an NMOS on pd holds sense at vss.
      - power-down current row at every corner
-     - pending (power-down)
+     - built: bias_start's pull-up has its gate on pd and xsoff holds sense at vss. The bias and both OTAs draw 0.012, 0.0004 and 0.30 uA at typical, slow and fast in power-down on the schematic (note on the bias's power-down); the whole macro's current is the powerdown_current row (datasheet, section Power-down)
    * - P2
      - medium
      - A bias branch left on in power-down cannot be planted as a fault, because every branch hangs on vbn or vbp and a missing pull is caught nowhere.
      - The fault is the start-up's sense not held off in power-down.
      - that fault on the power-down current row
-     - pending (power-down)
+     - built: tests/faults/powerdown_sense.patch puts the gates of both xsup and xsoff on vss, in the schematic and the drawn start-up alike, and the powerdown deck then reads 522 uA at typical (the fault alone on xsoff leaves xsup off and sense below 0.5 mV, so no row could see it). The filter's configuration runs it at every corner
    * - P3
      - high
      - Power-down rows inside the ring-down would make their fault rerun three ring-downs, and a whole-macro ring-down would add 1,500 s of CPU.
      - The power-down current comes from a short deck, wake-up is folded into the existing ring-down, and the macro's row is a short transient, with a CPU budget for each part.
      - CI's CPU time against the budget
-     - pending (power-down, macro)
+     - built as planned: the powerdown deck takes about 40 s a corner, wake-up is the ring-down's wakeup_us, and the macro's row is a 44 us transient on the merged extraction (489 to 574 s a corner). The whole-filter testbenches simulate the drawn blocks with their parallel fingers merged (note on the merged fingers), which halved the ring-down. CI's time is in the README
    * - P4
      - medium
      - An OTA's DC gain does not move with capacitance and f0 moves 0.045 % per 10 fF, so rows on them cannot fail on a broken layout.
      - The OTA's configuration holds the cascode and main loop margins on the extracted OTA, and the macro's row is the bandpass output before the pulse.
      - those rows
-     - built for the OTA: signoff/ota.toml holds the phase-1 and phase-2 margins and the regulated cascode loops' margin on the extracted OTA alone at every corner (81.6, 63.6 and 73.0 deg in phase 1 at typical, slow and fast, against the schematic OTA's 84.2, 65.2 and 75.2 deg in the same configuration). Each drawn block has a configuration with a row that its layout can fail and a missing-via fault on LVS (note on the drawn blocks). The output row on the ring-down is built (E2). The macro's row stays pending (macro).
+     - built for the OTA: signoff/ota.toml holds the phase-1 and phase-2 margins and the regulated cascode loops' margin on the extracted OTA alone at every corner (81.6, 63.6 and 73.0 deg in phase 1 at typical, slow and fast, against the schematic OTA's 84.2, 65.2 and 75.2 deg in the same configuration). Each drawn block has a configuration with a row that its layout can fail and a missing-via fault on LVS (note on the drawn blocks). The output row on the ring-down is built (E2). The macro's row is built: signoff/macro.toml holds the bandpass output at the ring-down's sample before the pulse on the whole extracted macro within 0.1 mV at every corner (+0.0007, -0.0348 and -0.0186 mV at typical, slow and fast in the macro's own run; note on the macro's layout).
    * - P5
      - medium
      - Wake-up counted from pd to the release is always 34 clock edges, and a short pd leaves every node near its running value.
      - The ring-down starts from the state a long power-down leaves and prints the settling of the reference and both common modes after pd falls, judged against the hold, which stays at 22 cycles or more.
      - wake-up row in the ring-down
-     - pending (power-down)
+     - built: pd is held high through the supply ramp, every node starts at 0 V, which is where a long power-down leaves the floating outputs (2.7 and 6.3 mV at typical and fast in the operating point with pd high), and pd falls where rst_n was released. wakeup_us prints only when the reference and both common modes are settled before the release: 12.2 and 13.2 us at typical and slow (`signoff sim signoff/bisphase_bandpass.toml ringdown --corner typical,slow`), against the hold of 32 cycles, which stays at 32
 
 Review of the changed OTA current split
 ---------------------------------------
@@ -365,7 +365,7 @@ Raised against the plan as changed by drawing every block (the bias as two leaf 
      - With the bias split in two, neither cell has a pd port, the start-up's pull-up has its gate on vss and nothing holds sense in power-down. At ff, 85 C, 1.32 V with pd high, vbn falls, sense rises and both injectors conduct against the pd pulls on vbp and vbcp, an estimated 135 uA each. The P1 NMOS alone would leave the ungated pull-up's 0.6 to 0.8 uA (estimate), 1.4 uA in all against 1 uA.
      - pd joins the ports of both bias_core and bias_start. The pull-up's gate goes to pd and the P1 NMOS holding sense at vss sits in bias_start, in the schematic and in layout/bias.tcl alike, when power-down is built.
      - power-down current deck and its fault (P2) at every corner, on the extracted pair
-     - pending (power-down)
+     - closed: both bias cells carry pd, the pull-up's gate is on pd and xsoff in bias_start holds sense at vss, drawn alike (note on the bias's power-down)
    * - B2
      - high
      - The ring-down on every extracted block takes 1.5 to 1.6 times as long as on the extracted array alone (2336 to 2435 s against 1498 to 1546 s), not the 1.1 times of the plan's run-time table. The reviewer's recomputed total is 14,740 to 15,181 s of CPU against 13,000 s, and about 45 minutes on 8 cores against 35. The split of the cores for the side configurations assumes four cores.
@@ -407,4 +407,4 @@ Raised against the plan as changed by drawing every block (the bias as two leaf 
      - The wiring estimates between the blocks are lumped to ground and carry no coupling, so 40 fF from bank A's summing node to ob (about 500 um of parallel run, estimate) would move Q by 2.4 % unseen until the macro is drawn.
      - The macro's extraction gets the coupling table that the array has (layout/coupling.py), with limits on summing-node coupling to driven nets and phase lines, when the macro is built.
      - the macro's configuration and its coupling table
-     - pending (macro)
+     - open, low: the macro is drawn and its output row holds the charge that coupling would put into integrator A. The coupling table is not built as a script with limits. A reading of the macro's flat extraction made outside the project finds the wiring outside the blocks adding at most 0.023 fF between a summing node and an output, no difference between twin summing nodes in their coupling to any phase line, and at most 0.006 fF between twin outputs (clk into bp_p and bp_n)

@@ -62,8 +62,8 @@ All nine planted faults are caught in that CI run: the dead start-up branch fail
 | bias | circuit/bias_core.spice, circuit/bias_start.spice, layout/bias.tcl | self-biased cascode beta multiplier on rsil, with start-up, drawn as two cells |
 | clkgen | circuit/clkgen.spice, layout/clkgen.tcl | non-overlapping phases, early phases, complements, integrator reset |
 | sc_array | circuit/sc_array.spice, layout/sc_array.tcl | unit capacitors of both halves, dummy ring, transmission gates (netlist written by circuit/sc_array.py, layout drawn by Magic from layout/sc_array.tcl) |
-| bpf_ctrl | rtl/bpf_ctrl.sv | reset release synchronised to clk, 32-cycle integrator hold (mapped to sg13g2 cells by `make bpf_ctrl`) |
-| top | circuit/bisphase_bandpass.spice | the macro |
+| bpf_ctrl | rtl/bpf_ctrl.sv | reset release synchronised to clk, 32-cycle integrator hold, power-down with its flip-flops' clock gated (mapped to sg13g2 cells by `make bpf_ctrl`, placed and routed by `make control-flow`) |
+| top | circuit/bisphase_bandpass.spice, layout/bisphase_bandpass.tcl | the macro: netlist, and the assembly of every drawn block and the routed bpf_ctrl with its LEF (`make macro`) |
 
 ## Operation
 
@@ -92,12 +92,21 @@ The published design has a1 = a_in. Here a_in is 2/29, because a_in = a1 would g
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | 1.000 MHz clock, CMOS levels, phase 1 while high |
 | rst_n | input | asynchronous, low holds the integrators at zero; they are released on the 34th rising clk edge after rst_n rises |
+| pd | input | power-down, active high, CMOS levels, asynchronous; the integrators are released on the 34th rising clk edge after pd falls |
 | vcm | input | common-mode reference, 0.6 V |
 | in_p, in_n | input | differential input around vcm |
 | bp_p, bp_n | output | bandpass, for a load of 1 pF each |
 | lp_p, lp_n | output | lowpass, for a load of 1 pF each |
 
 The input is sampled on the falling clk edge, when p1e opens at most 2.3 ns after it (2.25 ns at the slow corner in the clkgen testbench, with the drawn clock generator and array; `make crossings` was last run before the blocks were drawn, when it gave 1.79 ns at ss, -40 C, 1.08 V). The input must be settled 200 ns before that edge and held 5 ns after it, so an excitation that steps on rising clk edges is sampled 500 ns after each step. The setup time is seven time constants of the slowest sampling path (27 ns at the slow corner) and was not simulated on its own; the ring-down steps its input on a rising clk edge. The outputs are valid in the last 100 ns before the falling clk edge. Earlier in phase 1 the emptied sampling capacitors of the next stage pull them towards vcm.
+
+## Power-down and the macro
+
+pd high stops every branch of the bias and both OTAs, holds the start-up off, stops the phases with every switch of the array open and the integrators' reset switches closed, and holds bpf_ctrl in reset with its flip-flops' clock gated, while the clock may keep running. The outputs are not driven in power-down and leak towards vss. When pd falls the reference restarts by its start-up branch and the integrators are released after the same 32-cycle hold as after rst_n. The datasheet gives the current, the wake-up and the output state.
+
+The macro is 1222.5 um x 532.6 um: the array in the middle, each OTA beside the end of its bank's summing-node header with its CMFB beyond it, the bias below the array between them, clkgen at the left end of the phase bus and bpf_ctrl below it. `make macro` writes its GDS and Magic's LEF abstract under build/macro/ (never committed). views/bisphase_bandpass.v is a blackbox of its ports, and doc/pin_map.md, generated from the LEF by `make pin-map`, gives each pin's side, layer and position. signoff/macro.toml judges the whole macro: DRC, LVS against the top netlist with every block's schematic and bpf_ctrl's routed netlist, extraction, the LEF, and the bandpass output before the pulse on the whole extracted macro at every corner, with a missing via on a supply riser as its planted fault.
+
+The whole-filter testbenches simulate each drawn block's extraction with its parallel fingers merged into one device and its shorted dummies dropped (`make reduced`, layout/merge_fingers.py), which halved the ring-down with the same figures (note on the merged fingers). Each block's own configuration keeps Magic's netlist. The wiring between the blocks stays as estimated loads in the ring-down testbench, beside the macro's own row on the whole extracted macro.
 
 ## Further results
 
@@ -155,4 +164,4 @@ All tests, from source (the command that CI runs):
 
 Both targets build first, and the build installs numpy, pytest, matplotlib and klayout with pip when one of them is missing. The system tools above are installed by .ci/run on a CI machine.
 
-`make test` builds the mapped bpf_ctrl, the drawn blocks and the model in both simulators, runs the unit tests of the measurement scripts, measures LU.b and the wide-metal spacing rules on every block's GDS with layout/rules.py, and runs `signoff run` whole on each configuration in signoff/. The drawn blocks' own configurations (signoff/sc_array.toml, ota.toml, cmfb.toml, bias.toml and clkgen.toml, each with DRC, LVS, extraction, a row on the block alone and a missing-via fault) run on two cores beside the filter's run. Other targets: `make layout` (every block's GDS under build/layout), `make layout-png` (the pictures of the drawn blocks under doc/), `make rules`, `make ringdown-slow` (timed ring-down at the slow corner), `make ota-dc-crossings` (OTA DC transfer at the supply and temperature crossings), `make crossings` (every block's testbench at the crossings, with a summary), `make crossing-ringdowns` (ring-downs at 85 C and 1.08 V), `make offset-corners` (30 offset seeds at each corner), `make sc_array` (regenerate the array netlist), `make clkgen-check`, `make bpf_ctrl-check`, `make model` (both simulators), `make model-params` (parameter files of the three corners), `make model-sweep`, `make model-thd`, `make model-q-sigma`, `make model-ota-fault MODEL_GAINS=LOG`, `make noise-groups` (the OTA's noise by device group at NOISE_CORNER, default fast), `make array-coupling` (phase-line coupling into twin nets of the drawn array, and the clock charge per cycle into each integrator), `make control` (the control benches), `make control-flow` (the OpenROAD flow on bpf_ctrl) and `make plots` (the datasheet's plots). model/README.md describes the model and its parameter file. The datasheet is doc/datasheet.md.
+`make test` builds the mapped bpf_ctrl, the drawn blocks with their merged extractions, the macro and the model in both simulators, runs the unit tests of the measurement scripts, measures LU.b and the wide-metal spacing rules on every block's GDS and the macro's with layout/rules.py, and runs `signoff run` whole on each configuration in signoff/. The macro's configuration (signoff/macro.toml) runs on two cores and the drawn blocks' own configurations (signoff/sc_array.toml, ota.toml, cmfb.toml, bias.toml and clkgen.toml, each with DRC, LVS, extraction, its rows on the block alone and a missing-via fault) in two chains of one core each, beside the filter's run. Other targets: `make layout` (every block's GDS under build/layout), `make layout-png` (the pictures of the drawn blocks under doc/), `make reduced` (each block's extraction with its fingers merged, under build/reduced), `make macro` (the macro's GDS and LEF, and bpf_ctrl's routed netlist for LVS), `make macro-reduced` (the macro's extraction with its fingers merged), `make macro-png` (the macro's picture), `make pin-map`, `make rules`, `make ringdown-slow` (timed ring-down at the slow corner), `make ota-dc-crossings` (OTA DC transfer at the supply and temperature crossings), `make crossings` (every block's testbench at the crossings, with a summary), `make crossing-ringdowns` (ring-downs at 85 C and 1.08 V), `make offset-corners` (30 offset seeds at each corner), `make sc_array` (regenerate the array netlist), `make clkgen-check`, `make bpf_ctrl-check`, `make model` (both simulators), `make model-params` (parameter files of the three corners), `make model-sweep`, `make model-thd`, `make model-q-sigma`, `make model-ota-fault MODEL_GAINS=LOG`, `make noise-groups` (the OTA's noise by device group at NOISE_CORNER, default fast), `make array-coupling` (phase-line coupling into twin nets of the drawn array, and the clock charge per cycle into each integrator), `make control` (the control benches), `make control-flow` (the OpenROAD flow on bpf_ctrl) and `make plots` (the datasheet's plots). model/README.md describes the model and its parameter file. The datasheet is doc/datasheet.md.

@@ -28,7 +28,7 @@ in_p/n ------------------------------------------->|  sa   oa            sb   ob
 | sc_array | unit capacitors of both integrators with their dummy rings, and the transmission gates (drawn, see the layout plot) |
 | bpf_ctrl | release of rst_n synchronised to clk and a 32-cycle integrator hold, in kit standard cells |
 
-Integrator A (OTA A with C_A) gives the bandpass output and integrator B (OTA B with C_B) the lowpass output. Both integrators hold in phase 1 and integrate in phase 2.
+Integrator A (OTA A with C_A) gives the bandpass output and integrator B (OTA B with C_B) the lowpass output. Both integrators hold in phase 1 and integrate in phase 2. The pd pin, left out of the diagram, reaches bpf_ctrl, clkgen and both bias cells.
 
 ## Operating conditions
 
@@ -56,6 +56,7 @@ The OTA's output stack is budgeted for 0.1 V peak on each output about vcm (0.70
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | 1.000 MHz clock, CMOS levels, phase 1 while high |
 | rst_n | input | asynchronous, low holds the integrators at zero, released on the 34th rising clk edge after rst_n rises |
+| pd | input | power-down, active high, CMOS levels; asynchronous, and its fall restarts the hold as a release of rst_n does |
 | vcm | input | common-mode reference, 0.6 V |
 | in_p, in_n | input | differential input around vcm |
 | bp_p, bp_n | output | bandpass, for a load of 1 pF each |
