@@ -408,3 +408,61 @@ Raised against the plan as changed by drawing every block (the bias as two leaf 
      - The macro's extraction gets the coupling table that the array has (layout/coupling.py), with limits on summing-node coupling to driven nets and phase lines, when the macro is built.
      - the macro's configuration and its coupling table
      - open, low: the macro is drawn and its output row holds the charge that coupling would put into integrator A. The coupling table is not built as a script with limits. A reading of the macro's flat extraction made outside the project finds the wiring outside the blocks adding at most 0.023 fF between a summing node and an output, no difference between twin summing nodes in their coupling to any phase line, and at most 0.006 fF between twin outputs (clk into bp_p and bp_n)
+
+Review of the macro and power-down as built
+-------------------------------------------
+
+Raised against the plan as changed by the merged fingers of the whole-filter testbenches, the wiring estimates in the ring-down testbench, the assembled macro and its configuration, the power-down circuits (drain switches in the bias, the clock gate of the control logic, the gated input of the clock generator) and the wake-up row, by a reviewer who had only the specification and the changed plan and ran short decks of its own with the kit's models and cells. Figures marked as estimates are the reviewer's hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - high
+     - The power-down deck simulated bpf_ctrl's mapped netlist, which has no clock tree, while the routed block put its clock-tree buffers in front of the clock gate, where they toggle in power-down. Two sg13g2_buf_4 with 60 fF of wire add about 0.18 uA at ff, 85 C, 1.32 V (the reviewer's deck), which takes the fast corner to about 1.01 uA.
+     - The clock is defined at the gate's output (the AND is the kit's cell, gate_and), so the clock tree starts behind the gate and is static in power-down. The block's pins are not buffered and its tree uses sg13g2_buf_1. The filter's configuration simulates the routed netlist, the one that the macro's LVS matches. With the routed netlist and the old constraints the fast corner read 1.53 uA; with the tree behind the gate and buffered ports 1.002 uA; with unbuffered ports and the small tree 0.865 uA (`signoff sim signoff/bisphase_bandpass.toml powerdown --corner typical,slow,fast`).
+     - powerdown_current at every corner on the routed netlist, and the powerdown_sense fault on the same deck
+     - closed
+   * - R2
+     - medium
+     - The CPU budget had 160 s of headroom and left out the clock generator's power-down testbench, the rule script on the macro and the extractions of `make reduced`. On 2 cores the serial build and a last ring-down alone would take the wall to about 7,380 s (estimate), and on 8 cores the filter's configuration would get only 4 cores.
+     - The filter's configuration now gets all cores but three on 8 cores. The array and two blocks share one core, and the macro runs on two cores followed by the other blocks. CI's wall and CPU time are recorded in the README and the note on CI's run time.
+     - CI's wall and CPU time
+     - see the README's run time
+   * - R3
+     - medium
+     - With pd held high through the ring-down's supply ramp, no run starts the whole filter from a 0 V ramp with pd low, so the cold-start need against the 32-cycle hold is no longer watched, and no wake-up figure at fast was recorded.
+     - None in the design. The ring-down starts every node at 0 V and lets the bias and both common-mode loops start only when pd falls, which is the cold start with the supply already up, and its release still requires the reference and both common modes settled (the fit gives no figure otherwise). The supply ramp itself is the startup row's case. wakeup_us at fast is 11.2 us (`signoff sim signoff/bisphase_bandpass.toml ringdown --corner fast`).
+     - wakeup and the ring-down's settled check at every corner, startup at every corner
+     - closed
+   * - R4
+     - medium
+     - The ring-down's pd is high for only about 5 us, so the floating nodes start where the ramp leaves them and not where a long power-down leaks them. If the outputs leaked to vdd and cmc to vss, the CMFB would need 9 to 18 more cycles (estimate).
+     - None needed: the operating point of the powerdown deck with pd high and the clock held puts the outputs at 2.7 and 6.3 mV, the summing nodes with them, and cmc at 45 and 9 mV, at typical and fast, so a long power-down leaves them at vss, where the ring-down starts them.
+     - that operating point (a run outside CI), and wakeup at every corner
+     - closed
+   * - R5
+     - low
+     - The ring-down's wire loads hang on nodes of the top instance by hierarchical name, and a misspelt name makes a new net that ngspice keeps quiet, so the load would be lost without a failure.
+     - tests/test_ringdown_loads.py holds every hierarchical name of the ring-down testbench against the nets of the top netlist, and finds a renamed one. The estimates against the macro's extraction: the wiring outside the blocks adds about 33 fF to each summing node against 15 fF estimated, and at most about 65 fF to p1 and p2 and nearly none to the early phases against 100 fF estimated (a reading of the macro's flat extraction outside the project's scripts).
+     - the unit test
+     - closed for the names; the estimates stay, beside the macro's own row on its extraction
+   * - R6
+     - low
+     - The plan places the top-plate straps on Metal6 and Metal7, which the kit does not have, says that the macro's LVS takes the mapped cells, and its port tables lack pd.
+     - The project's documents give the layers as drawn (TopMetal2 over the banks), the routed netlist for LVS and pd on every port list. The plan itself is not the project's to edit.
+     - the datasheet and the notes on the macro's layout
+     - closed in the project's documents
+   * - R7
+     - low
+     - If the fault copy kept the merged bias netlist of the unpatched layout, signoff's match against the patched schematic would fail first, and the fault would be caught by the mismatch and not by the power-down row.
+     - The fault's build is `make reduced`, which extracts and merges the patched layout in the copy.
+     - the powerdown_sense fault in CI
+     - closed

@@ -86,3 +86,7 @@ The 5 ns step of the ring-down is kept.
 **clkgen overlapping the array.** The power-down gating made clkgen 3.46 um wider, and its fixed origin pushed it into the array's substrate tie. It is now placed by its own outline (note on clkgen's abutment).
 
 **One output nearer the phase lines than its twin.** Outside the array the extended driven lines had no vss line between them and the phase lines, and p1 coupled 3.95 fF into bp_n against 1.26 fF into bp_p. The vss line now runs on beside them (note on the outputs' shield).
+
+## Pins of the control logic
+
+The flow places bpf_ctrl's pins itself, and with the gated clock it moved all four of them, so that the macro's wires met none of the three inputs and its LVS failed ("port clk lacks 1 sg13_lv_nmos gate"). flow/bpf_ctrl/io.tcl now fixes the pins where the macro's wires meet them: clk and rst_n_sync on the block's east edge at y = 50.82 and 67.62 um, rst_n and pd on its west edge at 66.78 and 65.94 um (the block's own coordinates, mirrored east to west in the macro). With the gated block the macro's DRC, LVS, extraction and LEF checks pass (`signoff run signoff/macro.toml --only drc,lvs,pex,lef`).

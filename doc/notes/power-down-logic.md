@@ -95,3 +95,5 @@ Every share is now leakage, and the clock adds nothing measurable. The OTAs, the
 **Clock toggling the tracks to both phase blocks in power-down.** The next power-down clkgen stopped each phase with that NOR2 on its early path and left ck and ckb running to both phase blocks. With its extracted netlist the deck above gave 0.407 uA at the fast corner, of which only 0.209 uA was leakage (the same deck with the clock held low), so the clock alone took the plan's whole 0.2 uA for the clock input stage and bpf_ctrl. Its wake figures were as good as now (5.903 ns non-overlap, 487.95 ns shortest phase at fast). The stop lines now gate the two requests in the input block, so that the long tracks stay low in power-down, and the phase blocks are back to their former gates. That brought the fast corner to 0.349 uA.
 
 **Clock running through bpf_ctrl and clkgen's input in power-down.** With the first power-down logic the macro drew 1.675 uA at the fast corner with pd high (0.693 and 0.467 uA at typical and slow), against the row's 1 uA. The flip-flops of bpf_ctrl saw every clock edge although they were held in reset (0.643 uA), and clkgen's input inverters and their local nets toggled (0.255 uA). The flip-flops now run on a gated clock and clkgen's first input gate is held in power-down (see above). The first clock gate tried, a latch transparent while clk was low with the inverted pd as its data (an inverter on clk and sg13g2_dlhq_1), still passed every edge through that inverter and the latch's own clock inverters. It took 0.099 uA in the macro at fast and left the row at 0.921 uA there. The latch that pd clears and holds closed removed that part as well.
+
+**Clock-tree buffers in front of the clock gate.** The figures above simulate bpf_ctrl's mapped netlist, which has no clock tree. The routed block, which the macro contains, had nine sg13g2_buf_4 of clock tree, and the ones between the clk pin and the gate toggled in power-down. With the routed netlist in the filter's configuration the powerdown deck read 0.520, 0.339 and 1.528 uA at typical, slow and fast. The constraints now define the clock at the output of the gate's AND (the kit's sg13g2_and2_1, instance gate_and, so that the constraints can name it), so that the clock tree starts behind the gate and stands still in power-down, where clk meets only the gate's NOR and AND. That gave 1.002 uA at fast, with the flow's input and output buffers still toggling and leaking and three sg13g2_buf_4 of tree. The flow now leaves the block's pins unbuffered (DONT_BUFFER_PORTS) and builds the tree of sg13g2_buf_1 (CTS_BUF_LIST), which gives 0.140, 0.015 and 0.865 uA at typical, slow and fast on the routed netlist (`signoff sim signoff/bisphase_bandpass.toml powerdown --corner typical,slow,fast`, extracted blocks with their fingers merged). `make control-flow` then gave a worst setup slack of 99.04 ns and a worst hold slack of 0.129 ns with no violation, and `make control` no failed check. The filter's configuration simulates the routed netlist in every whole-filter bench, because it is the one that the macro's LVS matches. The flow also places the block's four pins at fixed positions (flow/bpf_ctrl/io.tcl), where the macro's wires meet them, because the first gated block came out of the flow with its pins moved and the macro's LVS failed on the three inputs.
