@@ -49,7 +49,7 @@ Every pin of the top netlist is labelled on the macro's outline, with the schema
 
 ## LVS of the control logic
 
-The flow resynthesises and buffers bpf_ctrl, so its routed netlist differs from the mapped netlist of `make build` (29 cells against 24, with a clock tree of three buffers, input and output buffers and a hold delay). LVS takes the routed netlist: mk/macro.mk converts the flow's 6_final.v into build/macro/bpf_ctrl_routed.spice with rtl/bpf_ctrl_spice.py. Both are synthesised from rtl/bpf_ctrl.sv.
+The flow resynthesises and buffers bpf_ctrl, so its routed netlist differs from the mapped netlist of `make build` (31 cells against 28 with the clock gate, with a clock tree of three buffers behind the gate and a hold delay). LVS takes the routed netlist: mk/macro.mk converts the flow's 6_final.v into build/macro/bpf_ctrl_routed.spice with rtl/bpf_ctrl_spice.py, and the filter's configuration simulates the same netlist. Both are synthesised from rtl/bpf_ctrl.sv.
 
 ## Checks and figures
 
