@@ -23,10 +23,10 @@ in_p/n ------------------------------------------->|  sa   oa            sb   ob
 |---|---|
 | ota | fully differential folded cascode with an NMOS input pair and regulated NMOS cascodes, one for each integrator |
 | cmfb | switched-capacitor common-mode feedback, one for each OTA |
-| bias | self-biased cascode beta multiplier on an rsil resistor, with its start-up branch |
-| clkgen | non-overlapping phases p1 and p2, their early versions p1e and p2e, complements, and the integrator reset rst |
+| bias | self-biased cascode beta multiplier on an rsil resistor, with its start-up branch, every line pulled to its off rail in power-down |
+| clkgen | non-overlapping phases p1 and p2, their early versions p1e and p2e, complements, and the integrator reset rst, stopped with every phase off in power-down |
 | sc_array | unit capacitors of both integrators with their dummy rings, and the transmission gates (drawn, see the layout plot) |
-| bpf_ctrl | release of rst_n synchronised to clk and a 32-cycle integrator hold, in kit standard cells |
+| bpf_ctrl | release of rst_n or pd synchronised to clk and a 32-cycle integrator hold, in kit standard cells, its clock gated in power-down |
 
 Integrator A (OTA A with C_A) gives the bandpass output and integrator B (OTA B with C_B) the lowpass output. Both integrators hold in phase 1 and integrate in phase 2. The pd pin, left out of the diagram, reaches bpf_ctrl, clkgen and both bias cells.
 
@@ -105,6 +105,61 @@ rst_n is asynchronous. While it is low, bpf_ctrl holds rst_n_sync low and the cl
 After rst_n rises, bpf_ctrl passes the release through a two-stage synchroniser and then holds the integrators for 32 more clk cycles, so that the reference and both CMFB loops settle before the filter starts. rst falls just after the 34th rising clk edge counted from the release, and the hold counter then stops. The clock must run for the release to happen.
 
 The reference starts from 0 V by its own start-up branch, which injects current while the loop sits at zero and turns off once it runs. The startup row is measured from the supply reaching 90 % of vdd for 10 us and 1 ms supply ramps. The bias is drawn as two subcircuits, its core and its start-up, so that the testbench can take its running reference from a kicked core alone and measure the current that the injectors still draw at the end of each ramp. A start-up that never conducts fails the startup row at typical and slow. At ff and 85 C junction leakage starts the core within the limit on its own.
+
+## Power-down
+
+pd high turns the macro off for a duty-cycled sensor, with the clock left running. In power-down the bias pulls vbn, vbcn and vbcm to vss and vbp and vbcp to vdd, so every branch of the core and of both OTAs is off, and the start-up's pull-up is off while an NMOS on pd holds its sense node at vss, so the injectors stay off. clkgen holds every phase line off (p1, p1e, p2 and p2e low, their complements high) and rst high whatever rst_n does, and bpf_ctrl holds rst_n_sync low. bpf_ctrl's flip-flops run on a gated clock that pd closes (the kit's latch with reset and an AND2), and clkgen's first input gate is a NOR2 of clk and a halt line, so in power-down no node behind those gates toggles and the current is leakage alone.
+
+The outputs are not driven in power-down. With both OTAs off and the reset switches closed, each output floats with its summing node and leaks towards vss: the operating point of the powerdown deck with pd high and the clock held (a run outside CI, before the clock gate) puts bp_p, bp_n, lp_p and lp_n at 2.7 and 3.4 mV at typical and 6.3 and 8.3 mV at fast, equal within 1 uV in each pair. A following stage must not read them until the filter is released again.
+
+When pd falls the reference restarts through its start-up branch, clkgen starts its phases on the next clock edge with their full non-overlap, and bpf_ctrl runs the same 32-cycle hold as after a release of rst_n, so the integrators start on the 34th rising clk edge after pd falls. The reference and both output common modes settle well inside that hold.
+
+| figure | typical | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| supply current with pd high and the clock running (uA) | {PDT} | {PDS} | {PDF} | at most 1 (project's own row) | {PDRUN} |
+| largest distance of a bias line from its off rail (mV) | {OFFT} | {OFFS} | {OFFF} | none | {PDRUN} |
+| wake-up: reference and output common modes settled after pd falls (us) | {WKT} | {WKS} | {WKF} | at most 32, the hold (project's own row) | {WKRUN} |
+
+The current is the average from vdd over four clock cycles, 1 us after a supply ramp with pd high throughout, with the 1 MHz clock running. The wake-up time runs from pd falling to the first once-a-clock sample from which vbn and vbp stay within 2 mV and both output common modes within 5 mV of their final values, in the ring-down, which holds pd high through its supply ramp. A start-up whose pull-up and sense clamp both ignore pd, planted as a fault, fails the current row at every corner (522 uA at typical in a run of the deck on a patched copy, before the clock gate).
+
+## Macro
+
+The macro is 1222.5 um wide and 532.6 um tall (0.651 mm2). The array is in the middle, with OTA A beside the end of bank A's summing-node header and OTA B beside bank B's, each turned so that its inputs face the array, and each CMFB beyond its OTA's output edge. clkgen abuts the phase bus at the array's left end and bpf_ctrl (120 um x 120 um, routed by the kit's OpenROAD flow) stands below it, away from the summing nodes. The bias cells are below the array between the OTAs. The summing-node lines run on TopMetal1 and cross no phase line and no driven net. The array's top-plate straps use the top metals over the banks, so the supplies run as two TopMetal1 buses (vss and vdd, 5 um each) along the bottom of the macro, with a riser from every block, and no supply strap crosses a bank.
+
+![Assembled macro](bisphase_bandpass_layout.png)
+
+The macro drawn from its GDS by `make macro-png`.
+
+The macro passes the kit's DRC with zero errors and LVS against the top netlist with every block's schematic and bpf_ctrl's routed netlist, and LVS catches a supply riser with a missing via (a planted fault). Its extraction carries 13,967 fF of wiring capacitance. layout/rules.py gives {LUB} um as the largest distance from an N+ region outside a well to a substrate tie (20 um allowed) and every wide-metal space within its rule. Wiring outside the blocks adds at most 0.023 fF between a summing node and an output, and couples every phase line alike into twin summing nodes and within 0.006 fF alike into twin outputs (a reading of the flat extraction outside the project's scripts). The whole extracted macro, with its parallel fingers merged, gives the bandpass output at the ring-down's sample before the pulse within 0.1 mV at every corner (results table).
+
+### Views
+
+| view | file | made by |
+|---|---|---|
+| layout | build/macro/bisphase_bandpass.gds | `make macro` (layout/bisphase_bandpass.tcl) |
+| LEF abstract | build/macro/bisphase_bandpass.lef | `make macro`, Magic's `lef write -hide`: pins and one obstruction over the rest of each layer |
+| blackbox | views/bisphase_bandpass.v | written by hand, ports and directions only |
+| pin map | doc/pin_map.md | `make pin-map` (layout/pin_map.py from the LEF) |
+| schematic | circuit/*.spice and bpf_ctrl's routed netlist (build/macro/bpf_ctrl_routed.spice) | `make macro` |
+
+Each pin's position on the outline, from doc/pin_map.md (generated by `make pin-map` from the LEF; positions are the pin's centre along its side from the outline's lower-left corner):
+
+| pin | direction | use | side | layer | position (um) | width (um) |
+|---|---|---|---|---|---|---|
+| vdd | inout | power | left | TopMetal1 | 2.500 | 5.000 |
+| vss | inout | ground | left | TopMetal1 | 10.500 | 5.000 |
+| in_p | input | analog | left | Metal3 | 180.500 | 1.000 |
+| in_n | input | analog | left | Metal3 | 182.500 | 1.000 |
+| bp_p | output | analog | left | Metal3 | 188.500 | 1.000 |
+| bp_n | output | analog | left | Metal3 | 190.500 | 1.000 |
+| vcm | input | analog | left | TopMetal1 | 243.000 | 2.000 |
+| lp_p | output | analog | right | Metal3 | 184.500 | 1.000 |
+| lp_n | output | analog | right | Metal3 | 186.500 | 1.000 |
+| clk | input | signal | bottom | Metal4 | 153.210 | 0.500 |
+| rst_n | input | signal | bottom | Metal4 | 310.300 | 0.500 |
+| pd | input | signal | bottom | Metal4 | 314.300 | 0.500 |
+
+The GDS and the LEF are built, never committed. The analog pins sit on the left and right sides beside their OTAs (in_p, in_n, bp_p, bp_n and vcm on the left, lp_p and lp_n on the right), clk, rst_n and pd on the bottom beside bpf_ctrl, and vdd and vss on the left at the ends of their buses.
 
 ## Results
 

@@ -14,6 +14,6 @@ The outline is 1222.500 um wide and 532.600 um tall. Positions are the centre of
 | vcm | input | analog | left | TopMetal1 | 243.000 | 2.000 |
 | lp_p | output | analog | right | Metal3 | 184.500 | 1.000 |
 | lp_n | output | analog | right | Metal3 | 186.500 | 1.000 |
-| clk | input | signal | bottom | Metal4 | 159.780 | 0.500 |
+| clk | input | signal | bottom | Metal4 | 153.210 | 0.500 |
 | rst_n | input | signal | bottom | Metal4 | 310.300 | 0.500 |
 | pd | input | signal | bottom | Metal4 | 314.300 | 0.500 |
