@@ -371,7 +371,7 @@ Raised against the plan as changed by drawing every block (the bias as two leaf 
      - The ring-down on every extracted block takes 1.5 to 1.6 times as long as on the extracted array alone (2336 to 2435 s against 1498 to 1546 s), not the 1.1 times of the plan's run-time table. The reviewer's recomputed total is 14,740 to 15,181 s of CPU against 13,000 s, and about 45 minutes on 8 cores against 35. The split of the cores for the side configurations assumes four cores.
      - The cost was measured in CI on 49f26e7: 3935 s wall and 15,512 s of user CPU on 8 cores, over both budgets, with ring-down transients of 2119 to 2183 s and the dead start-up fault's startup testbench at slow taking about 1470 s. Two cuts of the ring-down were tried (note on the ring-down's run time): a shorter record, which the specification's 100 us fit rules out, and a trtol of 20, which saves 22 % but moves the output before the pulse by up to 0.26 % of its limit. The block configurations need no extra cores on a 2-core machine, where the filter's run takes both and the side runs share them.
      - CI's wall and CPU time, recorded in the README and the note on CI's run time
-     - open (ci-time, ringdown-time): the next change must bring CI back under 13,000 s, first by the startup testbench's loads and the ring-down's cost on the extracted blocks
+     - closed for CI: every whole-filter bench now simulates the drawn blocks with their parallel fingers merged (note on the merged fingers), and CI on 3cc6ae7 took 1788 s wall and 10,302 s of user CPU with the macro and power-down added, the ring-down transients 1180 to 1229 s and the faults 114 s. The ring-down stays over the plan's 8 minutes (pending ringdown-time)
    * - B3
      - medium
      - The 1 Tohm node shunt of the loop testbench could hide a node of the extracted netlist that truly floats, for example an OTA dummy whose gate via is missing, which would sit near 0 V in simulation and drift in silicon.
@@ -435,7 +435,7 @@ Raised against the plan as changed by the merged fingers of the whole-filter tes
      - The CPU budget had 160 s of headroom and left out the clock generator's power-down testbench, the rule script on the macro and the extractions of `make reduced`. On 2 cores the serial build and a last ring-down alone would take the wall to about 7,380 s (estimate), and on 8 cores the filter's configuration would get only 4 cores.
      - The filter's configuration now gets all cores but three on 8 cores. The array and two blocks share one core, and the macro runs on two cores followed by the other blocks. CI's wall and CPU time are recorded in the README and the note on CI's run time.
      - CI's wall and CPU time
-     - see the README's run time
+     - closed on 8 cores: CI on 3cc6ae7 took 1788 s wall and 10,302 s of user CPU, 79 % of the CPU budget; no run on 2 cores was made
    * - R3
      - medium
      - With pd held high through the ring-down's supply ramp, no run starts the whole filter from a 0 V ramp with pd low, so the cold-start need against the 32-cycle hold is no longer watched, and no wake-up figure at fast was recorded.

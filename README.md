@@ -19,41 +19,44 @@ in_p/n ------------------------------------------->|  sa   oa            sb   ob
 
 ## Results
 
-Every analog block is drawn: the capacitor array, the OTA, the CMFB, the bias (as its core and its start-up) and clkgen, each by a Magic Tcl script of its own under layout/, and every bench simulates their extracted netlists (capacitance only). bpf_ctrl is the kit's transistor-level standard cells, and the wiring between the blocks stays an estimate in circuit/bisphase_bandpass.spice until the macro is drawn. The figures below were printed by `signoff run` in the CI run of a clean clone of commit 49f26e7 on 2026-12-25 (`bash .ci/run` with an empty HOME), worst over corners and samples where only one figure is given. All six configurations ended SIGNOFF PASS there.
+Every analog block is drawn: the capacitor array, the OTA, the CMFB, the bias (as its core and its start-up) and clkgen, each by a Magic Tcl script of its own under layout/, and the macro assembles them with the routed bpf_ctrl. Every whole-filter bench simulates the blocks' extracted netlists (capacitance only, parallel fingers merged) with bpf_ctrl's routed netlist in the kit's transistor-level cells, and the wiring between the blocks as estimated loads in the ring-down testbench. The macro's own row simulates the whole extracted macro. The figures below were printed by `signoff run` in the CI run of a clean clone of commit 3cc6ae7 on 2026-12-25 (`bash .ci/run` with an empty HOME), worst over corners and samples where only one figure is given. All seven configurations ended SIGNOFF PASS there.
 
 | figure | bench | source | typical | slow | fast | limit |
 |---|---|---|---|---|---|---|
-| f0 (kHz) | ringdown | extracted | 100.071 | 100.059 | 100.067 | 99 to 101 |
-| Q | ringdown | extracted | 7.832 | 7.812 | 7.832 | 7.2 to 8.8 |
-| peak bandpass gain (dB) | ringdown | extracted | -0.22 | -0.25 | -0.20 | -1.5 to 1.5 |
-| loss zero | ringdown | extracted | 0.5567 | 0.5560 | 0.5568 | (1 - a3 = 0.5556 by counts) |
-| bandpass output before the pulse (mV) | ringdown | extracted | -0.0005 | -0.035 | -0.020 | within 0.1 (project's own row) |
-| supply power (uW) | ringdown | extracted | 353 | 258 | 498 | at most 600 at typical |
-| alpha1, alpha2, alpha3 sigma/mean (%) | ratios, 30 samples | extracted | 0.010, 0.015, 0.020 | | | at most 0.25 |
-| OTA offset, 3 sigma about the mean (mV) | ota_offset, 30 samples | extracted | within -2.52 and +2.36 | | | within 9 |
+| f0 (kHz) | ringdown | extracted | 100.072 | 100.059 | 100.067 | 99 to 101 |
+| Q | ringdown | extracted | 7.832 | 7.812 | 7.833 | 7.2 to 8.8 |
+| peak bandpass gain (dB) | ringdown | extracted | -0.21 | -0.25 | -0.20 | -1.5 to 1.5 |
+| loss zero | ringdown | extracted | 0.5571 | 0.5561 | 0.5571 | (1 - a3 = 0.5556 by counts) |
+| bandpass output before the pulse (mV) | ringdown | extracted | -0.0006 | -0.035 | -0.020 | within 0.1 (project's own row) |
+| the same on the whole extracted macro (mV) | macro_output | extracted macro | +0.0008 | -0.035 | -0.019 | within 0.1 (project's own row) |
+| wake-up after pd falls (us) | ringdown | extracted | 12.2 | 13.2 | 11.2 | at most 32 (project's own row) |
+| supply current in power-down, clock running (uA) | powerdown | extracted | 0.140 | 0.015 | 0.865 | at most 1 (project's own row) |
+| supply power (uW) | ringdown | extracted | 353 | 259 | 498 | at most 600 at typical |
+| alpha1, alpha2, alpha3 sigma/mean (%) | ratios, 30 samples | extracted | 0.016, 0.018, 0.017 | | | at most 0.25 |
+| OTA offset, 3 sigma about the mean (mV) | ota_offset, 30 samples | extracted | within -1.43 and +1.66 | | | within 9 |
 | phase margin, phase 1 (deg) | ota_loop | extracted | 82.9 | 79.4 | 77.9 | at least 60 |
 | phase margin, phase 2 (deg) | ota_loop | extracted | 87.5 | 97.9 | 82.9 | at least 60 |
 | phase margin, CMFB (deg) | ota_loop | extracted | 95.1 | 103.8 | 94.9 | at least 60 |
-| phase margin, regulated cascodes (deg) | cascode_loop | extracted | 64.5 | 65.0 | 63.4 | at least 60 (project's own row) |
+| phase margin, regulated cascodes (deg) | cascode_loop | extracted | 64.5 | 65.0 | 63.5 | at least 60 (project's own row) |
 | OTA DC gain (dB) | ota_loop | extracted | 72.4 | 70.6 | 73.2 | at least 60 (project's own row) |
 | OTA DC gain at 85 C and 1.08 V (dB) | ota_loop | extracted | 68.0 | 68.1 | 67.3 | at least 60 (project's own row) |
-| OTA output common mode against vcm, switched CMFB (mV) | ota_offset | extracted | +1.7 | +13.4 | -12.7 | within 25 (project's own row) |
-| reference settling after 90 % of vdd (us) | startup | extracted | 0 | 0.82 | 0.02 | at most 20 |
+| OTA output common mode against vcm, switched CMFB (mV) | ota_offset | extracted | +1.7 | +13.4 | -12.3 | within 25 (project's own row) |
+| reference settling after 90 % of vdd (us) | startup | extracted | 0 | 0.9 | 0 | at most 20 |
 | start-up injector current against the core current (%) | startup | extracted | 0.021 | 0.0002 | 0.62 | at most 1 (project's own row) |
 | output noise, 93.75 to 106.25 kHz (uVrms) | noise | extracted, estimate | 224 | 189 | 258 | at most 200 (stretch) |
-| model f0 error against the ring-down (%) | ringdown | model | 0.030 | 0.015 | 0.027 | at most 1 |
-| model Q error against the ring-down (%) | ringdown | model | 0.36 | 0.39 | 0.25 | at most 0.5 (project's own row) |
+| model f0 error against the ring-down (%) | ringdown | model | 0.030 | 0.015 | 0.026 | at most 1 |
+| model Q error against the ring-down (%) | ringdown | model | 0.35 | 0.39 | 0.24 | at most 0.5 (project's own row) |
 | model f0 (kHz) and Q, Icarus and Verilator alike | ringdown | model | 100.04, 7.860 | 100.04, 7.782 | 100.04, 7.852 | |
 | THD at 400 mVpp differential output (dB) | ringdown | model | -117.1 | -110.6 | -121.7 | at most -50 (stretch) |
 | failed checks of the control bench and reset test | control | RTL, cells, model | 0 | | | 0 |
-| worst setup and hold slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 99.40, 0.127 | | | at least 0 |
+| worst setup and hold slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 99.04, 0.129 | | | at least 0 |
 | routing and DRC violations | flow | routed bpf_ctrl | 0 | | | 0 |
 
 The control and flow rows have no corners of their own and are listed under typical. The OTA DC gain at 85 C and 1.08 V is listed under the corner whose devices and passives it uses. CI runs the offset row at typical only. `make offset-corners` (30 samples at slow and fast) was last run before the blocks were drawn, when it gave 3 sigma within -2.32 and -2.36 mV. The rsil reference keeps the branch currents within 0.75 to 1.35 times typical over the corners, so the fast corner draws 499 uW, and the specification limits supply power at typical only. The noise figure is an estimate from .noise and the sampled kT/C of the array, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 The ring-down's fit carries a constant drive term and a direct-feedthrough term, so a small offset or drift of the output before the pulse no longer reads as a change of Q or of the zero (note on the ring-down fit's constant term). The loss zero lies 0.001 above 1 - a3 and 0.44 below z = 1. With the translated switch rows of the array the clock charge into integrator A is 0.0011 fC a cycle, against 2.25 fC with the mirrored rows (note on the array's mirrored switch rows).
 
-All nine planted faults are caught in that CI run: the dead start-up branch fails startup (at typical and slow, because at ff and 85 C leakage starts the core within the limit), the start-up injector that never turns off fails startup_injector, the OTA sink cascode on vbn fails ota_gain, the hold counter that releases one cycle early fails control_bench, and a missing via in each drawn block fails the LVS of that block's configuration.
+All eleven planted faults are caught in that CI run: the dead start-up branch fails startup (at typical and slow, because at ff and 85 C leakage starts the core within the limit), the start-up injector that never turns off fails startup_injector (405 to 591 %), the OTA sink cascode on vbn fails ota_gain (33 to 37 dB), the hold counter that releases one cycle early fails control_bench, the start-up whose pull-up and sense clamp ignore pd fails powerdown_current (521 to 534 uA), and a missing via in each drawn block and on a supply riser of the macro fails the LVS of that configuration.
 
 | block | source | function |
 |---|---|---|
@@ -125,28 +128,29 @@ These come from runs outside CI.
 |---|---|---|---|---|---|
 | sc_array | sc_array | 600.2 x 352.6 | 8425 | 7.6 | alpha sigma/mean, 30 samples at typical: 0.020 % |
 | ota | ota | 155.4 x 185.2 | 1127 | 15.8 | phase-1 margin, OTA alone: 63.6 deg at slow (own configuration) |
-| cmfb | cmfb | 98.0 x 54.2 | 191 | 2.0 | output common mode against vcm: 13.3 mV at slow |
-| bias | bias_core, bias_start | 128.3 x 125.4, 33.5 x 26.1 | 535, 34 | 18.0, 6.2 | reference settling: 0.5 us at slow |
-| clkgen | clkgen | 110.3 x 37.3 | 264 | 2.1 | non-overlap, early lead: 5.78 and 4.56 ns at least |
+| cmfb | cmfb | 98.0 x 54.2 | 191 | 2.0 | output common mode against vcm: 13.2 mV at slow |
+| bias | bias_core, bias_start | 128.3 x 131.4, 39.5 x 26.1 | 605, 40 | 11.0, 6.2 | reference settling: 0.56 us at slow |
+| clkgen | clkgen | 156.0 x 40.9 | 426 | 2.1 | non-overlap, early lead: 5.94 and 4.64 ns at least; power-down levels within 0.002 % and phases after pd falls at least 5.94 ns apart and 487 ns long, at typical |
+| macro | bisphase_bandpass | 1222.5 x 532.6 | 14,039 | 15.8 | bandpass output before the pulse on the whole extracted macro: -0.035 mV at slow |
 
-Each block passes DRC and LVS in its own configuration, and layout/rules.py meets every wide-metal spacing class on each GDS. The notes on each drawn block and the note on what the drawing of the blocks moved give the floorplans and the figures before and after. The datasheet gives the plots, the layouts, the model and the control logic in full.
+These come from the CI run of 3cc6ae7. Each block and the macro pass DRC and LVS in their own configurations, and layout/rules.py meets every wide-metal spacing class on each GDS. The notes on each drawn block and the note on what the drawing of the blocks moved give the floorplans and the figures before and after. The datasheet gives the plots, the layouts, the model and the control logic in full.
 
 ## Run time
 
 | run | wall | user CPU |
 |---|---|---|
-| CI, whole (`make test` inside `bash .ci/run` on a clean clone of commit 49f26e7, 8 cores) | 3935 s | 15,512 s (73 s system) |
-| bisphase_bandpass spec rows in that run (6 cores) | 2193 s | |
-| bisphase_bandpass faults after them | 1683 s | |
-| the five block configurations beside them on two cores, each SIGNOFF PASS | done before the filter's spec rows | |
-| one whole-filter ring-down transient in that run | 2119 to 2183 s | |
-| the dead start-up fault's startup testbench at slow | about 1470 s | |
+| CI, whole (`make test` inside `bash .ci/run` on a clean clone of commit 3cc6ae7, 8 cores) | 1788 s | 10,302 s (81 s system) |
+| bisphase_bandpass spec rows in that run (5 cores) | 1347 s | |
+| bisphase_bandpass faults after them | 114 s | |
+| one whole-filter ring-down transient in that run | 1180 to 1229 s | |
+| the macro's configuration beside them on 2 cores, then the OTA's and clkgen's | 1011 s (its 44 us transients 437 to 453 s each), then 702 s | |
+| the array's configuration, then the CMFB's and the bias's, on one core beside them | 1458 s | |
 
-The plan's budget is 13,000 s of user CPU (about 110 minutes on 2 cores) and 35 minutes on 8 cores. This run exceeds both: it used 119 % of the CPU budget and took 66 minutes, so it would not finish inside the two-hour limit on a 2-core machine. Two costs grew with the drawn blocks. The ring-down on every extracted block takes about 2150 s against about 1520 s on the extracted array alone, and the startup testbench, which loads each of its three references with two extracted OTAs, takes 103 to 129 s a corner against about 25 s, and with the dead start-up fault about 1470 s at slow, where the unstarted reference leaves every OTA node to drift. Both stay on the pending list (ringdown-time, ci-time) with these figures. Earlier runs are listed in the note on CI's run time.
+The plan's budget is 13,000 s of user CPU (about 110 minutes on 2 cores) and 35 minutes on 8 cores, and its aim 30 minutes. This run took 79 % of the CPU budget and 29.8 minutes. The previous landing (49f26e7) took 3935 s and 15,512 s. Most of the saving comes from simulating each drawn block with its parallel fingers merged and its shorted dummies dropped (note on the merged fingers): the ring-down went from about 2150 s to about 1200 s, each of the 33 offset runs from about 120 s to about 60 s, and the startup testbench from about 115 s to about 25 s a corner, with the same figures. The macro's configuration (1011 s wall), the power-down deck (about 40 s a corner), its fault and clkgen's power-down testbench (about 290 s) were added. On 2 cores the same work needs at least 5,150 s of wall time, 2,050 s inside the two hours before the serial parts (the build, and a last ring-down running alone) are counted. No run on 2 cores was made. Earlier runs are listed in the note on CI's run time.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not finished: the noise stretch row, the OTA's swing at 85 C and 1.08 V with bcs passives, the ring-down's run time against the plan's budget, CI's run time against the 30 minute aim, the CMFB's common mode under a held differential output, and the macro and power-down that are still to be built. CI prints the list.
+signoff/pending lists every row that is not met and every part that is not finished: the noise stretch row, the OTA's swing at 85 C and 1.08 V with bcs passives, the ring-down's run time against the plan's 8 minutes, the CMFB's common mode under a held differential output, and the macro's coupling table. CI prints the list.
 
 Listed misses: tests/test_ringdown.py keeps one test that fails and is marked as an expected failure (test_growing_record_poles_recovered). On a record that grows by 1e15 the least-squares fit loses rank before it reaches the poles, so a growing ring still prints no figure, but the fit does not recover its poles.
 

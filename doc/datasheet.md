@@ -116,11 +116,11 @@ When pd falls the reference restarts through its start-up branch, clkgen starts 
 
 | figure | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| supply current with pd high and the clock running (uA) | {PDT} | {PDS} | {PDF} | at most 1 (project's own row) | {PDRUN} |
-| largest distance of a bias line from its off rail (mV) | {OFFT} | {OFFS} | {OFFF} | none | {PDRUN} |
-| wake-up: reference and output common modes settled after pd falls (us) | {WKT} | {WKS} | {WKF} | at most 32, the hold (project's own row) | {WKRUN} |
+| supply current with pd high and the clock running (uA) | 0.140 | 0.015 | 0.865 | at most 1 (project's own row) | 1 |
+| largest distance of a bias line from its off rail (mV) | 0.59 | 0.08 | 0.56 | none | 1 |
+| wake-up: reference and output common modes settled after pd falls (us) | 12.2 | 13.2 | 11.2 | at most 32, the hold (project's own row) | 1 |
 
-The current is the average from vdd over four clock cycles, 1 us after a supply ramp with pd high throughout, with the 1 MHz clock running. The wake-up time runs from pd falling to the first once-a-clock sample from which vbn and vbp stay within 2 mV and both output common modes within 5 mV of their final values, in the ring-down, which holds pd high through its supply ramp. A start-up whose pull-up and sense clamp both ignore pd, planted as a fault, fails the current row at every corner (522 uA at typical in a run of the deck on a patched copy, before the clock gate).
+The current is the average from vdd over four clock cycles, 1 us after a supply ramp with pd high throughout, with the 1 MHz clock running. The wake-up time runs from pd falling to the first once-a-clock sample from which vbn and vbp stay within 2 mV and both output common modes within 5 mV of their final values, in the ring-down, which holds pd high through its supply ramp. A start-up whose pull-up and sense clamp both ignore pd, planted as a fault, fails the current row at every corner (521 to 534 uA, run 1).
 
 ## Macro
 
@@ -130,7 +130,7 @@ The macro is 1222.5 um wide and 532.6 um tall (0.651 mm2). The array is in the m
 
 The macro drawn from its GDS by `make macro-png`.
 
-The macro passes the kit's DRC with zero errors and LVS against the top netlist with every block's schematic and bpf_ctrl's routed netlist, and LVS catches a supply riser with a missing via (a planted fault). Its extraction carries 13,967 fF of wiring capacitance. layout/rules.py gives {LUB} um as the largest distance from an N+ region outside a well to a substrate tie (20 um allowed) and every wide-metal space within its rule. Wiring outside the blocks adds at most 0.023 fF between a summing node and an output, and couples every phase line alike into twin summing nodes and within 0.006 fF alike into twin outputs (a reading of the flat extraction outside the project's scripts). The whole extracted macro, with its parallel fingers merged, gives the bandpass output at the ring-down's sample before the pulse within 0.1 mV at every corner (results table).
+The macro passes the kit's DRC with zero errors and LVS against the top netlist with every block's schematic and bpf_ctrl's routed netlist, and LVS catches a supply riser with a missing via (a planted fault). Its extraction carries 14,039 fF of wiring capacitance (run 1). layout/rules.py gives 15.8 um as the largest distance from an N+ region outside a well to a substrate tie (20 um allowed) and every wide-metal space within its rule. Wiring outside the blocks adds at most 0.023 fF between a summing node and an output, and couples every phase line alike into twin summing nodes and within 0.006 fF alike into twin outputs (a reading of the flat extraction outside the project's scripts). The whole extracted macro, with its parallel fingers merged, gives the bandpass output at the ring-down's sample before the pulse within 0.1 mV at every corner (results table).
 
 ### Views
 
@@ -163,38 +163,41 @@ The GDS and the LEF are built, never committed. The analog pins sit on the left 
 
 ## Results
 
-Every figure below comes from transistor-level simulation in ngspice. "Extracted" means that the bench simulates the extracted netlists (capacitance only) of every drawn block it holds, the array, OTA, CMFB, bias and clkgen, with bpf_ctrl as the kit's transistor-level cells and the wiring between the blocks as estimated loads. "Model" means the real-number model with the parameters that the ringdown bench took from its own block runs at that corner. Where one figure stands for several, it is the worst over samples. The runs are listed after the table.
+Every figure below comes from transistor-level simulation in ngspice. "Extracted" means that the bench simulates the extracted netlists (capacitance only) of every drawn block it holds, the array, OTA, CMFB, bias and clkgen, each with its parallel fingers merged into one device (`make reduced`), with bpf_ctrl as the kit's transistor-level cells of its routed netlist and the wiring between the blocks as estimated loads. "Extracted macro" means the whole macro's own extraction, with its fingers merged in the same way. "Model" means the real-number model with the parameters that the ringdown bench took from its own block runs at that corner. Where one figure stands for several, it is the worst over samples. The runs are listed after the table.
 
 | figure | bench | source | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|---|---|
-| f0 (kHz) | ringdown | extracted | 100.071 | 100.059 | 100.067 | 99 to 101 | 1 |
-| Q | ringdown | extracted | 7.832 | 7.812 | 7.832 | 7.2 to 8.8 | 1 |
-| peak bandpass gain (dB) | ringdown | extracted | -0.22 | -0.25 | -0.20 | -1.5 to 1.5 | 1 |
-| loss zero | ringdown | extracted | 0.5567 | 0.5560 | 0.5568 | none (0.5556 by counts) | 1 |
-| bandpass output at the last sample before the pulse (mV) | ringdown | extracted | -0.0005 | -0.035 | -0.020 | within 0.1 (project's own row) | 1 |
-| supply power (uW) | ringdown | extracted | 353 | 258 | 498 | at most 600 at typical | 1 |
-| alpha1, alpha2, alpha3 sigma/mean (%), 30 samples | ratios | extracted | 0.010, 0.015, 0.020 | | | at most 0.25 | 1 |
+| f0 (kHz) | ringdown | extracted | 100.072 | 100.059 | 100.067 | 99 to 101 | 1 |
+| Q | ringdown | extracted | 7.832 | 7.812 | 7.833 | 7.2 to 8.8 | 1 |
+| peak bandpass gain (dB) | ringdown | extracted | -0.21 | -0.25 | -0.20 | -1.5 to 1.5 | 1 |
+| loss zero | ringdown | extracted | 0.5571 | 0.5561 | 0.5571 | none (0.5556 by counts) | 1 |
+| bandpass output at the last sample before the pulse (mV) | ringdown | extracted | -0.0006 | -0.035 | -0.020 | within 0.1 (project's own row) | 1 |
+| the same, on the whole extracted macro (mV) | macro_output | extracted macro | +0.0008 | -0.035 | -0.019 | within 0.1 (project's own row) | 1 |
+| wake-up after pd falls (us) | ringdown | extracted | 12.2 | 13.2 | 11.2 | at most 32 (project's own row) | 1 |
+| supply current in power-down, clock running (uA) | powerdown | extracted | 0.140 | 0.015 | 0.865 | at most 1 (project's own row) | 1 |
+| supply power (uW) | ringdown | extracted | 353 | 259 | 498 | at most 600 at typical | 1 |
+| alpha1, alpha2, alpha3 sigma/mean (%), 30 samples | ratios | extracted | 0.016, 0.018, 0.017 | | | at most 0.25 | 1 |
 | alpha1, alpha2, alpha3, alpha_in, nominal | ratios | extracted | 0.82753, 0.44421, 0.44404, 0.068976 | | | none | 2 |
-| OTA offset, 3 sigma about the mean (mV), 30 samples | ota_offset | extracted at typical, schematic blocks at slow and fast | within -2.52 and +2.36 | within -2.32 | within -2.36 | within 9 | 1 at typical, 3 at slow and fast |
+| OTA offset, 3 sigma about the mean (mV), 30 samples | ota_offset | extracted at typical, schematic blocks at slow and fast | within -1.43 and +1.66 | within -2.32 | within -2.36 | within 9 | 1 at typical, 3 at slow and fast |
 | phase margin, phase 1 (deg) | ota_loop | extracted | 82.9 | 79.4 | 77.9 | at least 60 | 1 |
 | phase margin, phase 2 (deg) | ota_loop | extracted | 87.5 | 97.9 | 82.9 | at least 60 | 1 |
 | phase margin, CMFB (deg) | ota_loop | extracted | 95.1 | 103.8 | 94.9 | at least 60 | 1 |
-| phase margin, regulated cascodes (deg) | cascode_loop | extracted | 64.5 | 65.0 | 63.4 | at least 60 (project's own row) | 1 |
+| phase margin, regulated cascodes (deg) | cascode_loop | extracted | 64.5 | 65.0 | 63.5 | at least 60 (project's own row) | 1 |
 | OTA DC gain (dB) | ota_loop | extracted | 72.4 | 70.6 | 73.2 | at least 60 (project's own row) | 1 |
 | OTA DC gain at 85 C and 1.08 V (dB) | ota_loop | extracted | 68.0 | 68.1 | 67.3 | at least 60 (project's own row) | 1 |
-| OTA output common mode against vcm, switched CMFB (mV) | ota_offset | extracted | +1.7 | +13.4 | -12.7 | within 25 (project's own row) | 1 |
-| reference settling after 90 % of vdd (us) | startup | extracted | 0 | 0.82 | 0.02 | at most 20 | 1 |
+| OTA output common mode against vcm, switched CMFB (mV) | ota_offset | extracted | +1.7 | +13.4 | -12.3 | within 25 (project's own row) | 1 |
+| reference settling after 90 % of vdd (us) | startup | extracted | 0 | 0.9 | 0 | at most 20 | 1 |
 | start-up injector current against the core current (%) | startup | extracted | 0.021 | 0.0002 | 0.62 | at most 1 (project's own row) | 1 |
 | output noise, 93.75 to 106.25 kHz (uVrms) | noise | extracted, estimate | 224 | 189 | 258 | at most 200 (stretch row) | 1 |
-| model f0 error against the ring-down (%) | ringdown | model | 0.030 | 0.015 | 0.027 | at most 1 | 1 |
-| model Q error against the ring-down (%) | ringdown | model | 0.36 | 0.39 | 0.25 | at most 0.5 (project's own row) | 1 |
+| model f0 error against the ring-down (%) | ringdown | model | 0.030 | 0.015 | 0.026 | at most 1 | 1 |
+| model Q error against the ring-down (%) | ringdown | model | 0.35 | 0.39 | 0.24 | at most 0.5 (project's own row) | 1 |
 | model f0 (kHz), Icarus and Verilator alike | ringdown | model | 100.04 | 100.04 | 100.04 | none | 1 |
 | model Q, Icarus and Verilator alike | ringdown | model | 7.860 | 7.782 | 7.852 | none | 1 |
 | THD at 400 mVpp differential output (dB) | ringdown | model | -117.1 | -110.6 | -121.7 | at most -50 (stretch row) | 1 |
 | sigma of Q over 30 mismatch samples of the ratios | model-q-sigma | model, extracted ratios | 0.0119 | | | none | 7 |
 | failed checks of the control testbench and reset test | control | RTL, cells, model | 0 | | | 0 | 1 |
-| worst setup slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 99.40 | | | at least 0 | 1 |
-| worst hold slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 0.127 | | | at least 0 | 1 |
+| worst setup slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 99.04 | | | at least 0 | 1 |
+| worst hold slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 0.129 | | | at least 0 | 1 |
 | routing and DRC violations | flow | routed bpf_ctrl | 0 | | | 0 | 1 |
 
 The OTA DC gain at 85 C and 1.08 V is listed under the corner whose devices and passives it uses. The control and flow figures have no corner of their own and are listed under typical. The setup slack is that of the asynchronous rst_n input against its 100 ns bound. The specification limits supply power at typical only. The rsil reference keeps the branch currents within 0.75 to 1.35 times typical over the corners, so the fast corner draws 499 uW.
@@ -212,7 +215,7 @@ The drawn array measures 600.2 um x 352.6 um and carries 8425 fF of extracted wi
 
 | run | command |
 |---|---|
-| 1 | CI on a clean clone of commit 49f26e7 on 2026-12-25, every block drawn and extracted (`bash .ci/run`, whose `make test` runs the rule script and `signoff run` on each configuration in signoff/) |
+| 1 | CI on a clean clone of commit 3cc6ae7 on 2026-12-25, every block drawn and extracted and the macro assembled (`bash .ci/run`, whose `make test` runs the rule script and `signoff run` on each configuration in signoff/) |
 | 2 | `signoff sim signoff/sc_array.toml ratios --corner typical --samples 0` |
 | 3 | `make offset-corners`, 30 seeds at each corner, outside CI on the sources of 0755631, before the blocks were drawn (CI runs the offset row at typical only) |
 | 4 | `make ota-dc-crossings`, the OTA DC transfer at 85 C and 1.08 V with both passive corners |
@@ -249,11 +252,11 @@ The drawn CMFB (98.0 um x 54.2 um): the eight transmission gates in one row at t
 
 ![Drawn bias core](bias_core_layout.png)
 
-The drawn bias core (128.3 um x 125.4 um), with the interdigitated vbp mirror at the top, the PMOS cascodes, the NMOS cascode and reference row, the vbn mirror and, on the right, the rsil resistor in ten segments between two dummies. The reference lines leave along the bottom edge. The start-up (33.5 um x 26.1 um) is a cell of its own.
+The drawn bias core (128.3 um x 131.4 um), with the interdigitated vbp mirror at the top, the PMOS cascodes, the NMOS cascode and reference row, the vbn mirror and, on the right, the rsil resistor in ten segments between two dummies. The reference lines leave along the bottom edge and pd enters at the top, where its pulls and drain switches sit right of the rows. The start-up (39.5 um x 26.1 um) is a cell of its own.
 
 ![Drawn clock generator](clkgen_layout.png)
 
-The drawn clkgen (110.3 um x 37.3 um). Phase 2 is phase 1 moved to the right, and the ten phase lines leave on the right at the heights of the array's phase bus.
+The drawn clkgen (156.0 um x 40.9 um). Phase 2 is phase 1 moved to the right, and the ten phase lines leave on the right at the heights of the array's phase bus. The power-down latches and the gated input stage sit at the left end, where pd enters.
 
 Every picture is drawn from its block's GDS by `make layout-png`.
 
@@ -275,9 +278,11 @@ The model contains the OTA's DC curve, finite gain, settling and slewing, and no
 
 ## Control logic
 
-bpf_ctrl is synthesisable SystemVerilog (rtl/bpf_ctrl.sv), mapped to sg13g2 standard cells by Yosys and simulated at transistor level in every whole-filter bench. Its testbench (benches/control_tb.sv) runs the RTL with the model in Icarus and checks that both integrators stay at zero through reset and for exactly 32 cycles after the synchronised release while a non-zero input is applied, that rst_n asserted in the middle of either phase clears them before the next clk edge, and that the filter then rings as the counts' difference equations give it. A reset test (benches/reset_tb.sv) runs the RTL and the mapped netlist with the kit's cell models, and fails on any unknown output from the first assertion of rst_n on. Both gave no failure (run 1). A hold counter that releases one cycle early, planted as a fault, fails the testbench.
+bpf_ctrl is synthesisable SystemVerilog (rtl/bpf_ctrl.sv). rst_n low or pd high resets every flip-flop at once, and a release of either passes a two-stage synchroniser and the 32-cycle hold. The flip-flops run on a gated clock: the kit's latch with reset (sg13g2_dlhrq_1), opened by a NOR2 of clk and pd and cleared by pd, enables an AND2 with clk, so in power-down clk reaches only those two gates, and the first clock pulse after pd falls is whole. The latch and the AND are instantiated kit cells, because Yosys maps a latch with this reset to one that pd opens, which would pass a cut pulse when pd falls while clk is high, and because the constraints define the clock at the AND's output. Yosys maps the rest to sg13g2 standard cells, and the OpenROAD flow places and routes the block, and every whole-filter bench simulates the routed netlist at transistor level.
 
-The kit's stock OpenROAD flow places and routes bpf_ctrl in a 120 um x 120 um block and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate (flow/bpf_ctrl.sh). The worst setup slack is 99.40 ns, on the asynchronous rst_n input against its 100 ns bound, and the worst hold slack is 0.127 ns (run 1). The router and the KLayout DRC leave no violation. The deck's 15 density and coverage items are not counted, because they are chip-level rules over 800 um windows that the block without fill cannot meet.
+Its testbench (benches/control_tb.sv) runs the RTL with the model in Icarus and checks that both integrators stay at zero through reset and through power-down and for exactly 32 cycles after the synchronised release of rst_n or pd while a non-zero input is applied, that rst_n or pd asserted in the middle of either phase clears them before the next clk edge, that an rst_n pulse during power-down releases nothing, and that the filter then rings as the counts' difference equations give it. A reset test (benches/reset_tb.sv) runs the RTL and the mapped netlist with the kit's cell models, with rst_n or pd asserted first, and fails on any unknown output from the first assertion on. Both gave no failure (run 1). A hold counter that releases one cycle early, planted as a fault, fails the testbench.
+
+The kit's stock OpenROAD flow places and routes bpf_ctrl in a 120 um x 120 um block and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate (flow/bpf_ctrl.sh). Its four pins stand at fixed positions where the macro's wires meet them, they are not buffered, and the clock tree, of sg13g2_buf_1, starts behind the clock gate, so that nothing in front of the gate but its own two cells toggles in power-down. The worst setup slack is 99.04 ns, on the asynchronous inputs against their 100 ns bound, and the worst hold slack is 0.129 ns (run 1). The router and the KLayout DRC leave no violation. The deck's 15 density and coverage items are not counted, because they are chip-level rules over 800 um windows that the block without fill cannot meet.
 
 ## Changes from the published circuit
 
@@ -293,11 +298,11 @@ The published design feeds the input through a capacitor equal to a1. That gives
 
 The bandpass of this structure has its loss zero at z = 1 - a3 and not at z = 1, because the pole of the damped integrator B, at z = 1 - a3, lies in the feedback path of integrator A and appears as a zero of the bandpass. By counts the zero lies at 0.5556. Its visible trace is a bandpass gain at DC of -21.6 dB, about 21.4 dB below the peak, instead of a null.
 
-The ring-down fit measures the zero on the transistors at 0.5567, 0.5560 and 0.5568 at typical, slow and fast (run 1), and 0.5563 and 0.5566 at ss and ff, 85 C, 1.08 V (run 5). That is a shift of 0.44 from z = 1 and of 0.0003 to 0.0011 above 1 - a3 of the counts. The extracted alpha3 (0.44404 at typical, run 2) puts 1 - a3 at 0.5560. A shift of 0.004 to 0.006 reported earlier came from a fit without a constant drive term, which read the small offset of the output before the pulse as a moved zero (note on the ring-down fit's constant term).
+The ring-down fit measures the zero on the transistors at 0.5571, 0.5561 and 0.5571 at typical, slow and fast (run 1), and 0.5563 and 0.5566 at ss and ff, 85 C, 1.08 V (run 5). That is a shift of 0.44 from z = 1 and of 0.0005 to 0.0015 above 1 - a3 of the counts. The extracted alpha3 (0.44404 at typical, run 2) puts 1 - a3 at 0.5560. A shift of 0.004 to 0.006 reported earlier came from a fit without a constant drive term, which read the small offset of the output before the pulse as a moved zero (note on the ring-down fit's constant term).
 
 ## Noise
 
-The output noise from 93.75 to 106.25 kHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the OTA's noise from .noise, adds the sampled kT/C of the extracted array, and puts both through the filter's noise transfer. It gives 224, 189 and 259 uVrms at typical, slow and fast (run 1), against the 200 uVrms of the specification's stretch row, which is therefore not met at typical and fast. The OTAs' sampled noise adds 1.6 times the power of the array's kT/C, and more than half of the OTA's noise comes from its PMOS top sources (`make noise-groups`). Three recorded changes of the OTA lowered the estimate at fast from 277 to at best 248 uVrms. Even an OTA with only its input pair's noise would leave about 190 uVrms at fast, so the row needs a larger unit capacitor with a proportionally larger OTA current. By estimate a 21 to 22 um unit would reach 198 to 189 uVrms at 0.5 to 0.58 mW, inside the 600 uW limit. The array is not changed in this build (note on the OTA's noise and swing).
+The output noise from 93.75 to 106.25 kHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the OTA's noise from .noise, adds the sampled kT/C of the extracted array, and puts both through the filter's noise transfer. It gives 224, 189 and 258 uVrms at typical, slow and fast (run 1), against the 200 uVrms of the specification's stretch row, which is therefore not met at typical and fast. The OTAs' sampled noise adds 1.6 times the power of the array's kT/C, and more than half of the OTA's noise comes from its PMOS top sources (`make noise-groups`). Three recorded changes of the OTA lowered the estimate at fast from 277 to at best 248 uVrms. Even an OTA with only its input pair's noise would leave about 190 uVrms at fast, so the row needs a larger unit capacitor with a proportionally larger OTA current. By estimate a 21 to 22 um unit would reach 198 to 189 uVrms at 0.5 to 0.58 mW, inside the 600 uW limit. The array is not changed in this build (note on the OTA's noise and swing).
 
 ## Limitation of the OTA swing at 85 C and 1.08 V
 

@@ -22,3 +22,7 @@ The same ring-downs took 18 to 23 % longer in the release run and in the CI run 
 ## Drawn blocks
 
 CI on a clean clone of 49f26e7, with every block drawn and extracted and the five block configurations beside the filter's, ended SIGNOFF PASS on all six configurations in 3935 s wall and 15,512 s of user CPU (73 s system) on 8 cores. That is over the plan's 35 minutes and 13,000 s. The filter's spec rows took 2193 s, with ring-down transients of 2119 to 2183 s, and its faults another 1683 s after them, most of it the dead start-up fault's startup testbench at slow (about 1470 s), where the unstarted reference leaves the nodes of six extracted OTAs to drift. The startup testbench itself took 103 to 129 s a corner against about 25 s with the OTA's schematic.
+
+## Merged fingers, the macro and power-down
+
+CI on a clean clone of 3cc6ae7, with every block simulated with its parallel fingers merged (note on the merged fingers) and with the macro's configuration, the power-down deck and its fault and clkgen's power-down testbench added, ended SIGNOFF PASS on all seven configurations in 1788 s wall and 10,302 s of user CPU (81 s system) on 8 cores. That is inside the plan's 35 minutes and 13,000 s and the 30 minute aim. The filter's spec rows took 1347 s on 5 cores, with ring-down transients of 1180 to 1229 s, and its five faults 114 s after them. The macro's configuration took 1011 s on 2 cores beside them, its three 44 us transients 437 to 453 s each, followed by the OTA's and clkgen's configurations (702 s). The array's, CMFB's and bias's configurations took 1458 s on one core. layout/rules.py on the macro takes about 150 s of the serial part before the sign-off runs.
