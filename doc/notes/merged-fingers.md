@@ -31,4 +31,4 @@ With the merged netlists the loop testbench's operating point failed at typical 
 
 The merged runs are `signoff sim signoff/bisphase_bandpass.toml BENCH --corner CORNER` on the same sources as 49f26e7 apart from the merge, except where the table says by hand (ngspice on the CI run's decks with the merged netlists).
 
-In CI on 3cc6ae7 the three ring-down transients took 1180 to 1229 s, against 2119 to 2183 s in CI on 49f26e7. Two mismatch figures moved with the merge, as the shared width and length offsets of each merged device predict: the sigma/mean of alpha1, alpha2 and alpha3 over 30 samples reads 0.016, 0.018 and 0.017 % in the filter's configuration on the merged array, against 0.010, 0.015 and 0.020 % in the array's own configuration on Magic's netlist in the same run, and the OTA offset's 3 sigma reads -1.43 to +1.66 mV, against -2.52 to +2.36 mV before the merge (both limits are 0.25 % and 9 mV).
+In CI on 3cc6ae7 the three ring-down transients took 1180 to 1229 s, against 2119 to 2183 s in CI on 49f26e7. Two mismatch figures moved with the merge: the sigma/mean of alpha1, alpha2 and alpha3 over 30 samples reads 0.016, 0.018 and 0.017 % in the filter's configuration on the merged array, against 0.010, 0.015 and 0.020 % in the array's own configuration on Magic's netlist in the same run, and the OTA offset's 3 sigma reads -1.43 to +1.66 mV, against -2.52 to +2.36 mV before the merge (the limits are 0.25 % and 9 mV). The merged netlists draw fewer random numbers, so each sample's draws differ from the unmerged sample of the same seed, and 30 samples give a 3 sigma only to about 25 %. The moves go both ways and were not traced further.
