@@ -51,7 +51,7 @@ The falling clk edge reaches p1e 0.08 ns later at slow than before the input NOR
 
 `signoff run -j 1 signoff/clkgen.toml` ended SIGNOFF PASS in 205 s wall and 203 s of user CPU. DRC has zero errors, LVS matches, and clkgen_via (moved to its new line) fails LVS. Its rows on the extracted clkgen alone give a least non-overlap of 5.944 ns (typical) and a least early lead of 4.641 ns (fast). The cell grew from 5929.0 um2 to 6376.9 um2 (clkgen.area_um2) for the input NOR2 and halt's NOR2. `python3 layout/rules.py build/layout/clkgen.gds` prints every figure within its rule (largest LU.b distance 2.06 um).
 
-benches/clkgen_pd.sp drives pd high, low and high again four times with the clock running, with a rst_n pulse while pd is high, and benches/clkgen_pd.py prints the largest distance of a phase line, rst or rstb from its power-down rail (in % of vdd), the clock generator's own supply current averaged over whole clock cycles in power-down, and the non-overlap, early lead and shortest fully-on phase over the first 3.1 us after each fall of pd. pd stays low for at least 4 us each time, because the first phase may start up to 1 us after pd falls. The deck is not a configured bench. It was run at each corner by `signoff sim` on a configuration in build/ that holds signoff/clkgen.toml's library and corners with this deck as its only bench, so on the extracted clkgen with the schematic array:
+benches/clkgen_pd.sp drives pd high, low and high again four times with the clock running, with a rst_n pulse while pd is high, and benches/clkgen_pd.py prints the largest distance of a phase line, rst or rstb from its power-down rail (in % of vdd), the clock generator's own supply current averaged over whole clock cycles in power-down, and the non-overlap, early lead and shortest fully-on phase over the first 3.1 us after each fall of pd. pd stays low for at least 4 us each time, because the first phase may start up to 1 us after pd falls. It was first run at each corner by `signoff sim` on a configuration in build/ that held signoff/clkgen.toml's library and corners with this deck as its only bench, so on the extracted clkgen with the schematic array:
 
 | corner | pd_off_error_pct | pd_current_ua | wake_nonoverlap_ns | wake_early_ns | wake_phase_ns |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ benches/clkgen_pd.sp drives pd high, low and high again four times with the cloc
 
 Every line stays within 0.01 % of vdd of its power-down rail, and rst stays high through the rst_n pulse. After each fall of pd, in either half of the clock period and at a clock edge, the first phase is phase 1 on the next rising clk edge that follows a falling one, the phases meet the non-overlap and early lead of the running clock generator, and no phase is shorter than a normal one. The current is now the clock generator's leakage alone, within the noise of the average at typical and slow. Each run took 290 to 330 s of one core.
 
-The deck is short enough to become a row of the filter's configuration (one run of about 5 minutes at each corner), with the off error at most 10 %, the wake non-overlap and early lead within the clkgen rows' 2 to 15 ns, and every wake phase at least 480 ns. The current belongs to the macro's power-down row.
+signoff/clkgen.toml now runs the deck at typical, with the off error at most 10 %, the wake non-overlap within the clkgen rows' 2 to 15 ns, and every wake phase at least 480 ns, because a run takes about 5 minutes of one core and the three corners lie far inside those limits. In CI on 3cc6ae7 it gave 0.002 %, 5.943 ns and 487.2 ns. The current belongs to the macro's power-down row.
 
 ## Power-down current of the macro
 
