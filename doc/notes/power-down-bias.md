@@ -75,7 +75,7 @@ The row failed at fast. Runs of the deck of that corner with one clock input hel
 
 The bias and the OTAs are within the 0.32 uA that the plan gives them. The clocked flip-flops of bpf_ctrl take three times the 0.2 uA that the plan gives the clock input stage and bpf_ctrl together, and the static current outside the bias and the OTAs (clkgen, bpf_ctrl, the array's switches and the CMFBs) is 0.46 uA, against 0.25 uA that the plan gives clkgen's leakage. With bpf_ctrl's clock held the total at fast is still 1.01 uA, so that leakage must come down as well.
 
-The clock gates of bpf_ctrl and clkgen later brought the row to 0.140, 0.015 and 0.829 uA at typical, slow and fast, where all of it is leakage (Power-down in bpf_ctrl and clkgen, section Power-down current of the macro).
+The clock gates of bpf_ctrl and clkgen later brought the row to 0.140, 0.015 and 0.829 uA at typical, slow and fast on bpf_ctrl's mapped netlist, where all of it is leakage, and to 0.140, 0.015 and 0.865 uA on its routed netlist with the clock tree behind the gate, which CI on 3cc6ae7 printed (note on the power-down of the logic).
 
 With the start-up ignoring pd (tests/faults/powerdown_sense.patch on a copy of the project), the same command at typical prints 521.9 uA, with a bias line 954 mV from its off rail.
 
