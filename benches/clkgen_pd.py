@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from clock_timing import (PHASE_LINES, TimingError, intersection, intervals, nearest_delay,  # noqa: E402
-                          read_columns, smallest_gap, time_and_supply, union)
+from clock_timing import (PHASE_LINES, TimingError, intersection, nearest_delay, phase_spans,  # noqa: E402
+                          read_columns, smallest_gap, time_and_supply)
 from waveform import crossings  # noqa: E402
 
 SETTLE_S = 1.5e-6
@@ -83,15 +83,8 @@ def wake_figures(time, data, vdd, falls):
                               f"{fall * 1e9:.0f} ns")
         active = {}
         for phase, lines in PHASE_LINES.items():
-            spans = []
-            fully_on = None
-            for role, name in lines.items():
-                high_side = not role.endswith("_b")
-                value = data[name]
-                spans += intervals(time, value, low if high_side else high, high_side, fall)
-                on = intervals(time, value, high if high_side else low, high_side, fall)
-                fully_on = on if fully_on is None else intersection(fully_on, on)
-            active[phase] = [span for span in union(spans) if span[0] < end]
+            spans, fully_on = phase_spans(time, data, lines, low, high, fall)
+            active[phase] = [span for span in spans if span[0] < end]
             for span in active[phase]:
                 held = intersection([span], fully_on)
                 on_times.append(sum(stop - start for start, stop in held))

@@ -113,6 +113,19 @@ def time_and_supply(data, names):
     return data["time"], vdd
 
 
+def phase_spans(time, data, lines, low, high, start_after):
+    """Spans in which any line of one phase is on, and spans in which all of them are fully on."""
+    spans = []
+    fully_on = None
+    for role, name in lines.items():
+        high_side = not role.endswith("_b")
+        value = data[name]
+        spans += intervals(time, value, low if high_side else high, high_side, start_after)
+        on = intervals(time, value, high if high_side else low, high_side, start_after)
+        fully_on = on if fully_on is None else intersection(fully_on, on)
+    return union(spans), fully_on
+
+
 def clkgen_figures(data, settle=SETTLE_S):
     lines = [line for phase in PHASE_LINES.values() for line in phase.values()]
     time, vdd = time_and_supply(data, ["clk", "vdd"] + lines)
@@ -123,16 +136,9 @@ def clkgen_figures(data, settle=SETTLE_S):
     early = []
     edges = []
     for phase, lines in PHASE_LINES.items():
-        spans = []
-        fully_on = None
-        for role, name in lines.items():
-            high_side = not role.endswith("_b")
-            value = data[name]
-            spans += intervals(time, value, low if high_side else high, high_side, settle)
-            on = intervals(time, value, high if high_side else low, high_side, settle)
-            fully_on = on if fully_on is None else intersection(fully_on, on)
-            edges += edge_times(time, value, low, high, settle)
-        active[phase] = union(spans)
+        active[phase], fully_on = phase_spans(time, data, lines, low, high, settle)
+        for name in lines.values():
+            edges += edge_times(time, data[name], low, high, settle)
         if not fully_on:
             raise TimingError(f"phase {phase} never fully on")
         on_time.append(min(end - start for start, end in fully_on))
