@@ -388,12 +388,14 @@ def test_garbled_file_fails(tmp_path):
     assert done.stdout == ""
 
 
-def test_missing_column_fails(tmp_path):
+@pytest.mark.parametrize("column, other", [("i(vdd)", "i(vss)"), ("v(pd)", "v(pdx)")])
+def test_missing_column_fails(tmp_path, column, other):
     write_wave(tmp_path / "ringdown.dat")
-    text = (tmp_path / "ringdown.dat").read_text().replace("i(vdd)", "i(vss)", 1)
+    text = (tmp_path / "ringdown.dat").read_text().replace(column, other, 1)
     (tmp_path / "ringdown.dat").write_text(text)
     done = run_script(tmp_path)
     assert done.returncode != 0
+    assert column in done.stderr
 
 
 def test_repeated_time_points_keep_the_last(tmp_path):
@@ -473,12 +475,3 @@ def test_pd_not_falling_once_before_the_release_gives_no_figure(tmp_path, falls,
     assert done.returncode != 0
     assert done.stdout == ""
     assert message in done.stderr
-
-
-def test_missing_pd_column_fails(tmp_path):
-    write_wave(tmp_path / "ringdown.dat")
-    text = (tmp_path / "ringdown.dat").read_text().replace("v(pd)", "v(pdx)", 1)
-    (tmp_path / "ringdown.dat").write_text(text)
-    done = run_script(tmp_path)
-    assert done.returncode != 0
-    assert "v(pd)" in done.stderr
