@@ -92,6 +92,14 @@ def sample_record(wave, vdd):
     return instants, output, drive
 
 
+def settling_traces(wave):
+    """The bias lines and both output common modes, each with its settling band."""
+    traces = [(name, wave[name], SETTLED_BIAS_V) for name in ("v(xdut.vbn)", "v(xdut.vbp)")]
+    traces += [(f"{stage} common mode", (wave[f"v({stage}_p)"] + wave[f"v({stage}_n)"]) / 2, SETTLED_CM_V)
+               for stage in ("bp", "lp")]
+    return traces
+
+
 def settled_at_release(wave, instants, release):
     """Bias and both output common modes hold their final values when the integrators start."""
     before = instants[instants < release]
@@ -100,10 +108,7 @@ def settled_at_release(wave, instants, release):
     moments = np.array([before[-1], instants[-1]])
 
     # once a clock, at the bandpass sample instant, because the common modes step with the phases
-    traces = [(name, wave[name], SETTLED_BIAS_V) for name in ("v(xdut.vbn)", "v(xdut.vbp)")]
-    traces += [(f"{stage} common mode", (wave[f"v({stage}_p)"] + wave[f"v({stage}_n)"]) / 2, SETTLED_CM_V)
-               for stage in ("bp", "lp")]
-    for label, trace, limit in traces:
+    for label, trace, limit in settling_traces(wave):
         start, end = np.interp(moments, wave["time"], trace)
         if abs(start - end) > limit:
             raise FitError(f"{label} moves {abs(start - end) * 1e3:.2f} mV after the release")
@@ -115,10 +120,8 @@ def wake_up(wave, instants, fall, release):
     window = instants[(instants > fall) & (instants < release)]
     if len(window) == 0:
         raise FitError("no clock sample between pd falling and the release")
-    traces = [(wave[name], SETTLED_BIAS_V) for name in ("v(xdut.vbn)", "v(xdut.vbp)")]
-    traces += [((wave[f"v({stage}_p)"] + wave[f"v({stage}_n)"]) / 2, SETTLED_CM_V) for stage in ("bp", "lp")]
     away = np.zeros(len(window), dtype=bool)
-    for trace, limit in traces:
+    for _, trace, limit in settling_traces(wave):
         final = np.interp(instants[-1], wave["time"], trace)
         away |= np.abs(np.interp(window, wave["time"], trace) - final) > limit
     if away[-1]:
