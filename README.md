@@ -140,6 +140,7 @@ These come from the CI run of 3cc6ae7. Each block and the macro pass DRC and LVS
 | run | wall | user CPU |
 |---|---|---|
 | CI, whole (`make test` inside `bash .ci/run` on a clean clone of commit 3cc6ae7, 8 cores) | 1788 s | 10,302 s (81 s system) |
+| CI, whole, on a clean clone of commit 97771dc (three script mends on the same benches, same figures), SIGNOFF PASS on all seven configurations | 1720 s | 10,026 s (78 s system) |
 | bisphase_bandpass spec rows in that run (5 cores) | 1347 s | |
 | bisphase_bandpass faults after them | 114 s | |
 | one whole-filter ring-down transient in that run | 1180 to 1229 s | |

@@ -25,4 +25,4 @@ CI on a clean clone of 49f26e7, with every block drawn and extracted and the fiv
 
 ## Merged fingers, the macro and power-down
 
-CI on a clean clone of 3cc6ae7, with every block simulated with its parallel fingers merged (note on the merged fingers) and with the macro's configuration, the power-down deck and its fault and clkgen's power-down testbench added, ended SIGNOFF PASS on all seven configurations in 1788 s wall and 10,302 s of user CPU (81 s system) on 8 cores. That is inside the plan's 35 minutes and 13,000 s and the 30 minute aim. The filter's spec rows took 1347 s on 5 cores, with ring-down transients of 1180 to 1229 s, and its five faults 114 s after them. The macro's configuration took 1011 s on 2 cores beside them, its three 44 us transients 437 to 453 s each, followed by the OTA's and clkgen's configurations (702 s). The array's, CMFB's and bias's configurations took 1458 s on one core. layout/rules.py on the macro takes about 150 s of the serial part before the sign-off runs.
+CI on a clean clone of 3cc6ae7, with every block simulated with its parallel fingers merged (note on the merged fingers) and with the macro's configuration, the power-down deck and its fault and clkgen's power-down testbench added, ended SIGNOFF PASS on all seven configurations in 1788 s wall and 10,302 s of user CPU (81 s system) on 8 cores. That is inside the plan's 35 minutes and 13,000 s and the 30 minute aim. The filter's spec rows took 1347 s on 5 cores, with ring-down transients of 1180 to 1229 s, and its five faults 114 s after them. The macro's configuration took 1011 s on 2 cores beside them, its three 44 us transients 437 to 453 s each, followed by the OTA's and clkgen's configurations (702 s). The array's, CMFB's and bias's configurations took 1458 s on one core. layout/rules.py on the macro takes about 150 s of the serial part before the sign-off runs. CI on a clean clone of 97771dc, where three script mends (shared helpers in clock_timing.py and ringdown.py, one parametrised test) changed no figure, ended SIGNOFF PASS on all seven configurations in 1720 s wall and 10,026 s of user CPU (78 s system).
