@@ -264,6 +264,12 @@ Raised after every locked row was met, by reading the netlists, the layout scrip
      - The maps were redrawn with the rows. Bank B has an exact common centroid in each half, and in bank A C_A sits 0.77 um from the centroid of C_1 and C_in, because 29 units a half cannot share a centre with 24 and 2 on this grid (note on the array's layout).
      - tests of the maps in tests/test_sc_array.py (counts, ring, point symmetry, centroid bounds)
      - built
+   * - E7
+     - low
+     - The output before the pulse, measured without mismatch, read as the output offset.
+     - The rows say "without mismatch" and the datasheet names the OTA offsets' path.
+     - none (documents)
+     - closed, no row bounds the output offset
 
 Review of the plan for the drawn macro and power-down
 -----------------------------------------------------

@@ -27,8 +27,8 @@ Every analog block is drawn: the capacitor array, the OTA, the CMFB, the bias (a
 | Q | ringdown | extracted | 7.832 | 7.812 | 7.833 | 7.2 to 8.8 |
 | peak bandpass gain (dB) | ringdown | extracted | -0.21 | -0.25 | -0.20 | -1.5 to 1.5 |
 | loss zero | ringdown | extracted | 0.5571 | 0.5561 | 0.5571 | (1 - a3 = 0.5556 by counts) |
-| bandpass output before the pulse (mV) | ringdown | extracted | -0.0006 | -0.035 | -0.020 | within 0.1 (project's own row) |
-| the same on the whole extracted macro (mV) | macro_output | extracted macro | +0.0008 | -0.035 | -0.019 | within 0.1 (project's own row) |
+| bandpass output at the last sample before the pulse, without mismatch (mV) | ringdown | extracted | -0.0006 | -0.035 | -0.020 | within 0.1 (project's own row) |
+| bandpass output at the last sample before the pulse, without mismatch (mV) | macro_output | extracted macro | +0.0008 | -0.035 | -0.019 | within 0.1 (project's own row) |
 | wake-up after pd falls (us) | ringdown | extracted | 12.2 | 13.2 | 11.2 | at most 32 (project's own row) |
 | supply current in power-down, clock running (uA) | powerdown | extracted | 0.140 | 0.015 | 0.865 | at most 1 (project's own row) |
 | supply power (uW) | ringdown | extracted | 353 | 259 | 498 | at most 600 at typical |
@@ -107,7 +107,7 @@ The input is sampled on the falling clk edge, when p1e opens at most 2.3 ns afte
 
 pd high stops every branch of the bias and both OTAs, holds the start-up off, stops the phases with every switch of the array open and the integrators' reset switches closed, and holds bpf_ctrl in reset with its flip-flops' clock gated, while the clock may keep running. The outputs are not driven in power-down and leak towards vss. When pd falls the reference restarts by its start-up branch and the integrators are released after the same 32-cycle hold as after rst_n. The datasheet gives the current, the wake-up and the output state.
 
-The macro is 1222.5 um x 532.6 um: the array in the middle, each OTA beside the end of its bank's summing-node header with its CMFB beyond it, the bias below the array between them, clkgen at the left end of the phase bus and bpf_ctrl below it. `make macro` writes its GDS and Magic's LEF abstract under build/macro/ (never committed). views/bisphase_bandpass.v is a blackbox of its ports, and doc/pin_map.md, generated from the LEF by `make pin-map`, gives each pin's side, layer and position. signoff/macro.toml judges the whole macro: DRC, LVS against the top netlist with every block's schematic and bpf_ctrl's routed netlist, extraction, the LEF, and the bandpass output before the pulse on the whole extracted macro at every corner, with a missing via on a supply riser as its planted fault.
+The macro is 1222.5 um x 532.6 um: the array in the middle, each OTA beside the end of its bank's summing-node header with its CMFB beyond it, the bias below the array between them, clkgen at the left end of the phase bus and bpf_ctrl below it. `make macro` writes its GDS and Magic's LEF abstract under build/macro/ (never committed). views/bisphase_bandpass.v is a blackbox of its ports, and doc/pin_map.md, generated from the LEF by `make pin-map`, gives each pin's side, layer and position. signoff/macro.toml judges the whole macro: DRC, LVS against the top netlist with every block's schematic and bpf_ctrl's routed netlist, extraction, the LEF, and the bandpass output before the pulse on the whole extracted macro without mismatch at every corner, with a missing via on a supply riser as its planted fault.
 
 The whole-filter testbenches simulate each drawn block's extraction with its parallel fingers merged into one device and its shorted dummies dropped (`make reduced`, layout/merge_fingers.py), which halved the ring-down with the same figures (note on the merged fingers). Each block's own configuration keeps Magic's netlist. The wiring between the blocks stays as estimated loads in the ring-down testbench, beside the macro's own row on the whole extracted macro.
 
@@ -122,7 +122,7 @@ These come from runs outside CI.
 | swept-tone gain at 100 kHz (dB), model | `make model-sweep` on the ring-down's parameter files | -0.20 | -0.29 | -0.21 |
 | model Q with the OTA fault (tests/faults/ota_cascode.patch) | `make model-ota-fault` with the faulted OTA's ota_loop log (33 to 38 dB) | 6.23 | 6.12 | 6.52 |
 | OTA swing at 60 dB, 85 C and 1.08 V, wcs / bcs passives (V) | `make ota-dc-crossings` | | 0.155 / 0.110 | 0.168 / 0.126 |
-| ring-down at 85 C and 1.08 V: f0 (kHz), Q, output before the pulse (mV) | `make crossing-ringdowns` | | 100.051, 7.797, -0.0004 | 100.042, 7.776, -0.012 |
+| ring-down at 85 C and 1.08 V: f0 (kHz), Q, output before the pulse without mismatch (mV) | `make crossing-ringdowns` | | 100.051, 7.797, -0.0004 | 100.042, 7.776, -0.012 |
 
 | drawn block | cells | size (um) | extracted wiring (fF) | LU.b (um) | own row, worst corner |
 |---|---|---|---|---|---|
@@ -131,7 +131,7 @@ These come from runs outside CI.
 | cmfb | cmfb | 98.0 x 54.2 | 191 | 2.0 | output common mode against vcm: 13.2 mV at slow |
 | bias | bias_core, bias_start | 128.3 x 131.4, 39.5 x 26.1 | 605, 40 | 11.0, 6.2 | reference settling: 0.56 us at slow |
 | clkgen | clkgen | 156.0 x 40.9 | 426 | 2.1 | non-overlap, early lead: 5.94 and 4.64 ns at least; power-down levels within 0.002 % and phases after pd falls at least 5.94 ns apart and 487 ns long, at typical |
-| macro | bisphase_bandpass | 1222.5 x 532.6 | 14,039 | 15.8 | bandpass output before the pulse on the whole extracted macro: -0.035 mV at slow |
+| macro | bisphase_bandpass | 1222.5 x 532.6 | 14,039 | 15.8 | bandpass output before the pulse on the whole extracted macro, without mismatch: -0.035 mV at slow |
 
 These come from the CI run of 3cc6ae7. Each block and the macro pass DRC and LVS in their own configurations, and layout/rules.py meets every wide-metal spacing class on each GDS. The notes on each drawn block and the note on what the drawing of the blocks moved give the floorplans and the figures before and after. The datasheet gives the plots, the layouts, the model and the control logic in full.
 

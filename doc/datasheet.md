@@ -130,7 +130,7 @@ The macro is 1222.5 um wide and 532.6 um tall (0.651 mm2). The array is in the m
 
 The macro drawn from its GDS by `make macro-png`.
 
-The macro passes the kit's DRC with zero errors and LVS against the top netlist with every block's schematic and bpf_ctrl's routed netlist, and LVS catches a supply riser with a missing via (a planted fault). Its extraction carries 14,039 fF of wiring capacitance (run 1). layout/rules.py gives 15.8 um as the largest distance from an N+ region outside a well to a substrate tie (20 um allowed) and every wide-metal space within its rule. Wiring outside the blocks adds at most 0.023 fF between a summing node and an output, and couples every phase line alike into twin summing nodes and within 0.006 fF alike into twin outputs (a reading of the flat extraction outside the project's scripts). The whole extracted macro, with its parallel fingers merged, gives the bandpass output at the ring-down's sample before the pulse within 0.1 mV at every corner (results table).
+The macro passes the kit's DRC with zero errors and LVS against the top netlist with every block's schematic and bpf_ctrl's routed netlist, and LVS catches a supply riser with a missing via (a planted fault). Its extraction carries 14,039 fF of wiring capacitance (run 1). layout/rules.py gives 15.8 um as the largest distance from an N+ region outside a well to a substrate tie (20 um allowed) and every wide-metal space within its rule. Wiring outside the blocks adds at most 0.023 fF between a summing node and an output, and couples every phase line alike into twin summing nodes and within 0.006 fF alike into twin outputs (a reading of the flat extraction outside the project's scripts). The whole extracted macro, with its parallel fingers merged, gives the bandpass output at the ring-down's sample before the pulse, without mismatch, within 0.1 mV at every corner (results table).
 
 ### Views
 
@@ -171,8 +171,8 @@ Every figure below comes from transistor-level simulation in ngspice. "Extracted
 | Q | ringdown | extracted | 7.832 | 7.812 | 7.833 | 7.2 to 8.8 | 1 |
 | peak bandpass gain (dB) | ringdown | extracted | -0.21 | -0.25 | -0.20 | -1.5 to 1.5 | 1 |
 | loss zero | ringdown | extracted | 0.5571 | 0.5561 | 0.5571 | none (0.5556 by counts) | 1 |
-| bandpass output at the last sample before the pulse (mV) | ringdown | extracted | -0.0006 | -0.035 | -0.020 | within 0.1 (project's own row) | 1 |
-| the same, on the whole extracted macro (mV) | macro_output | extracted macro | +0.0008 | -0.035 | -0.019 | within 0.1 (project's own row) | 1 |
+| bandpass output at the last sample before the pulse, without mismatch (mV) | ringdown | extracted | -0.0006 | -0.035 | -0.020 | within 0.1 (project's own row) | 1 |
+| bandpass output at the last sample before the pulse, without mismatch (mV) | macro_output | extracted macro | +0.0008 | -0.035 | -0.019 | within 0.1 (project's own row) | 1 |
 | wake-up after pd falls (us) | ringdown | extracted | 12.2 | 13.2 | 11.2 | at most 32 (project's own row) | 1 |
 | supply current in power-down, clock running (uA) | powerdown | extracted | 0.140 | 0.015 | 0.865 | at most 1 (project's own row) | 1 |
 | supply power (uW) | ringdown | extracted | 353 | 259 | 498 | at most 600 at typical | 1 |
@@ -200,11 +200,13 @@ Every figure below comes from transistor-level simulation in ngspice. "Extracted
 | worst hold slack, slow and fast, 5 % derate (ns) | flow | routed bpf_ctrl | 0.129 | | | at least 0 | 1 |
 | routing and DRC violations | flow | routed bpf_ctrl | 0 | | | 0 | 1 |
 
+The output before the pulse is measured without mismatch and is not the output offset. The OTAs' input offsets reach the bandpass output through both integrators (about 1.08 times OTA A's and twice OTA B's offset), and no row bounds the output offset with mismatch.
+
 The OTA DC gain at 85 C and 1.08 V is listed under the corner whose devices and passives it uses. The control and flow figures have no corner of their own and are listed under typical. The setup slack is that of the asynchronous rst_n input against its 100 ns bound. The specification limits supply power at typical only. The rsil reference keeps the branch currents within 0.75 to 1.35 times typical over the corners, so the fast corner draws 499 uW.
 
 At the crossings of supply and temperature outside the signoff corners, the ring-down on the extracted array gave the figures below (run 5, on the sources of 0755631, before the other blocks were drawn).
 
-| crossing | f0 (kHz) | Q | peak gain (dB) | loss zero | output before the pulse (mV) | power (uW) |
+| crossing | f0 (kHz) | Q | peak gain (dB) | loss zero | output before the pulse, without mismatch (mV) | power (uW) |
 |---|---|---|---|---|---|---|
 | ss, 85 C, 1.08 V, wcs passives | 100.051 | 7.797 | -0.26 | 0.5563 | -0.0004 | 274 |
 | ff, 85 C, 1.08 V, bcs passives | 100.042 | 7.776 | -0.27 | 0.5566 | -0.012 | 404 |
