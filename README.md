@@ -146,8 +146,9 @@ These come from the CI run of 3cc6ae7. Each block and the macro pass DRC and LVS
 | one whole-filter ring-down transient in that run | 1180 to 1229 s | |
 | the macro's configuration beside them on 2 cores, then the OTA's and clkgen's | 1011 s (its 44 us transients 437 to 453 s each), then 702 s | |
 | the array's configuration, then the CMFB's and the bias's, on one core beside them | 1458 s | |
+| CI, whole, on a clean clone of commit 55540e6 (documents only), SIGNOFF PASS on all seven configurations | 1840 s | 10,432 s (81 s system) |
 
-The plan's budget is 13,000 s of user CPU (about 110 minutes on 2 cores) and 35 minutes on 8 cores, and its aim 30 minutes. This run took 79 % of the CPU budget and 29.8 minutes. The previous landing (49f26e7) took 3935 s and 15,512 s. Most of the saving comes from simulating each drawn block with its parallel fingers merged and its shorted dummies dropped (note on the merged fingers): the ring-down went from about 2150 s to about 1200 s, each of the 33 offset runs from about 120 s to about 60 s, and the startup testbench from about 115 s to about 25 s a corner, with the same figures. The macro's configuration (1011 s wall), the power-down deck (about 40 s a corner), its fault and clkgen's power-down testbench (about 290 s) were added. On 2 cores the same work needs at least 5,150 s of wall time, 2,050 s inside the two hours before the serial parts (the build, and a last ring-down running alone) are counted. No run on 2 cores was made. Earlier runs are listed in the note on CI's run time.
+The plan's budget is 13,000 s of user CPU (about 110 minutes on 2 cores) and 35 minutes on 8 cores, and its aim 30 minutes. The run of 3cc6ae7 took 79 % of the CPU budget and 29.8 minutes, and the run of 55540e6 80 % and 30.7 minutes, over the aim and inside the budget. The previous landing (49f26e7) took 3935 s and 15,512 s. Most of the saving comes from simulating each drawn block with its parallel fingers merged and its shorted dummies dropped (note on the merged fingers): the ring-down went from about 2150 s to about 1200 s, each of the 33 offset runs from about 120 s to about 60 s, and the startup testbench from about 115 s to about 25 s a corner, with the same figures. The macro's configuration (1011 s wall), the power-down deck (about 40 s a corner), its fault and clkgen's power-down testbench (about 290 s) were added. On 2 cores the same work needs at least 5,150 s of wall time, 2,050 s inside the two hours before the serial parts (the build, and a last ring-down running alone) are counted. No run on 2 cores was made. Earlier runs are listed in the note on CI's run time.
 
 ## Open items
 
